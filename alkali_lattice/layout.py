@@ -1,0 +1,166 @@
+"""Layout cells and the Magic Tcl writer."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .geometry import GeometryError, Rect, Transform
+from .tech import METAL_LAYERS, TechError, magic_layer
+
+# Paint order: wells, diffusion, poly (Magic makes the devices), contacts, then metals.
+_PAINT_ORDER = [
+    "nwell",
+    "ndiff", "pdiff", "psubdiff", "nsubdiff",
+    "poly", "nfet", "pfet",
+    "locali",
+    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
+    "metal1", "viali",
+    "metal2", "via1",
+    "metal3", "via2",
+    "metal4", "via3",
+]
+
+# Magic's getcell orientation for each of ours
+_MAGIC_ORIENTATION = {
+    "R0": "0", "R90": "270", "R180": "180", "R270": "90",
+    "MX": "v", "MY": "h", "MXR90": "90v", "MYR90": "90h",
+}
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    rect: Rect
+
+
+@dataclass(frozen=True)
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: "LayoutCell"
+    transform: Transform
+
+
+@dataclass
+class LayoutCell:
+    name: str
+    shapes: list[Shape] = field(default_factory=list)
+    labels: list[Label] = field(default_factory=list)
+    ports: list[str] = field(default_factory=list)
+    instances: list[Instance] = field(default_factory=list)
+
+    # drawing
+    def add_rect(self, layer: str, rect: Rect) -> Shape:
+        if not isinstance(rect, Rect):
+            raise GeometryError(f"{self.name}: {rect!r} is not a Rect")
+        shape = Shape(magic_layer(layer), rect)
+        self.shapes.append(shape)
+        return shape
+
+    def add_label(self, text: str, layer: str, rect: Rect) -> Label:
+        label = Label(text, magic_layer(layer), rect)
+        self.labels.append(label)
+        return label
+
+    def add_port(self, name: str, layer: str, rect: Rect) -> Label:
+        """Label a port on metal; the first call for a name fixes its place in the port order."""
+        if layer not in METAL_LAYERS:
+            raise TechError(f"{self.name}: port {name} must sit on metal, not {layer!r}")
+        label = self.add_label(name, layer, rect)
+        if name not in self.ports:
+            self.ports.append(name)
+        return label
+
+    def place(self, cell: "LayoutCell", transform: Transform = Transform(), name: str | None = None) -> Instance:
+        name = name or f"{cell.name}_{len(self.instances)}"
+        if any(inst.name == name for inst in self.instances):
+            raise GeometryError(f"{self.name}: instance name {name} is used twice")
+        instance = Instance(name, cell, transform)
+        self.instances.append(instance)
+        return instance
+
+    # queries
+    def flat_shapes(self, transform: Transform | None = None):
+        """Yield every shape of the cell and its instances in this cell's coordinates."""
+        for shape in self.shapes:
+            rect = transform.rect(shape.rect) if transform else shape.rect
+            yield Shape(shape.layer, rect)
+        for inst in self.instances:
+            for shape in inst.cell.flat_shapes(inst.transform):
+                yield Shape(shape.layer, transform.rect(shape.rect) if transform else shape.rect)
+
+    def bbox(self, layers=None) -> Rect:
+        box = None
+        for shape in self.flat_shapes():
+            if layers is not None and shape.layer not in layers:
+                continue
+            box = shape.rect if box is None else box.union(shape.rect)
+        if box is None:
+            raise GeometryError(f"{self.name} has no shapes")
+        return box
+
+    def subcells(self) -> list["LayoutCell"]:
+        """Every distinct cell below this one, leaves first."""
+        seen: dict[str, LayoutCell] = {}
+
+        def walk(cell: LayoutCell):
+            for inst in cell.instances:
+                walk(inst.cell)
+                known = seen.get(inst.cell.name)
+                if known is not None and known is not inst.cell:
+                    raise GeometryError(f"two different cells are named {inst.cell.name}")
+                seen[inst.cell.name] = inst.cell
+
+        walk(self)
+        return list(seen.values())
+
+    # Magic Tcl
+    def _paint_tcl(self) -> list[str]:
+        lines = [f"load {self.name} -silent", "select top cell", "erase *"]
+        order = {layer: index for index, layer in enumerate(_PAINT_ORDER)}
+        for shape in sorted(self.shapes, key=lambda s: order[s.layer]):
+            lines.append(f"box {_box(shape.rect)}")
+            lines.append(f"paint {shape.layer}")
+        for inst in self.instances:
+            t = inst.transform
+            lines.append(
+                f"getcell {inst.cell.name} {_MAGIC_ORIENTATION[t.orientation]} "
+                f"child 0 0 parent {_um(t.dx)} {_um(t.dy)}"
+            )
+            lines.append(f"identify {inst.name}")
+        for index, label in enumerate(self.labels):
+            lines.append(f"box {_box(label.rect)}")
+            lines.append(f"label {label.text} c {label.layer}")
+            if label.text in self.ports:
+                lines.append(f"port make {self.ports.index(label.text) + 1}")
+        return lines
+
+    def magic_tcl(self, gds_path: str | None = None, mag_dir: str | None = None) -> str:
+        """Return a Tcl script that paints this cell and its subcells, saves them and writes GDS."""
+        lines = ["drc off", "snap internal"]
+        # Save from inside mag_dir, because "save PATH" renames the cell to the whole path.
+        if mag_dir:
+            lines.append(f"cd {mag_dir}")
+        for cell in self.subcells() + [self]:
+            lines.append(f"# cell {cell.name}")
+            lines.extend(cell._paint_tcl())
+            if mag_dir:
+                lines.append(f"save {cell.name}")
+        lines.append(f"load {self.name}")
+        if gds_path:
+            lines.append(f"gds write {gds_path}")
+        return "\n".join(lines) + "\n"
+
+
+def _um(value: int) -> str:
+    return f"{value / 1000:.3f}um"
+
+
+def _box(rect: Rect) -> str:
+    return " ".join(_um(v) for v in (rect.x1, rect.y1, rect.x2, rect.y2))

@@ -1,0 +1,185 @@
+Design review findings
+======================
+
+This table lists the findings of the design review against the
+alkali-lattice architecture and shows how each one is covered. Ids DR-1 to
+DR-11 follow the numbering of the design review, and R2-1 and R2-2 are the
+two cases of a second review. For each finding you can see the failing
+case, the fix and the test or run that covers it. Where that test belongs
+to a later part of the work, the status names the step from the
+architecture, Order of work. At present the bitcell layout, its schematic,
+the sign-off configuration and CI exist. Only DR-6 is handled now, and
+every other row is open. No fix changes a limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 30 8 26 20 12
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - ``pulldown_narrow`` cannot fail read_snm
+     - A ratio-1 cell (all devices 0.42/0.15) still reaches 126 mV to
+       200 mV at mean minus 3 sigma at 1.62 V. That is far above the 50 mV
+       row, so the fault passes.
+     - high
+     - The specification row is kept. The sizing code adds the design row
+       ``read_snm_design`` (sized cell less a guard, about 250 mV) and the
+       fault is aimed at it. The cell is never weakened for the catch.
+     - The ``bitcell`` bench at the three 1.62 V corners for both cells,
+       and the ``pulldown_narrow`` fault entry.
+     - open, for the bitcell sizing step
+   * - DR-2
+     - CI time budget does not fit
+     - The first estimate came to 200 to 270 CPU minutes against 60
+       minutes on 2 cores. A later measurement put a small deck at about
+       0.5 s, and the whole-macro pattern test now decides the budget.
+     - high
+     - One bitcell deck measures every figure. The ``[spice] init`` lines
+       add the kit's fast settings and one thread, and decks use KLU.
+       Faults rebuild only what they touch. The pattern test moves to the
+       trimmed array if CI does not fit.
+     - The pattern test timed on the first extracted column under a
+       two-core ``taskset``, and the wall time CI prints for every run.
+     - open, for the column step
+   * - DR-3
+     - Replica timing misses ``replica_short`` or loses the split at ff
+     - With k of 4 or more, a two-cell replica (62 ps against 96 ps at ss)
+       moves the sense enable too little. With k of 1 or 2, D scales by
+       x0.55 and the replica by x0.38, and the sense enable comes at or
+       before the split at ff, 1.98 V, -40 C.
+     - high
+     - k = 3 for a split of 150 mV to 200 mV at ss, with D stated in the
+       design note and the budget row set to 0.1 ns. The project adds its
+       own sense-margin row at all six corners.
+     - The ``access`` bench at six corners, the all-corner sense-margin
+       row and the ``replica_short`` fault entry.
+     - open, for the replica timing step
+   * - DR-4
+     - Entering or leaving standby starts an access
+     - At ss the pulse starts about 90 ps after the edge, and the cs and we
+       flip-flops settle about 260 ps after it. For about 170 ps the pulse
+       sees the old cs, so a cycle with cs low, we high and addr 9 writes
+       word 9.
+     - high
+     - Every input passes a latch that is transparent while clk is low,
+       and the pulse is clk gated by the latched cs. The pattern test adds
+       standby entry and exit with we high, and checks that dout holds
+       while cs is low.
+     - The ``pattern`` bench sequence.
+     - open, for the whole-macro step
+   * - DR-5
+     - Leakage bench measures metastable cells
+     - An operating point with no initial state leaves each cell at
+       q = qb (0.73 V at 1.62 V). Each draws 6.9 uA, about 1.9 mA for 272
+       cells against the 1 uA limit.
+     - medium
+     - The current is averaged only after every cell is written or set
+       with ``.ic``. The figure fails unless every storage node is within
+       10% of a rail.
+     - The ``access`` bench and the tests of the leakage-state check.
+     - open, for the whole-macro step
+   * - DR-6
+     - Tapless cells fail DRC and LVS on their own
+     - Without taps, Magic extracts a floating nwell and nfet bodies on an
+       untied substrate. netgen cannot match the bulks, and full DRC
+       reports missing taps.
+     - medium
+     - The bitcell's wells are tapped inside the cell, with edge taps
+       shared with the mirrored neighbour. Demo cells will carry their own
+       taps in the same way.
+     - ``signoff run`` on the bitcell, which judges its DRC and LVS.
+     - handled by the bitcell
+   * - DR-7
+     - ``trunk_cut_dropped`` passes LVS as first written
+     - Every router via has two cuts. Dropping one leaves trunk and branch
+       joined, and netgen passes. Making the router raise instead crashes
+       the build, which is no catch.
+     - medium
+     - The patch leaves out a whole two-cut trunk via after the router's
+       checks, in a demo cell where that branch is a device terminal's only
+       connection.
+     - The ``trunk_cut_dropped`` fault entry on the trunk-and-branch demo
+       cell.
+     - open, for the router step
+   * - DR-8
+     - Guard-ring count compared with the generator's own record
+     - A patch that drops the ring call also drops the record, so zero
+       expected taps match zero drawn. Otherwise the fault is caught by a
+       missing input or by LVS, for the wrong reason.
+     - medium
+     - The expected counts are a committed file derived by hand from the
+       footprint and the rule pitches. A missing ring, a gap, a missing
+       layer or fewer contacts fail.
+     - The tests of the guard-ring check and the ``guard_ring_deleted``
+       fault entry.
+     - open, for the sense amplifier step
+   * - DR-9
+     - First sense-amplifier pair misses its offset budget
+     - A 0.5/0.3 finger has a threshold sigma near 20.5 mV. Two per half
+       give a 3-sigma pair offset of 62 mV before the latch, against a
+       budget below 50 mV.
+     - medium
+     - Two 1.0/0.3 fingers per half, drawn ABBA with dummies, for about
+       34 mV. The budget is 45 mV with the latch and the error of a 40-run
+       sigma.
+     - The ``offset`` bench on the extracted sense amplifier.
+     - open, for the sense amplifier step
+   * - DR-10
+     - Liberty comparison covers clock-to-out only
+     - If the command's models checks cannot serve the macro, setup, hold,
+       pin capacitance and leakage in the Liberty go unchecked.
+     - low
+     - The project's own comparison checks each of them at one point
+       against an independent ngspice run.
+     - The tests of the Liberty comparison.
+     - open, for the views step
+   * - DR-11
+     - Smaller corrections
+     - The bitline load is nearer 25 fF to 30 fF with the periphery wire.
+       The slow-cold crossing lacked clock_to_out, though pfets are weaker
+       at -40 C and 1.62 V. The installed ngspice starts several threads.
+     - low
+     - The load counts the periphery wire. The slow-cold crossing includes
+       clock_to_out. Every run sets one thread.
+     - The corner crossing runs and the ``[spice] init`` lines.
+     - open, for the whole-macro step
+   * - R2-1
+     - Sense enable has 13 ps to 24 ps of margin at ff
+     - A 60 ps to 80 ps split at ss with a 118 ps replica needs D of
+       -58 ps to -38 ps. Scaled to ff, 1.98 V, -40 C, that leaves
+       0.38 x 118 - 0.55 x 58 = 13 ps (24 ps at best). A 3% random
+       difference on the 0.5 ns decoder path is 15 ps and loses the split.
+       No row sees it, because the access and pattern benches have no
+       mismatch and the all-corner row subtracts only the amplifier offset.
+     - high
+     - Set the split for margin at every corner with mismatch in the
+       replica and cell paths, and add a Monte Carlo row for it. Then make
+       the planted replica fault severe enough to fail. The design is never
+       weakened to catch it.
+     - A Monte Carlo timing row at every corner.
+     - open, for the replica timing step
+   * - R2-2
+     - Trimmed pattern test misses a decoder fault
+     - Only columns 0 and 15 are kept. There the checkerboard depends only
+       on address parity, and marching ones leaves both columns at 0 for
+       words 1 to 14. A fault where addresses 2 and 4 select one row passes
+       with zero bit errors, and LVS passes if the schematic shares it.
+     - medium
+     - At one corner, two passes are added to the trimmed test. The first
+       writes address bits 0 and 1 into the two columns and the second
+       bits 2 and 3. All 16 words are read after each pass.
+     - The ``pattern`` bench.
+     - open, for the whole-macro step
+
+Second review
+-------------
+
+Cases R2-1 and R2-2 came from a second review, which read the architecture
+and its specification without simulation. Each will be run with the
+shortest simulation that would show it, once its block exists.

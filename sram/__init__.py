@@ -1,0 +1,1 @@
+"""The sram16x16 macro: sizing, cell generators and floorplan."""

@@ -1,0 +1,81 @@
+"""Batch Magic runner tests."""
+
+import pytest
+
+from alkali_lattice.geometry import ORIENTATIONS, Rect, Transform
+from alkali_lattice.layout import LayoutCell
+from alkali_lattice.magic import MagicError, run_magic
+
+
+
+def test_missing_magic_binary_fails(tmp_path):
+    script = tmp_path / "any.tcl"
+    script.write_text("puts hello\n")
+    with pytest.raises(MagicError, match="not on PATH"):
+        run_magic(script, magic="nokit-magic-binary")
+
+
+def test_missing_script_fails(tmp_path):
+    with pytest.raises(MagicError, match="does not exist"):
+        run_magic(tmp_path / "absent.tcl")
+
+
+def test_missing_pdk_root_fails(tmp_path, monkeypatch):
+    script = tmp_path / "any.tcl"
+    script.write_text("puts hello\n")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(MagicError, match="PDK_ROOT"):
+        run_magic(script)
+
+
+def test_garbled_tcl_fails(tmp_path):
+    script = tmp_path / "garbled.tcl"
+    script.write_text("box 0um 0um 1um 1um\npaint {metal1\nnot_a_magic_command 3\n")
+    with pytest.raises(MagicError, match="garbled.tcl"):
+        run_magic(script)
+
+
+def test_unknown_command_fails(tmp_path):
+    script = tmp_path / "unknown.tcl"
+    script.write_text("load scratch\nnot_a_magic_command 3\n")
+    with pytest.raises(MagicError, match="not_a_magic_command"):
+        run_magic(script)
+
+
+def test_orientations_match_magic(tmp_path):
+    # place an L-shaped child in every orientation and read Magic's bounding boxes back
+    child = LayoutCell("child_l")
+    child.add_rect("metal1", Rect(0, 0, 1000, 200))
+    child.add_rect("metal1", Rect(0, 0, 200, 600))
+    lines = []
+    for orientation in ORIENTATIONS:
+        parent = LayoutCell(f"parent_{orientation.lower()}")
+        transform = Transform(orientation, 2000, 1000)
+        parent.place(child, transform, "placed")
+        lines.append(parent.magic_tcl())
+        lines.append(f'puts "BOX {orientation} [lrange [box values] 0 3]"\n')
+    lines.insert(0, "")
+    script = tmp_path / "orient.tcl"
+    script.write_text("".join(lines))
+    output = run_magic(script)
+    boxes = {}
+    for line in output.splitlines():
+        if line.startswith("BOX "):
+            _, orientation, *values = line.split()
+            # Magic reports internal units of 5 nm
+            boxes[orientation] = Rect(*(int(v) * 5 for v in values))
+    for orientation in ORIENTATIONS:
+        expected = Transform(orientation, 2000, 1000).rect(Rect(0, 0, 1000, 600))
+        assert boxes[orientation] == expected, orientation
+
+
+def test_cell_writes_gds(tmp_path):
+    cell = LayoutCell("small")
+    cell.add_rect("metal1", Rect(0, 0, 1000, 300))
+    cell.add_port("a", "metal1", Rect(0, 0, 300, 300))
+    gds = tmp_path / "small.gds"
+    script = tmp_path / "small.tcl"
+    script.write_text(cell.magic_tcl(gds_path=str(gds), mag_dir=str(tmp_path)))
+    run_magic(script)
+    assert gds.stat().st_size > 200
+    assert (tmp_path / "small.mag").is_file()

@@ -1,0 +1,73 @@
+# alkali-lattice
+
+alkali-lattice is a Python library of layout primitives for the SKY130 process that writes Magic Tcl, and `sram16x16`, a 16-word by 16-bit synchronous single-port SRAM built with it from `nfet_01v8` and `pfet_01v8` devices. The macro is meant for a microcontroller's scratch memory and must keep working from 1.62 V to 1.98 V at the tt, ss and ff corners after RC extraction. Every device is drawn by the library, and no kit cell or kit macro is used.
+
+The project is being built in the order that the architecture sets out. The 6T bitcell, the core of the layout library and the MOS stack primitive are in place and pass DRC and LVS. The rest of the macro is still open (see Sign-off status).
+
+## Set-up
+
+You need the sky130A kit under `$PDK_ROOT`, Magic, netgen, xschem, KLayout, ngspice and `signoff` on your `PATH`, and Python 3.10 or newer. Install the package and its test tools once with `python3 -m pip install -e ".[test]"`. Then two commands cover the work:
+
+```
+make         # build every layout and netlist, and print where the views are
+make test    # build, run the unit tests and the whole sign-off
+```
+
+`make test` prints the wall time of each step, the sign-off verdict and the list of open items in `signoff/pending`. CI runs `.ci/run`, which installs what it needs and then calls `make test`.
+
+If you work beside a checkout of the shared files, `make lock` copies the locked specification into `signoff/`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it. It judges DRC (the kit's KLayout deck and Magic's full rules), LVS with netgen, RC extraction and the specification's rows over corners and mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+The configuration is `signoff/sram16x16.toml`. It includes `signoff/sram16x16.limits.toml`, a copy of the locked specification, which must never be edited here.
+
+## Bitcell
+
+![bitcell_6t layout](doc/bitcell_6t.png)
+
+`bitcell_6t` is a conventional 6T cell drawn under the kit's ordinary logic rules, without the SRAM core-area marker or any relaxed rule. The word line runs across the bottom in poly and met2, the bitlines run up on met1, and vdd runs up on met1 in the middle. The cross-coupling uses li1 for one storage node and met2 for the other.
+
+| Device | W / L (um) |
+|---|---|
+| access (2) | 0.42 / 0.15 |
+| pull-down (2) | 0.84 / 0.15 |
+| pull-up (2) | 0.42 / 0.15 |
+
+| Port | Layer | Function |
+|---|---|---|
+| bl | met1 | bitline |
+| blb | met1 | complement bitline |
+| wl | met2 | word line |
+| vdd | met1 | supply |
+| vss | met2 | ground |
+
+The cell taps its own wells, so it passes DRC and LVS on its own. The p and n taps and the vss rail sit on the top edge of the pitch and the bitline contacts on the bottom edge, so a row mirrored about either edge lays the same tap or contact over this one and shares it. The word-line poly contact sits on the right edge and is shared in the same way by the mirrored column.
+
+The abutment pitch is 5.100 um by 1.650 um (8.415 um2), as printed by `make`. The area that `signoff run signoff/sram16x16.toml` measured on 2026-12-25 (`bitcell_6t.area_um2`) is 11.653 um2. That figure is the bounding box of everything drawn, including the halves of the shared taps and contacts that reach past the pitch. A 2 by 2 tile of mirrored cells was run once through Magic's full DRC while the cell was drawn and showed no error. The array itself is signed off with the array tiler.
+
+The picture is made by `make png`, which runs `scripts/render_layout.py` in KLayout.
+
+## Layout library
+
+| Module | Role |
+|---|---|
+| `alkali_lattice/tech.py` | SKY130 rule values, each named by its rule in the kit's periphery rules, and the Magic layer names |
+| `alkali_lattice/geometry.py` | rectangles in integer nanometres on the 5 nm grid, points and the eight orientations |
+| `alkali_lattice/layout.py` | `LayoutCell` with shapes, labels, ports in a stated order, placed instances and the Magic Tcl writer |
+| `alkali_lattice/contacts.py` | contacts and vias at the sizes that Magic draws them |
+| `alkali_lattice/magic.py` | runs Magic in batch on a Tcl file and fails with a clear message on any error |
+| `alkali_lattice/primitives/mos.py` | a MOS device or stack of parallel or series fingers with diffusion contacts, gate access up to met1 and an optional body tap |
+
+Geometry is kept in nanometres. A shape off the 5 nm grid, a shape with no area, an unknown layer or a rule missing from the tech table raises an error. Orientations follow the usual names (R0, R90, R180, R270, MX, MY, MXR90, MYR90), with R90 turning counter-clockwise, and the Tcl writer maps them to Magic's own.
+
+The demonstration cell `mos_stack_demo` (a tapped two-finger nfet) is signed off with the bitcell.
+
+## Sign-off status
+
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell and the MOS stack demonstration cell pass DRC, LVS and extraction. The rows of the specification have no bench yet, and the macro, the periphery, the router, the views and the planted faults are not built. Each of these is a row of `signoff/pending`.
+
+## Documents
+
+- `doc/design_review.rst` lists the findings against the architecture and how each is covered.
