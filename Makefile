@@ -7,10 +7,12 @@ STEP = scripts/step.sh
 SIGNOFF_CONFIG = signoff/sram16x16.toml
 
 # Cells with a layout generator and a schematic
-CELLS = bitcell_6t mos_stack_demo
+CELLS = bitcell_6t mos_stack_demo mos_series_demo
 GENERATOR_bitcell_6t = sram.bitcell
 GENERATOR_mos_stack_demo = sram.demo_cells
 ARGUMENTS_mos_stack_demo = --cell mos_stack_demo --tcl-only
+GENERATOR_mos_series_demo = sram.demo_cells
+ARGUMENTS_mos_series_demo = --cell mos_series_demo --tcl-only
 
 LIBRARY = $(wildcard alkali_lattice/*.py alkali_lattice/primitives/*.py)
 GDS = $(CELLS:%=build/gds/%.gds)
@@ -37,12 +39,14 @@ build/tcl/%.tcl: $$(subst .,/,$$(GENERATOR_$$*)).py $(LIBRARY)
 
 # paint it in Magic and write GDS
 build/gds/%.gds: build/tcl/%.tcl
+	@rm -f $@
 	$(PYTHON) -m alkali_lattice.magic $<
 	@test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
 
 # netlist the schematic for LVS; xschem needs a .xschem folder in HOME
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
+	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no .subckt $* into $@"; exit 1; }

@@ -143,7 +143,7 @@ class LayoutCell:
 
     def magic_tcl(self, gds_path: str | None = None, mag_dir: str | None = None) -> str:
         """Return a Tcl script that paints this cell and its subcells, saves them and writes GDS."""
-        lines = ["drc off", "snap internal"]
+        lines = ["drc off"]
         # Save from inside mag_dir, because "save PATH" renames the cell to the whole path.
         if mag_dir:
             lines.append(f"cd {mag_dir}")

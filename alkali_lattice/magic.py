@@ -2,13 +2,24 @@
 
 from __future__ import annotations
 
+import argparse
 import os
+import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 DONE_MARK = "alkali-lattice: magic done"
 ERROR_MARK = "alkali-lattice: magic error:"
+
+
+# Magic reports most command errors (an unknown layer, a file it cannot write) on
+# stderr without raising a Tcl error, so every stderr line fails the run unless it
+# is one of these known notices.
+BENIGN_STDERR = [
+    re.compile(r"^WARNING: RLIMIT_NOFILE is above 1024"),
+]
 
 
 class MagicError(RuntimeError):
@@ -60,6 +71,11 @@ def run_magic(script: Path, workdir: Path | None = None, magic: str = "magic",
     for line in output.splitlines():
         if line.startswith(ERROR_MARK):
             raise MagicError(f"Magic failed on {script.name}: {line[len(ERROR_MARK):].strip()}")
+    complaints = [line for line in result.stderr.splitlines()
+                  if line.strip() and not any(pattern.search(line) for pattern in BENIGN_STDERR)]
+    if complaints:
+        shown = "\n".join(complaints[:5])
+        raise MagicError(f"Magic reported errors on {script.name}:\n{shown}")
     if DONE_MARK not in output:
         tail = "\n".join(output.splitlines()[-5:])
         raise MagicError(f"Magic stopped before the end of {script.name}:\n{tail}")
@@ -69,9 +85,6 @@ def run_magic(script: Path, workdir: Path | None = None, magic: str = "magic",
 
 
 def main(argv=None) -> int:
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(description="Run Magic in batch on a Tcl script.")
     parser.add_argument("script", type=Path)
     args = parser.parse_args(argv)

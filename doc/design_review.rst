@@ -7,9 +7,11 @@ DR-11 follow the numbering of the design review, and R2-1 and R2-2 are the
 two cases of a second review. For each finding you can see the failing
 case, the fix and the test or run that covers it. Where that test belongs
 to a later part of the work, the status names the step from the
-architecture, Order of work. At present the bitcell layout, its schematic,
-the sign-off configuration and CI exist. Only DR-6 is handled now, and
-every other row is open. No fix changes a limit of the specification.
+architecture, Order of work. At present the bitcell, its schematic, the core of the layout
+library with the MOS stack, the sign-off configuration and CI exist.
+Only DR-6 is handled now, and every other row is open. The open cases
+R2-1 and R2-2 are also named in the reasons of their rows in
+``signoff/pending``. No fix changes a limit of the specification.
 
 .. list-table::
    :header-rows: 1

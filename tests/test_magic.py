@@ -42,6 +42,21 @@ def test_unknown_command_fails(tmp_path):
         run_magic(script)
 
 
+def test_unknown_layer_in_script_fails(tmp_path):
+    script = tmp_path / "layer.tcl"
+    script.write_text("load scratch -silent\nbox 0um 0um 1um 1um\npaint nokit_layer\n")
+    with pytest.raises(MagicError, match="Unrecognized layer"):
+        run_magic(script)
+
+
+def test_unwritable_gds_fails(tmp_path):
+    script = tmp_path / "gds.tcl"
+    script.write_text(f"load scratch -silent\nbox 0um 0um 1um 1um\npaint metal1\n"
+                      f"gds write {tmp_path}/absent/scratch.gds\n")
+    with pytest.raises(MagicError, match="Cannot open"):
+        run_magic(script)
+
+
 def test_orientations_match_magic(tmp_path):
     # place an L-shaped child in every orientation and read Magic's bounding boxes back
     child = LayoutCell("child_l")

@@ -33,3 +33,64 @@ def test_terminals_lie_inside_the_cell(device):
     assert set(terminals) == {"G", "S", "D", "B"}
     for rects in terminals.values():
         assert all(box.contains(rect) for rect in rects)
+
+
+def _gate_edges(cell):
+    return sorted(shape.rect.x1 for shape in cell.shapes if shape.layer == "poly" and shape.rect.y1 < 0)
+
+
+def _diffusion_contacts(cell):
+    return [shape.rect for shape in cell.shapes if shape.layer in ("ndiffc", "pdiffc")]
+
+
+@pytest.mark.parametrize("tap", [False, True])
+def test_series_terminals_are_the_two_ends_and_the_gate(tap):
+    stack = MosStack("pfet", 420, 150, 3, tap=tap, series=True)
+    cell, terminals = stack.build()
+    expected = {"G", "S", "D", "B"} if tap else {"G", "S", "D"}
+    assert set(terminals) == expected
+    assert len(terminals["S"]) == len(terminals["D"]) == 1
+    assert terminals["S"][0].x2 < terminals["D"][0].x1
+    assert len(terminals["G"]) == 3
+    assert stack.diffusion_nets() == ["S", None, None, "D"]
+
+
+def test_series_contacts_only_the_end_regions():
+    cell, _ = MosStack("nfet", 420, 150, 3, series=True).build()
+    gates = _gate_edges(cell)
+    contacts = _diffusion_contacts(cell)
+    assert len(contacts) == 2
+    assert contacts[0].x2 <= gates[0]
+    assert contacts[1].x1 >= gates[-1] + 150
+    assert len(_diffusion_contacts(MosStack("nfet", 420, 150, 3).build()[0])) == 4
+
+
+def test_series_gates_sit_closer_than_parallel_ones():
+    series = _gate_edges(MosStack("nfet", 420, 150, 3, series=True).build()[0])
+    parallel = _gate_edges(MosStack("nfet", 420, 150, 3).build()[0])
+    assert series[1] - series[0] < parallel[1] - parallel[0]
+    assert series[1] - series[0] == 150 + 210
+
+
+def test_series_cell_name_differs():
+    parallel = MosStack("pfet", 420, 150, 3, tap=True)
+    series = MosStack("pfet", 420, 150, 3, tap=True, series=True)
+    assert series.cell_name != parallel.cell_name
+    with pytest.raises(ValueError, match="series"):
+        MosStack("nfet", 420, 150, series=1)
+
+
+def test_parallel_stack_geometry_is_unchanged():
+    cell, terminals = MosStack("nfet", 840, 150, 2, tap=True).build()
+    corners = {net: [(rect.x1, rect.y1, rect.x2, rect.y2) for rect in rects]
+               for net, rects in terminals.items()}
+    assert corners == {
+        "G": [(225, 1255, 455, 1485), (655, 1255, 885, 1485)],
+        "S": [(10, -275, 240, 745), (870, -275, 1100, 745)],
+        "D": [(440, 95, 670, 1115)],
+        "B": [(1470, -275, 1700, 1115)],
+    }
+    assert _gate_edges(cell) == [265, 695]
+    assert len(_diffusion_contacts(cell)) == 3 * 2
+    box = cell.bbox()
+    assert (box.x1, box.y1, box.x2, box.y2) == (0, -275, 1790, 1485)

@@ -112,6 +112,7 @@ class MosStack:
 
         # place gates and diffusion regions along x
         end = max(rule("poly.7"), rule("licon.11") + cut + rule("licon.5a"))
+        # Series gates need only the poly spacing, because poly.7 counts the next gate as overhang.
         if self.series:
             between = rule("poly.2")
         else:

@@ -62,11 +62,11 @@ The picture is made by `make png`, which runs `scripts/render_layout.py` in KLay
 
 Geometry is kept in nanometres. A shape off the 5 nm grid, a shape with no area, an unknown layer or a rule missing from the tech table raises an error. Orientations follow the usual names (R0, R90, R180, R270, MX, MY, MXR90, MYR90), with R90 turning counter-clockwise, and the Tcl writer maps them to Magic's own.
 
-The demonstration cell `mos_stack_demo` (a tapped two-finger nfet) is signed off with the bitcell.
+The demonstration cells `mos_stack_demo` (a tapped nfet of two parallel fingers) and `mos_series_demo` (a tapped pfet of three series fingers) are signed off with the bitcell.
 
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell and the MOS stack demonstration cell pass DRC, LVS and extraction. The rows of the specification have no bench yet, and the macro, the periphery, the router, the views and the planted faults are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell and the two MOS stack demonstration cells pass DRC, LVS and extraction. The rows of the specification have no bench yet, and the macro, the periphery, the router, the views and the planted faults are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 
