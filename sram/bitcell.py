@@ -12,6 +12,8 @@ from alkali_lattice.contacts import VIA1_DRAWN, li_to_met2, licon as _licon, mco
 from alkali_lattice.tech import rule
 
 CELL_NAME = "bitcell_6t"
+RAIL_WIDTH = 340
+LABEL_SIZE = 140
 
 
 @dataclass(frozen=True)
@@ -40,7 +42,8 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     half_cut = cut // 2
     li_end = rule("li.5")
 
-    # columns, left to right
+    # columns, left to right; the diff stays this far inside each side so that the
+    # word-line contact shared on the side keeps licon.14 and li.3 clear of it
     edge = 300
     left_n = edge                                           # left diff, outer edge
     pg_l_x2 = left_n + sizes.access_w
@@ -71,17 +74,19 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     # rows, bottom to top; the bitline contacts sit on y = 0 and the taps on y = height
     bl_y = 0
     diff_bottom = bl_y - half_cut - rule("licon.5a")
-    wl_y1 = bl_y + half_cut + 55
+    wl_y1 = bl_y + half_cut + rule("licon.11")
     wl_y2 = wl_y1 + sizes.access_l
     pdiff_y1 = wl_y2 + rule("poly.4")
     node_y = pdiff_y1 + rule("licon.5a") + half_cut          # storage-node contacts
-    gate_y1 = node_y + half_cut + rule("li.3") + half_cut + 10
+    # the gate contacts' li must clear the storage-node li below them
+    gate_y1 = node_y + half_cut + rule("li.3") + half_cut - sizes.pulldown_l // 2
+    gate_y1 += -gate_y1 % 5
     gate_y2 = gate_y1 + sizes.pulldown_l
     gate_y = (gate_y1 + gate_y2) // 2
     supply_y = gate_y2 + rule("licon.11") + half_cut        # vdd and vss contacts on diff
     diff_top = supply_y + half_cut + rule("licon.5a")
-    jog_y = (wl_y2 + gate_y1) // 2
-    jog_y -= jog_y % 5
+    # the pull-down's full width must overhang its gate by poly.7
+    jog_y = gate_y1 - rule("poly.7")
     tap_y1 = diff_top + rule("difftap.3")
     tap_y = tap_y1 + rule("licon.5a") + half_cut
     height = tap_y
@@ -97,9 +102,13 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     cell.add_rect("pdiff", Rect(pu_r_x1, pdiff_y1, pu_r_x2, diff_top))
     cell.add_rect("nwell", Rect(nwell_x1, 0, nwell_x2, tap_y + half_cut + rule("licon.5a") + rule("difftap.10")))
 
-    # word line poly, run to both edges so that the row joins up
+    # word line poly, run to both edges so that the row joins up; its contact pad keeps
+    # half the poly spacing to the edge, where the mirrored row's pad lies
     wl_pad_x = width
-    wl_pad = Rect(wl_pad_x - half_cut - rule("licon.8a"), 105, wl_pad_x + half_cut + rule("licon.8a"), 375)
+    wl_pad_y1 = bl_y + rule("poly.2") // 2
+    wl_contact_y = wl_pad_y1 + rule("licon.8") + half_cut
+    wl_pad = Rect(wl_pad_x - half_cut - rule("licon.8a"), wl_pad_y1,
+                  wl_pad_x + half_cut + rule("licon.8a"), wl_contact_y + half_cut + rule("licon.8"))
     cell.add_rect("poly", Rect(0, wl_y1, width, wl_y2))
     cell.add_rect("poly", wl_pad)
 
@@ -134,7 +143,7 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     _licon(cell, "pdiffc", pu_r_x, supply_y)
     _licon(cell, "polycont", gate_l_pad_x, gate_y)
     _licon(cell, "polycont", gate_r_pad_x, gate_y)
-    _licon(cell, "polycont", wl_pad_x, (105 + 375) // 2)
+    _licon(cell, "polycont", wl_pad_x, wl_contact_y)
 
     # taps on the top edge, shared with the mirrored row above
     tap_y2 = tap_y + half_cut + rule("licon.5a")
@@ -154,7 +163,7 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     cell.add_rect("locali", Rect(pg_l_x - half_cut - li_end, node_y1, gate_r_pad_x + half_cut, node_y2))
     cell.add_rect("locali", Rect(gate_r_pad_x - half_cut, node_y1, gate_r_pad_x + half_cut, gate_y + half_cut + li_end))
     # qb: right drains, with a riser to the cross-couple via
-    qb_riser_x = pu_r_x + 350
+    qb_riser_x = pu_r_x + cut + rule("li.3")
     cell.add_rect("locali", Rect(pu_r_x - half_cut - li_end, node_y1, pg_r_x + half_cut + li_end, node_y2))
     cell.add_rect("locali", Rect(qb_riser_x - half_cut, node_y1, qb_riser_x + half_cut, gate_y + half_cut + li_end))
     cell.add_rect("locali", Rect(gate_l_pad_x - half_cut - li_end, gate_y - half_cut,
@@ -167,15 +176,17 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
         cell.add_rect("locali", Rect(x - half_cut, supply_y - half_cut - li_end, x + half_cut, tap_y + half_cut))
     cell.add_rect("locali", Rect(pu_l_x - half_cut, tap_y - half_cut, pu_r_x + half_cut, tap_y + half_cut))
     # word line contact
-    cell.add_rect("locali", Rect(wl_pad_x - half_cut - li_end, 155, wl_pad_x + half_cut + li_end, 325))
+    cell.add_rect("locali", Rect(wl_pad_x - half_cut - li_end, wl_contact_y - half_cut,
+                                 wl_pad_x + half_cut + li_end, wl_contact_y + half_cut))
 
     # metal: bitlines and vdd run up on met1, the word line, qb and vss run across on met2
+    label_y = height // 2 - height // 2 % 5
     bl_strip_y1 = bl_y - half_cut - rule("m1.5")
     for name, x in (("bl", pg_l_x), ("blb", pg_r_x)):
         _mcon(cell, x, bl_y)
         strip = Rect(x - m1_half, bl_strip_y1, x + m1_half, height)
         cell.add_rect("metal1", strip)
-        cell.add_port(name, "metal1", Rect(x - m1_half, height // 2 - 70, x + m1_half, height // 2 + 70))
+        cell.add_port(name, "metal1", Rect(x - m1_half, label_y - LABEL_SIZE // 2, x + m1_half, label_y + LABEL_SIZE // 2))
     _mcon(cell, ntap_x, tap_y)
     vdd_strip = Rect(ntap_x - m1_half, 0, ntap_x + m1_half, tap_y + half_cut + rule("m1.5"))
     cell.add_rect("metal1", vdd_strip)
@@ -187,7 +198,6 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     cell.add_rect("metal2", qb_bar)
 
     # word line rail and contact
-    wl_contact_y = (155 + 325) // 2
     wl_pad_m1 = li_to_met2(cell, wl_pad_x, wl_contact_y)[0]
     wl_rail = Rect(0, wl_pad_m1.y1, wl_pad_m1.x2, wl_pad_m1.y2)
     cell.add_rect("metal2", wl_rail)
@@ -195,13 +205,13 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     # vss rail, centred on the shared top edge
     for x in (vss_l_x, vss_r_x):
         li_to_met2(cell, x, tap_y, horizontal=False)
-    vss_rail = Rect(0, tap_y - 170, width, tap_y + 170)
+    vss_rail = Rect(0, tap_y - RAIL_WIDTH // 2, width, tap_y + RAIL_WIDTH // 2)
     cell.add_rect("metal2", vss_rail)
 
     # ports
-    cell.add_port("wl", "metal2", Rect(width // 2 - 70, wl_rail.y1, width // 2 + 70, wl_rail.y2))
-    cell.add_port("vdd", "metal1", Rect(vdd_strip.x1, height // 2 - 70, vdd_strip.x2, height // 2 + 70))
-    cell.add_port("vss", "metal2", Rect(width // 2 - 70, vss_rail.y1, width // 2 + 70, vss_rail.y2))
+    cell.add_port("wl", "metal2", Rect(width // 2 - LABEL_SIZE // 2, wl_rail.y1, width // 2 + LABEL_SIZE // 2, wl_rail.y2))
+    cell.add_port("vdd", "metal1", Rect(vdd_strip.x1, label_y - LABEL_SIZE // 2, vdd_strip.x2, label_y + LABEL_SIZE // 2))
+    cell.add_port("vss", "metal2", Rect(width // 2 - LABEL_SIZE // 2, vss_rail.y1, width // 2 + LABEL_SIZE // 2, vss_rail.y2))
     # bl and blb were labelled with their strips; put the ports in the schematic's order
     cell.ports = ["bl", "blb", "wl", "vdd", "vss"]
     return cell, BitcellFrame(width, height)

@@ -45,7 +45,7 @@ The configuration is `signoff/sram16x16.toml`. It includes `signoff/sram16x16.li
 
 The cell taps its own wells, so it passes DRC and LVS on its own. The p and n taps and the vss rail sit on the top edge of the pitch and the bitline contacts on the bottom edge, so a row mirrored about either edge lays the same tap or contact over this one and shares it. The word-line poly contact sits on the right edge and is shared in the same way by the mirrored column.
 
-The abutment pitch is 5.100 um by 1.650 um (8.415 um2), as printed by `make`. The area that `signoff run signoff/sram16x16.toml` measured on 2026-12-25 (`bitcell_6t.area_um2`) is 11.653 um2. That figure is the bounding box of everything drawn, including the halves of the shared taps and contacts that reach past the pitch. A 2 by 2 tile of mirrored cells was run once through Magic's full DRC while the cell was drawn and showed no error. The array itself is signed off with the array tiler.
+The abutment pitch is 5.100 um by 1.565 um (7.98 um2), as printed by `make`. The area that `signoff run signoff/sram16x16.toml` measured on 2026-12-25 (`bitcell_6t.area_um2`) is 11.204 um2. That figure is the bounding box of everything drawn, including the halves of the shared taps and contacts that reach past the pitch. While the cell was drawn, a flat tile of five cells, mirrored about each edge, was run once through Magic's full DRC and the kit's KLayout deck and showed no error. The array itself will be signed off with the array tiler.
 
 The picture is made by `make png`, which runs `scripts/render_layout.py` in KLayout.
 
