@@ -134,7 +134,7 @@ class LayoutCell:
                 f"child 0 0 parent {_um(t.dx)} {_um(t.dy)}"
             )
             lines.append(f"identify {inst.name}")
-        for index, label in enumerate(self.labels):
+        for label in self.labels:
             lines.append(f"box {_box(label.rect)}")
             lines.append(f"label {label.text} c {label.layer}")
             if label.text in self.ports:

@@ -6,9 +6,9 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from alkali_lattice.geometry import Rect, nm
+from alkali_lattice.contacts import VIA1_DRAWN, li_to_met2, licon, mcon
+from alkali_lattice.geometry import Rect
 from alkali_lattice.layout import LayoutCell
-from alkali_lattice.contacts import VIA1_DRAWN, li_to_met2, licon as _licon, mcon as _mcon
 from alkali_lattice.tech import rule
 
 CELL_NAME = "bitcell_6t"
@@ -100,6 +100,8 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     # pull-ups
     cell.add_rect("pdiff", Rect(pu_l_x1, pdiff_y1, pu_l_x2, diff_top))
     cell.add_rect("pdiff", Rect(pu_r_x1, pdiff_y1, pu_r_x2, diff_top))
+    # Start the nwell on the bottom edge, so that it merges with the mirrored row's well
+    # instead of sitting closer than nwell.2a to it.
     cell.add_rect("nwell", Rect(nwell_x1, 0, nwell_x2, tap_y + half_cut + rule("licon.5a") + rule("difftap.10")))
 
     # word line poly, run to both edges so that the row joins up; its contact pad keeps
@@ -131,28 +133,28 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     pu_l_x = (pu_l_x1 + pu_l_x2) // 2
     pu_r_x = (pu_r_x1 + pu_r_x2) // 2
     vss_l_x = min(pd_l_x2 - rule("licon.5c") - rule("licon.5a") - half_cut, pu_l_x1 - tap_clear - tap_half_w)
-    _licon(cell, "ndiffc", pg_l_x, bl_y)
-    _licon(cell, "ndiffc", pg_r_x, bl_y)
-    _licon(cell, "ndiffc", pg_l_x, node_y)
-    _licon(cell, "ndiffc", pg_r_x, node_y)
-    _licon(cell, "pdiffc", pu_l_x, node_y)
-    _licon(cell, "pdiffc", pu_r_x, node_y)
-    _licon(cell, "ndiffc", vss_l_x, supply_y)
-    _licon(cell, "ndiffc", vss_r_x, supply_y)
-    _licon(cell, "pdiffc", pu_l_x, supply_y)
-    _licon(cell, "pdiffc", pu_r_x, supply_y)
-    _licon(cell, "polycont", gate_l_pad_x, gate_y)
-    _licon(cell, "polycont", gate_r_pad_x, gate_y)
-    _licon(cell, "polycont", wl_pad_x, wl_contact_y)
+    licon(cell, "ndiffc", pg_l_x, bl_y)
+    licon(cell, "ndiffc", pg_r_x, bl_y)
+    licon(cell, "ndiffc", pg_l_x, node_y)
+    licon(cell, "ndiffc", pg_r_x, node_y)
+    licon(cell, "pdiffc", pu_l_x, node_y)
+    licon(cell, "pdiffc", pu_r_x, node_y)
+    licon(cell, "ndiffc", vss_l_x, supply_y)
+    licon(cell, "ndiffc", vss_r_x, supply_y)
+    licon(cell, "pdiffc", pu_l_x, supply_y)
+    licon(cell, "pdiffc", pu_r_x, supply_y)
+    licon(cell, "polycont", gate_l_pad_x, gate_y)
+    licon(cell, "polycont", gate_r_pad_x, gate_y)
+    licon(cell, "polycont", wl_pad_x, wl_contact_y)
 
     # taps on the top edge, shared with the mirrored row above
     tap_y2 = tap_y + half_cut + rule("licon.5a")
     ntap_x = gate_r_pad_x
     for x in (vss_l_x, vss_r_x):
         cell.add_rect("psubdiff", Rect(x - tap_half_w, tap_y1, x + tap_half_w, tap_y2))
-        _licon(cell, "psubdiffcont", x, tap_y)
+        licon(cell, "psubdiffcont", x, tap_y)
     cell.add_rect("nsubdiff", Rect(ntap_x - tap_half_w, tap_y1, ntap_x + tap_half_w, tap_y2))
-    _licon(cell, "nsubdiffcont", ntap_x, tap_y)
+    licon(cell, "nsubdiffcont", ntap_x, tap_y)
 
     # local interconnect
     # bitline contacts
@@ -183,11 +185,11 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     label_y = height // 2 - height // 2 % 5
     bl_strip_y1 = bl_y - half_cut - rule("m1.5")
     for name, x in (("bl", pg_l_x), ("blb", pg_r_x)):
-        _mcon(cell, x, bl_y)
+        mcon(cell, x, bl_y)
         strip = Rect(x - m1_half, bl_strip_y1, x + m1_half, height)
         cell.add_rect("metal1", strip)
         cell.add_port(name, "metal1", Rect(x - m1_half, label_y - LABEL_SIZE // 2, x + m1_half, label_y + LABEL_SIZE // 2))
-    _mcon(cell, ntap_x, tap_y)
+    mcon(cell, ntap_x, tap_y)
     vdd_strip = Rect(ntap_x - m1_half, 0, ntap_x + m1_half, tap_y + half_cut + rule("m1.5"))
     cell.add_rect("metal1", vdd_strip)
 
@@ -212,8 +214,6 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     cell.add_port("wl", "metal2", Rect(width // 2 - LABEL_SIZE // 2, wl_rail.y1, width // 2 + LABEL_SIZE // 2, wl_rail.y2))
     cell.add_port("vdd", "metal1", Rect(vdd_strip.x1, label_y - LABEL_SIZE // 2, vdd_strip.x2, label_y + LABEL_SIZE // 2))
     cell.add_port("vss", "metal2", Rect(width // 2 - LABEL_SIZE // 2, vss_rail.y1, width // 2 + LABEL_SIZE // 2, vss_rail.y2))
-    # bl and blb were labelled with their strips; put the ports in the schematic's order
-    cell.ports = ["bl", "blb", "wl", "vdd", "vss"]
     return cell, BitcellFrame(width, height)
 
 
