@@ -112,7 +112,8 @@ class MosStack:
 
         # place gates and diffusion regions along x
         end = max(rule("poly.7"), rule("licon.11") + cut + rule("licon.5a"))
-        # Series gates need only the poly spacing, because poly.7 counts the next gate as overhang.
+        # Series gates sit at poly.2 over uncontacted diffusion; Magic's full DRC and the
+        # KLayout deck both passed mos_series_demo drawn that way.
         if self.series:
             between = rule("poly.2")
         else:
