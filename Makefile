@@ -15,11 +15,13 @@ GENERATOR_mos_series_demo = sram.demo_cells
 ARGUMENTS_mos_series_demo = --cell mos_series_demo --tcl-only
 
 LIBRARY = $(wildcard alkali_lattice/*.py alkali_lattice/primitives/*.py)
+# the bitcell's sizes come from the sizing code and the sweep's choice
+SIZING = sram/sizing.py sram/bitcell_choice.json
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
-.PHONY: all layouts netlists test unit signoff lock png clean
+.PHONY: all layouts netlists test unit signoff lock png sizing bitcell-plots clean
 .SECONDEXPANSION:
 
 all: layouts netlists
@@ -33,7 +35,7 @@ layouts: $(GDS)
 netlists: $(NETLISTS)
 
 # generate the Magic Tcl of a cell
-build/tcl/%.tcl: $$(subst .,/,$$(GENERATOR_$$*)).py $(LIBRARY)
+build/tcl/%.tcl: $$(subst .,/,$$(GENERATOR_$$*)).py $(LIBRARY) $(SIZING)
 	@mkdir -p build/tcl build/gds build/mag
 	$(PYTHON) -m $(GENERATOR_$*) $(ARGUMENTS_$*) --tcl $@ --gds build/gds/$*.gds --mag-dir build/mag
 
@@ -67,6 +69,17 @@ signoff:
 # copy the locked files for a developer; CI works from the committed copies
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# sweep the bitcell sizes through the bench on the schematic, then write the
+# choice and the schematic's sizes; WORKERS=3 took 14 minutes on 6 cores, and
+# REUSE=1 reads back the candidates that an earlier sweep finished
+sizing:
+	$(PYTHON) -m sram.sizing --sweep --write --workers $(or $(WORKERS),1) $(if $(REUSE),--reuse) --table doc/bitcell_sweep.md
+
+# run the bitcell bench without mismatch at the three 1.62 V corners and plot it
+bitcell-plots: layouts netlists
+	signoff sim $(SIGNOFF_CONFIG) bitcell --samples 0 --out build/bitcell_nominal
+	$(PYTHON) scripts/plot_bitcell.py build/bitcell_nominal/spec/bitcell doc --label "(extracted, no mismatch)"
 
 png: build/gds/bitcell_6t.gds
 	klayout -zz -r scripts/render_layout.py -rd gds=$< -rd cell=bitcell_6t -rd png=doc/bitcell_6t.png

@@ -7,9 +7,10 @@ DR-11 follow the numbering of the design review, and R2-1 and R2-2 are the
 two cases of a second review. For each finding you can see the failing
 case, the fix and the test or run that covers it. Where that test belongs
 to a later part of the work, the status names the step from the
-architecture, Order of work. At present the bitcell, its schematic, the core of the layout
-library with the MOS stack, the sign-off configuration and CI exist.
-Only DR-6 is handled now, and every other row is open. The open cases
+architecture, Order of work. At present the bitcell with its sizing and its
+bench, the core of the layout library with the MOS stack, the sign-off
+configuration and CI exist. DR-1 and DR-6 are handled, DR-2 is handled for
+the bitcell, and every other row is open. The open cases
 R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
 
@@ -35,7 +36,12 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        fault is aimed at it. The cell is never weakened for the catch.
      - The ``bitcell`` bench at the three 1.62 V corners for both cells,
        and the ``pulldown_narrow`` fault entry.
-     - open, for the bitcell sizing step
+     - handled: the sizing sweep (``make sizing`` on 2026-12-25) ran the
+       ratio-1 cells beside the chosen one on the schematic. In
+       ``signoff run`` on 2026-12-25 the extracted ratio-1 cell gave 137,
+       157 and 108 mV at tt, ss and ff, which passes the 50 mV row and
+       fails ``read_snm_design`` (215 mV, from the sized cell's 247 mV less
+       a 30 mV guard), and the faults check caught ``pulldown_narrow``.
    * - DR-2
      - CI time budget does not fit
      - The first estimate came to 200 to 270 CPU minutes against 60
@@ -48,7 +54,12 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        trimmed array if CI does not fit.
      - The pattern test timed on the first extracted column under a
        two-core ``taskset``, and the wall time CI prints for every run.
-     - open, for the column step
+     - bitcell part handled: one deck prints every bitcell figure, the
+       ``[spice] init`` lines carry the kit's settings and one thread, and
+       the deck runs with KLU. In ``signoff run`` on 2026-12-25 under
+       ``taskset -c 0,1`` the 120 bitcell runs took 224 s and the fault's
+       120 runs 167 s. The pattern test's timing is open, for the column
+       step.
    * - DR-3
      - Replica timing misses ``replica_short`` or loses the split at ff
      - With k of 4 or more, a two-cell replica (62 ps against 96 ps at ss)

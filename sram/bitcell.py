@@ -7,25 +7,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from alkali_lattice.contacts import VIA1_DRAWN, li_to_met2, licon, mcon
-from alkali_lattice.geometry import Rect
+from alkali_lattice.geometry import GeometryError, Rect
 from alkali_lattice.layout import LayoutCell
 from alkali_lattice.tech import rule
+from sram.sizing import BitcellSizes, chosen_sizes
 
 CELL_NAME = "bitcell_6t"
 RAIL_WIDTH = 340
 LABEL_SIZE = 140
-
-
-@dataclass(frozen=True)
-class BitcellSizes:
-    """Device sizes in nm."""
-
-    access_w: int = 420
-    access_l: int = 150
-    pulldown_w: int = 840
-    pulldown_l: int = 150
-    pullup_w: int = 420
-    pullup_l: int = 150
 
 
 @dataclass(frozen=True)
@@ -36,7 +25,15 @@ class BitcellFrame:
     height: int
 
 
-def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, BitcellFrame]:
+def _middle(low: int, high: int) -> int:
+    """Centre of a span, rounded down onto the 5 nm grid."""
+    middle = (low + high) // 2
+    return middle - middle % 5
+
+
+def build_bitcell(sizes: BitcellSizes | None = None) -> tuple[LayoutCell, BitcellFrame]:
+    if sizes is None:
+        sizes = chosen_sizes()
     cell = LayoutCell(CELL_NAME)
     cut = rule("licon.1")
     half_cut = cut // 2
@@ -49,7 +46,23 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     pg_l_x2 = left_n + sizes.access_w
     pd_l_x2 = left_n + sizes.pulldown_w
     gate_l_pad_x = pd_l_x2 + rule("licon.14") + half_cut    # cross-couple contact of the left gates
+    # Keep each p tap's implant a full implant width clear of the pull-up's, or Magic
+    # bridges the two with a sliver narrower than psdm.2.
+    tap_half_w = half_cut + rule("licon.7")
+    tap_clear = rule("psdm.2") + 2 * rule("psdm.5a")
+    m1_half = half_cut + rule("m1.4")
+    via_pad_half = VIA1_DRAWN // 2
+    contact_room = rule("licon.5c") + rule("licon.5a") + half_cut
+    # The left vss tap and its via sit between bl and the pull-up. A narrow pull-down
+    # cannot reach far enough from bl, so its source contact stays on the diff and li
+    # runs along the tap row to the via, and the pull-up moves right to make room.
+    pg_l_x = _middle(left_n, pg_l_x2)
     pu_l_x1 = gate_l_pad_x + half_cut + rule("licon.9+psdm.5a")
+    vss_l_contact_x = pd_l_x2 - contact_room
+    vss_l_x = max(pg_l_x + m1_half + rule("m1.2") + via_pad_half,
+                  min(vss_l_contact_x, pu_l_x1 - tap_clear - tap_half_w))
+    vss_l_contact_x = min(vss_l_contact_x, vss_l_x)
+    pu_l_x1 = max(pu_l_x1, vss_l_x + tap_clear + tap_half_w)
     pu_l_x2 = pu_l_x1 + sizes.pullup_w
     gate_l_end = pu_l_x2 + rule("poly.8")
     gate_r_pad_x1 = gate_l_end + rule("poly.2")
@@ -58,17 +71,13 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     pu_r_x2 = pu_r_x1 + sizes.pullup_w
     nwell_x1 = pu_l_x1 - rule("difftap.8")
     nwell_x2 = pu_r_x2 + rule("difftap.8")
-    # Keep each p tap's implant a full implant width clear of the pull-up's, or Magic
-    # bridges the two with a sliver narrower than psdm.2.
-    tap_half_w = half_cut + rule("licon.7")
-    tap_clear = rule("psdm.2") + 2 * rule("psdm.5a")
-    m1_half = half_cut + rule("m1.4")
-    via_pad_half = VIA1_DRAWN // 2
     vss_r_x = pu_r_x2 + tap_clear + tap_half_w
     blb_x_min = vss_r_x + via_pad_half + rule("m1.2") + m1_half
     pd_r_x1 = max(nwell_x2 + rule("difftap.9"), blb_x_min + sizes.access_w // 2 - sizes.pulldown_w)
     pd_r_x2 = pd_r_x1 + sizes.pulldown_w
     pg_r_x1 = pd_r_x2 - sizes.access_w
+    # the right source contact moves onto a narrow pull-down in the same way
+    vss_r_contact_x = max(vss_r_x, pd_r_x1 + contact_room)
     width = pd_r_x2 + edge
 
     # rows, bottom to top; the bitline contacts sit on y = 0 and the taps on y = height
@@ -82,7 +91,7 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     gate_y1 = node_y + half_cut + rule("li.3") + half_cut - sizes.pulldown_l // 2
     gate_y1 += -gate_y1 % 5
     gate_y2 = gate_y1 + sizes.pulldown_l
-    gate_y = (gate_y1 + gate_y2) // 2
+    gate_y = _middle(gate_y1, gate_y2)
     supply_y = gate_y2 + rule("licon.11") + half_cut        # vdd and vss contacts on diff
     diff_top = supply_y + half_cut + rule("licon.5a")
     # the pull-down's full width must overhang its gate by poly.7
@@ -127,20 +136,29 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     cell.add_rect("poly", Rect(gate_r_pad_x - pad_half_w, gate_y - pad_half_h,
                                gate_r_pad_x + pad_half_w, gate_y + pad_half_h))
 
+    # A pull-up longer than the pull-down grows its gate down toward the storage-node
+    # contact, so the pitch holds up to the licon.11 clearance of that contact.
+    pullup_room = gate_y2 - (node_y + half_cut + rule("licon.11"))
+    if not sizes.pulldown_l <= sizes.pullup_l <= pullup_room:
+        raise GeometryError(f"{CELL_NAME}: a pull-up length of {sizes.pullup_l} nm is not drawn; it must lie "
+                            f"from the pull-down length {sizes.pulldown_l} nm to {pullup_room} nm")
+    if sizes.pullup_l > sizes.pulldown_l:
+        pullup_gate_y1 = gate_y2 - sizes.pullup_l
+        cell.add_rect("poly", Rect(gate_l_pad_x, pullup_gate_y1, gate_l_end, gate_y2))
+        cell.add_rect("poly", Rect(gate_r_pad_x, pullup_gate_y1, pu_r_x2 + endcap, gate_y2))
+
     # diffusion contacts
-    pg_l_x = (left_n + pg_l_x2) // 2
-    pg_r_x = (pg_r_x1 + pd_r_x2) // 2
-    pu_l_x = (pu_l_x1 + pu_l_x2) // 2
-    pu_r_x = (pu_r_x1 + pu_r_x2) // 2
-    vss_l_x = min(pd_l_x2 - rule("licon.5c") - rule("licon.5a") - half_cut, pu_l_x1 - tap_clear - tap_half_w)
+    pg_r_x = _middle(pg_r_x1, pd_r_x2)
+    pu_l_x = _middle(pu_l_x1, pu_l_x2)
+    pu_r_x = _middle(pu_r_x1, pu_r_x2)
     licon(cell, "ndiffc", pg_l_x, bl_y)
     licon(cell, "ndiffc", pg_r_x, bl_y)
     licon(cell, "ndiffc", pg_l_x, node_y)
     licon(cell, "ndiffc", pg_r_x, node_y)
     licon(cell, "pdiffc", pu_l_x, node_y)
     licon(cell, "pdiffc", pu_r_x, node_y)
-    licon(cell, "ndiffc", vss_l_x, supply_y)
-    licon(cell, "ndiffc", vss_r_x, supply_y)
+    licon(cell, "ndiffc", vss_l_contact_x, supply_y)
+    licon(cell, "ndiffc", vss_r_contact_x, supply_y)
     licon(cell, "pdiffc", pu_l_x, supply_y)
     licon(cell, "pdiffc", pu_r_x, supply_y)
     licon(cell, "polycont", gate_l_pad_x, gate_y)
@@ -171,8 +189,14 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     cell.add_rect("locali", Rect(gate_l_pad_x - half_cut - li_end, gate_y - half_cut,
                                  gate_l_pad_x + half_cut + li_end, gate_y + half_cut))
     # vss: source contacts to the taps
-    for x in (vss_l_x, vss_r_x):
-        cell.add_rect("locali", Rect(x - half_cut, supply_y - half_cut - li_end, x + half_cut, tap_y + half_cut + li_end))
+    for contact_x, x in ((vss_l_contact_x, vss_l_x), (vss_r_contact_x, vss_r_x)):
+        if contact_x == x:
+            cell.add_rect("locali", Rect(x - half_cut, supply_y - half_cut - li_end, x + half_cut, tap_y + half_cut + li_end))
+        else:
+            cell.add_rect("locali", Rect(contact_x - half_cut, supply_y - half_cut - li_end,
+                                         contact_x + half_cut, tap_y + half_cut))
+            cell.add_rect("locali", Rect(min(contact_x, x) - half_cut - li_end, tap_y - half_cut,
+                                         max(contact_x, x) + half_cut + li_end, tap_y + half_cut))
     # vdd: pull-up sources to the n tap
     for x in (pu_l_x, pu_r_x):
         cell.add_rect("locali", Rect(x - half_cut, supply_y - half_cut - li_end, x + half_cut, tap_y + half_cut))
@@ -182,7 +206,7 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
                                  wl_pad_x + half_cut + li_end, wl_contact_y + half_cut))
 
     # metal: bitlines and vdd run up on met1, the word line, qb and vss run across on met2
-    label_y = height // 2 - height // 2 % 5
+    label_y = _middle(0, height)
     bl_strip_y1 = bl_y - half_cut - rule("m1.5")
     for name, x in (("bl", pg_l_x), ("blb", pg_r_x)):
         mcon(cell, x, bl_y)
@@ -211,9 +235,10 @@ def build_bitcell(sizes: BitcellSizes = BitcellSizes()) -> tuple[LayoutCell, Bit
     cell.add_rect("metal2", vss_rail)
 
     # ports
-    cell.add_port("wl", "metal2", Rect(width // 2 - LABEL_SIZE // 2, wl_rail.y1, width // 2 + LABEL_SIZE // 2, wl_rail.y2))
+    label_x = _middle(0, width)
+    cell.add_port("wl", "metal2", Rect(label_x - LABEL_SIZE // 2, wl_rail.y1, label_x + LABEL_SIZE // 2, wl_rail.y2))
     cell.add_port("vdd", "metal1", Rect(vdd_strip.x1, label_y - LABEL_SIZE // 2, vdd_strip.x2, label_y + LABEL_SIZE // 2))
-    cell.add_port("vss", "metal2", Rect(width // 2 - LABEL_SIZE // 2, vss_rail.y1, width // 2 + LABEL_SIZE // 2, vss_rail.y2))
+    cell.add_port("vss", "metal2", Rect(label_x - LABEL_SIZE // 2, vss_rail.y1, label_x + LABEL_SIZE // 2, vss_rail.y2))
     return cell, BitcellFrame(width, height)
 
 

@@ -1,7 +1,12 @@
 """Bitcell generator tests."""
 
-from alkali_lattice.geometry import Rect
-from sram.bitcell import CELL_NAME, BitcellSizes, build_bitcell
+import dataclasses
+
+import pytest
+
+from alkali_lattice.geometry import GeometryError, Rect
+from sram.bitcell import CELL_NAME, build_bitcell
+from sram.sizing import STARTING_SIZES, chosen_sizes
 
 
 def _gates(cell, diff_layer):
@@ -14,11 +19,13 @@ def _gates(cell, diff_layer):
             if poly.overlaps(diff):
                 crossings.add(Rect(max(poly.x1, diff.x1), max(poly.y1, diff.y1),
                                    min(poly.x2, diff.x2), min(poly.y2, diff.y2)))
-    # merge pieces of one gate that lie on two diff rectangles of one strip
+    # merge the pieces of one gate, which touch or overlap, into one rectangle
     merged = []
-    for rect in sorted(crossings, key=lambda r: (r.y1, r.x1)):
-        if merged and merged[-1].y1 == rect.y1 and merged[-1].y2 == rect.y2 and merged[-1].x2 >= rect.x1:
-            merged[-1] = merged[-1].union(rect)
+    for rect in crossings:
+        for index, other in enumerate(merged):
+            if rect.x1 <= other.x2 and other.x1 <= rect.x2 and rect.y1 <= other.y2 and other.y1 <= rect.y2:
+                merged[index] = other.union(rect)
+                break
         else:
             merged.append(rect)
     # every gate here runs in x over a vertical strip
@@ -37,8 +44,8 @@ def test_every_port_is_labelled_on_metal():
     assert labelled == set(cell.ports)
 
 
-def test_drawn_gates_match_sizes():
-    sizes = BitcellSizes()
+@pytest.mark.parametrize("sizes", [STARTING_SIZES, chosen_sizes(), dataclasses.replace(STARTING_SIZES, pullup_l=250)])
+def test_drawn_gates_match_sizes(sizes):
     cell, _ = build_bitcell(sizes)
     assert _gates(cell, "ndiff") == sorted([(sizes.access_w, sizes.access_l)] * 2
                                             + [(sizes.pulldown_w, sizes.pulldown_l)] * 2)
@@ -46,9 +53,27 @@ def test_drawn_gates_match_sizes():
 
 
 def test_wider_pulldown_is_drawn():
-    sizes = BitcellSizes(pulldown_w=1000)
+    sizes = dataclasses.replace(STARTING_SIZES, pulldown_w=1000)
     cell, _ = build_bitcell(sizes)
     assert (1000, 150) in _gates(cell, "ndiff")
+
+
+def test_longer_pullup_keeps_the_pitch():
+    _, short = build_bitcell(STARTING_SIZES)
+    _, long = build_bitcell(dataclasses.replace(STARTING_SIZES, pullup_l=275))
+    assert (long.width, long.height) == (short.width, short.height)
+
+
+@pytest.mark.parametrize("length", [145, 280])
+def test_pullup_length_out_of_room_is_refused(length):
+    with pytest.raises(GeometryError, match="pull-up length"):
+        build_bitcell(dataclasses.replace(STARTING_SIZES, pullup_l=length))
+
+
+def test_default_cell_takes_the_chosen_sizes():
+    sizes = chosen_sizes()
+    cell, _ = build_bitcell()
+    assert _gates(cell, "pdiff") == [(sizes.pullup_w, sizes.pullup_l)] * 2
 
 
 def test_taps_sit_on_the_top_edge():

@@ -68,7 +68,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=Mpul
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +96,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 -300 0 1 {name=Mpur
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
