@@ -56,10 +56,10 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        two-core ``taskset``, and the wall time CI prints for every run.
      - bitcell part handled: one deck prints every bitcell figure, the
        ``[spice] init`` lines carry the kit's settings and one thread, and
-       the deck runs with KLU. In ``signoff run`` on 2026-12-25 under
-       ``taskset -c 0,1`` the 120 bitcell runs took 224 s and the fault's
-       120 runs 167 s. The pattern test's timing is open, for the column
-       step.
+       the deck runs with KLU. In ``.ci/run`` on a clean clone under
+       ``taskset -c 0,1`` on 2026-12-25 the 120 bitcell runs took 220 s,
+       the fault's 120 runs 177 s and the whole job 7 minutes. The pattern
+       test's timing is open, for the column step.
    * - DR-3
      - Replica timing misses ``replica_short`` or loses the split at ff
      - With k of 4 or more, a two-cell replica (62 ps against 96 ps at ss)

@@ -75,7 +75,7 @@ The demonstration cells `mos_stack_demo` (a tapped nfet of two parallel fingers)
 
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell and the two MOS stack demonstration cells pass DRC, LVS and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. On 2 cores they took 224 s and 167 s on 2026-12-25. The macro's rows have no bench yet, and the macro, the periphery, the router, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell and the two MOS stack demonstration cells pass DRC, LVS and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25 they took 220 s and 177 s, and the whole job 7 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 
