@@ -155,7 +155,7 @@ def write_schematic(sizes: BitcellSizes, path: Path = SCHEMATIC) -> None:
 
 
 def candidate_netlist(sizes: BitcellSizes) -> str:
-    """The bitcell's SPICE subcircuit as xschem writes it for LVS, without its m=1, at the given sizes."""
+    """The bitcell's SPICE subcircuit as xschem writes it for LVS, less the multiplier, at the given sizes."""
     def device(name, drain, gate, source, body, model, width, length):
         return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} "
                 f"L={length / 1000:g} W={width / 1000:g} nf=1")
