@@ -29,7 +29,7 @@ Rfqb fqb xdut.qb 1e18
 
 * At the bottom of the retention grid the cell runs on well under a femtoampere
 * at -40 C, so gmin and the parked sources sit far below that. The retention
-* voltage at ff moved by less than 0.1 mV from 1e-18 to 1e-20 S.
+* voltage of one ff sample moved by less than 0.1 mV from 1e-18 to 1e-20 S.
 .option gmin=1e-18
 
 .control

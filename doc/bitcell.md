@@ -12,7 +12,7 @@
 
 The access device is the smallest that the kit's `nfet_01v8` model accepts (0.42 um by 0.15 um), so the two ratios fix the other devices. The pull-down keeps the access length and sets the cell ratio by its width. A pull-up ratio of 1 or more widens the pull-up, and a ratio below 1 keeps the smallest width and lengthens it. `derive_sizes` applies these steps, snaps to the 5 nm grid and refuses any device below the model's floor.
 
-The layout grows a longer pull-up gate down toward its storage-node contact, where the cell has room up to 0.275 um before licon.11 binds, so the pitch stays 5.100 um by 1.565 um (7.98 um2). A narrower pull-down does not shrink the cell, because the vss tap and its via must stay clear of the bitline on one side and of the pull-up's implant on the other. The generator then keeps the source contact on the narrow diffusion and runs li1 along the tap row to the via. Every cell ratio from 1 to 1.75 gives 7.974 um2, against 7.981 um2 at a ratio of 2. These pairs of cell ratio and pull-up ratio were drawn and passed DRC and LVS through `signoff run --only drc,lvs`: 1, 1.25, 1.5 and 1.75 at 0.6, and 1 at 1.25, 1.25 at 1.25, 1.5 at 1, 2 at 0.8, 2 at 0.6 and 2 at 1.
+The layout grows a longer pull-up gate down toward its storage-node contact, where the cell has room up to 0.275 um before licon.11 binds, so the pitch stays 5.100 um by 1.565 um (7.98 um2). A narrower pull-down does not shrink the cell, because the vss tap and its via must stay clear of the bitline on one side and of the pull-up's implant on the other. The generator then keeps the source contact on the narrow diffusion and runs li1 along the tap row to the via. As the generator computes it, every cell ratio from 1 to 1.75 gives a pitch of 7.974 um2, against 7.981 um2 at a ratio of 2. These pairs of cell ratio and pull-up ratio were drawn and passed DRC and LVS through `signoff run --only drc,lvs`: 1, 1.25, 1.5 and 1.75 at 0.6, and 1 at 1.25, 1.25 at 1.25, 1.5 at 1, 2 at 0.8, 2 at 0.6 and 2 at 1.
 
 ## How the sizes were chosen
 
@@ -22,7 +22,7 @@ The table of the sweep is `doc/bitcell_sweep.md`, which the sweep writes. At equ
 
 ## Figures
 
-The Monte Carlo figures below are from `signoff run signoff/sram16x16.toml` on 2026-12-25 on the extracted cell (40 samples a corner, fixed seeds). The figures without mismatch are from `make bitcell-plots` on the same day.
+The Monte Carlo figures below are from `signoff sim signoff/sram16x16.toml bitcell` on 2026-12-25 on the extracted cell (40 samples a corner, fixed seeds). The mean minus 3 sigma and mean plus 3 sigma values are also those that `signoff run` reported in `.ci/run` on a clean clone the same day. The figures without mismatch are from `make bitcell-plots` on the same day.
 
 | Figure | tt, 25 C | ss, 125 C | ff, -40 C | Row and limit |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The planted fault `tests/faults/pulldown_narrow.patch` sets the pull-down to the
 
 The SNM is the side of the largest square in each lobe, found by turning both curves by 45 degrees, where the square's diagonal is the gap between the curves at one abscissa. The smaller lobe is reported. A weak cell in read can hold a third state between the two, which adds two crossings in the middle, and the data states' eyes are then the outer ones. The retention voltage is the lowest grid supply above which every hold SNM is positive, refined by extrapolating the SNM linearly toward the failing supply beneath it.
 
-The kit's HSPICE mode, which `signoff` and the architecture's `[spice] init` both set, makes ngspice solve every point of a DC sweep from scratch instead of from the previous point. A DC sweep therefore cannot follow one state of a latch, so the write trip is taken from a slow transient ramp instead. At tt on the schematic the ramp gave 605.1 mV, where a DC sweep run without that mode flipped the cell between 607.5 mV and 608.3 mV, so the ramp's lag is about 3 mV and errs low. The forced-node sweeps have a single solution at every point, so the mode does not change them, though at ff, -40 C and low supply an odd point lands off the curve. Such points are dropped, up to a tenth of the points between the rails, and a retention grid that still cannot be judged leaves only `drv_mv` out of that run. The grid runs on far below a femtoampere there, so the deck sets gmin to 1e-18 S and parks its forcing sources behind 1e18 Ohm. The retention voltage at ff moved by less than 0.1 mV from there to 1e-20 S.
+The kit's HSPICE mode, which `signoff` and the architecture's `[spice] init` both set, makes ngspice solve every point of a DC sweep from scratch instead of from the previous point. A DC sweep therefore cannot follow one state of a latch, so the write trip is taken from a slow transient ramp instead. At tt on the schematic the ramp gave 605.1 mV in the method checks' run below, where a DC sweep run by hand without that mode on 2026-12-25 flipped the cell between 607.5 mV and 608.3 mV, so the ramp's lag is about 3 mV and errs low. The forced-node sweeps have a single solution at every point, so the mode does not change them, though at ff, -40 C and low supply an odd point lands off the curve. Such points are dropped, up to a tenth of the points between the rails, and a retention grid that still cannot be judged leaves only `drv_mv` out of that run. The grid runs on far below a femtoampere there, so the deck sets gmin to 1e-18 S and parks its forcing sources behind 1e18 Ohm. In one ff sample rerun by hand on 2026-12-25, the retention voltage moved by less than 0.1 mV from there to 1e-20 S and 1e21 Ohm.
 
 ## Checks of the methods
 
