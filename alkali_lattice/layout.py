@@ -149,6 +149,10 @@ class LayoutCell:
             lines.append(f"cd {mag_dir}")
         for cell in self.subcells() + [self]:
             lines.append(f"# cell {cell.name}")
+            # Remove an earlier save first, because load would read it back with its old
+            # instances and "erase *" clears only paint.
+            if mag_dir:
+                lines.append(f"file delete -force {cell.name}.mag")
             lines.extend(cell._paint_tcl())
             if mag_dir:
                 lines.append(f"save {cell.name}")

@@ -94,3 +94,18 @@ def test_cell_writes_gds(tmp_path):
     run_magic(script)
     assert gds.stat().st_size > 200
     assert (tmp_path / "small.mag").is_file()
+
+
+def test_second_write_into_the_same_folder_replaces_the_cells(tmp_path):
+    # a parent saved once must not come back with its old instances on a rebuild
+    child = LayoutCell("child_again")
+    child.add_rect("metal1", Rect(0, 0, 1000, 200))
+    parent = LayoutCell("parent_again")
+    parent.place(child, Transform("R0", 0, 0), "placed")
+    (tmp_path / "mag").mkdir()
+    script = tmp_path / "again.tcl"
+    script.write_text(parent.magic_tcl(gds_path=str(tmp_path / "again.gds"), mag_dir=str(tmp_path / "mag")))
+    run_magic(script)
+    run_magic(script)
+    saved = (tmp_path / "mag" / "parent_again.mag").read_text()
+    assert saved.count("use child_again") == 1
