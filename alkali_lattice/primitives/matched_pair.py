@@ -1,0 +1,383 @@
+"""Matched transistor pairs."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..contacts import licon, mcon
+from ..geometry import GRID_NM, Rect
+from ..layout import LayoutCell
+from ..tech import rule
+from .mos import DEVICES, _DIFFUSION, _TAP, _check_size, _min_area_strip, _snap_down, _spread
+
+# name of a dummy gate in order()
+DUMMY = "dummy"
+
+
+@dataclass(frozen=True)
+class Gate:
+    """One gate: A, B or dummy, with the nets of the regions on its left and right."""
+
+    kind: str
+    left: str
+    right: str
+
+
+def _orient(devices: list[str], drain_first: bool) -> list[Gate]:
+    """Turn each finger to share the region before it if it can, else as the first finger was turned."""
+    gates: list[Gate] = []
+    for device in devices:
+        drain = f"D_{device}"
+        if gates and gates[-1].right in (drain, "S"):
+            left = gates[-1].right
+        else:
+            left = drain if drain_first else "S"
+        right = "S" if left == drain else drain
+        gates.append(Gate(device, left, right))
+    return gates
+
+
+def _shared(gates: list[Gate]) -> int:
+    return sum(before.right == after.left for before, after in zip(gates, gates[1:]))
+
+
+def _even_grow(short: int) -> int:
+    """Growth on each side, on the grid, that adds at least short in all."""
+    return -(-short // (2 * GRID_NM)) * GRID_NM
+
+
+@dataclass(frozen=True)
+class MatchedPair:
+    """Two matched devices of one type with a common source, sizes in nm (width per finger).
+
+    A = (D_A, G_A, S) and B = (D_B, G_B, S), each of `fingers` gates, run A B A B ... or, with
+    common_centroid, A B B A repeated fingers/2 times, with `dummies` dummy gates at each end.
+    Walking the gates left to right, two neighbours share the region between them when it can
+    carry one net for both, and the first finger is turned so that the most regions are shared.
+    Where two neighbours cannot share, as B then A in the interleaved order, the diffusion breaks
+    and a new strip starts at the diffusion spacing. The interleaved pair so comes out as one
+    strip D_A S D_B for each A B couple, and the common-centroid pair as the single strip
+    D_A S D_B S D_A ...
+
+    A dummy's gate is on the net DUMMY (the body, which holds it off) and both of its regions
+    carry the net of the region it shares with its neighbour. Without a tap, the level above
+    must tap the body within 15 um of every device, which Magic's full DRC checks (LU.2).
+    """
+
+    device: str
+    width: int
+    length: int
+    fingers: int
+    common_centroid: bool = False
+    dummies: int = 1
+    tap: bool = False
+
+    def __post_init__(self):
+        if self.device not in DEVICES:
+            known = " or ".join(DEVICES)
+            raise ValueError(f"unknown device type {self.device!r}, expected {known}")
+        _check_size(self.width, "channel width W", rule("difftap.2"), "difftap.2")
+        _check_size(self.length, "gate length L", rule("poly.1a"), "poly.1a")
+        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
+            raise ValueError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
+        if not isinstance(self.common_centroid, bool):
+            raise ValueError(f"common_centroid must be True or False, not {self.common_centroid!r}")
+        if self.common_centroid and self.fingers % 2:
+            raise ValueError(f"common_centroid needs an even number of fingers for A B B A, not {self.fingers}")
+        if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
+            raise ValueError(f"dummies must be a whole number of at least 0, not {self.dummies!r}")
+        if not isinstance(self.tap, bool):
+            raise ValueError(f"tap must be True or False, not {self.tap!r}")
+
+    @property
+    def model(self) -> str:
+        return DEVICES[self.device]
+
+    @property
+    def cell_name(self) -> str:
+        name = f"pair_{self.device}_w{self.width}_l{self.length}_f{self.fingers}_d{self.dummies}"
+        if self.common_centroid:
+            name += "_cc"
+        return name + "_tap" if self.tap else name
+
+    def order(self) -> list[str]:
+        """The gate sequence left to right, such as ["dummy", "A", "B", "B", "A", "dummy"]."""
+        if self.common_centroid:
+            devices = ["A", "B", "B", "A"] * (self.fingers // 2)
+        else:
+            devices = ["A", "B"] * self.fingers
+        return [DUMMY] * self.dummies + devices + [DUMMY] * self.dummies
+
+    def gates(self) -> list[Gate]:
+        """Every gate left to right with the nets on its two sides."""
+        devices = [kind for kind in self.order() if kind != DUMMY]
+
+        # turn the first finger to share the most regions
+        gates = max(_orient(devices, True), _orient(devices, False), key=_shared)
+
+        # Short each dummy to the end region beside it. Both end dummies then load the end
+        # regions' nets: D_A and D_B in the interleaved order, D_A twice with common_centroid.
+        left = [Gate(DUMMY, gates[0].left, gates[0].left)] * self.dummies
+        right = [Gate(DUMMY, gates[-1].right, gates[-1].right)] * self.dummies
+        return left + gates + right
+
+    def strips(self) -> list[list[Gate]]:
+        """The gates of each diffusion strip, left to right."""
+        strips: list[list[Gate]] = []
+        for gate in self.gates():
+            if strips and strips[-1][-1].right == gate.left:
+                strips[-1].append(gate)
+            else:
+                strips.append([gate])
+        return strips
+
+    def diffusion_nets(self) -> list[list[str]]:
+        """Net of each diffusion region, left to right, one list per strip."""
+        return [[strip[0].left] + [gate.right for gate in strip] for strip in self.strips()]
+
+    def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
+        """Draw the pair; return the cell and its met1 terminals by net, each net's joining bar first.
+
+        The terminals are D_A, D_B, S, G_A, G_B, DUMMY when there are dummies, and B with a tap.
+        A's gate and drain are wired above the diffusion and B's below, each the mirror of the
+        other: the interleaved pair turned by 180 degrees is itself with A and B exchanged.
+        S has a met1 bar on each side, joined through li1 columns; the one above is its terminal.
+        What is not mirrored is the common-centroid order itself, which puts A's gates at the
+        outside, makes A's gate bar the longer, and puts both end dummies on D_A.
+        """
+        cell = LayoutCell(name or self.cell_name)
+        diffusion_layer, contact_layer = _DIFFUSION[self.device]
+        cut = rule("licon.1")
+        half = cut // 2
+        strip = rule("ct.1") + 2 * rule("m1.4")
+        strip_half = strip // 2
+        strip_end = rule("ct.1") // 2 + rule("m1.5")
+        li_end = half + rule("li.5")
+        poly_pad_half = half + rule("licon.8")
+        poly_pad_end = half + rule("licon.8a")
+
+        # place gates and regions
+        end = max(rule("poly.7"), rule("licon.11") + cut + rule("licon.5a"))
+        between = 2 * rule("licon.11") + cut
+        gate_x: list[tuple[int, Gate]] = []
+        regions: list[tuple[int, str]] = []
+        diffusions: list[Rect] = []
+        x = 0
+        for gates in self.strips():
+            strip_x1 = x
+            regions.append((x + end - rule("licon.11") - half, gates[0].left))
+            x += end
+            for gate in gates:
+                gate_x.append((x, gate))
+                regions.append((x + self.length + rule("licon.11") + half, gate.right))
+                x += self.length + between
+            x += end - between
+            diffusions.append(Rect(strip_x1, 0, x, self.width))
+            x += rule("difftap.3")
+        diffusion_x2 = diffusions[-1].x2
+
+        # place the contact rows
+        enclosure = rule("licon.5c")
+        contact_y = _spread(enclosure, self.width - enclosure, cut, cut + rule("licon.2"))
+        li_y1 = contact_y[0] - half - rule("li.5")
+        li_y2 = contact_y[-1] + half + rule("li.5")
+        mcon_y = _spread(li_y1, li_y2, rule("ct.1"), rule("ct.1") + rule("ct.2"))
+        column_y1 = mcon_y[0] - rule("ct.1") // 2 - rule("m1.5")
+        column_y2 = mcon_y[-1] + rule("ct.1") // 2 + rule("m1.5")
+
+        # place the ring columns
+        tap_gap = max(rule("difftap.3"), 2 * rule("psdm.5a"))
+        tap_half = rule("licon.7") + half
+        ring_x = (-tap_gap - tap_half, diffusion_x2 + tap_gap + tap_half)
+
+        # place the dummy contacts
+        # Give each end's dummies one shared poly pad above and one below: separate pads, wider
+        # than a short gate, came closer than poly.2.
+        if self.device == "nfet":
+            contact_space = rule("licon.14")
+        else:
+            contact_space = rule("licon.9+psdm.5a")
+        dummy_contact = contact_space + half
+        dummy_pad = dummy_contact + half + rule("licon.8a")
+        dummy_ends = []
+        if self.dummies:
+            for group, outer_x in ((gate_x[:self.dummies], ring_x[0]), (gate_x[-self.dummies:], ring_x[1])):
+                centres = [x + _snap_down(self.length // 2) for x, _ in group]
+                pad = (min(group[0][0], centres[0] - poly_pad_half),
+                       max(group[-1][0] + self.length, centres[-1] + poly_pad_half))
+                dummy_ends.append(([x for x, _ in group], centres, pad, outer_x))
+
+        # place the gate bars
+        # Contact each bar over the drain regions between its device's first and last gates,
+        # which keeps its li1 pads clear of the source columns.
+        bars: dict[str, tuple[int, int, list[int]]] = {}
+        for device in ("A", "B"):
+            own = [(x, gate) for x, gate in gate_x if gate.kind == device]
+            first, last = own[0][0], own[-1][0] + self.length
+            drains = [rx for rx, net in regions if net != "S" and first < rx < last]
+            if not drains:
+                # With one finger each no drain lies between, so take the one beside the finger,
+                # A's on the left and B's on the right, which keeps the two point-mirrored.
+                if device == "A":
+                    drains = [rx for rx, net in regions if net == own[0][1].left and rx < first][-1:]
+                else:
+                    drains = [rx for rx, net in regions if net == own[-1][1].right and rx > last][:1]
+            bars[device] = (min(first, drains[0] - poly_pad_end), max(last, drains[-1] + poly_pad_end), drains)
+
+        # stack the bands outward
+        # Each band is placed by its centre's distance from the diffusion edge, the same above
+        # and below: drain bar, gate bar, source bar, then the ring.
+        reach = max(column_y2 - self.width, -column_y1)
+        drain_bar = reach + rule("m1.2") + strip_half
+        gate_bar = max(drain_bar + strip + rule("m1.2"),
+                       rule("poly.8") + rule("poly.2") + poly_pad_half,
+                       dummy_contact + cut + rule("li.3"))
+
+        # clear the dummy pads
+        # Raise the gate bars above the dummy pads where the two come within poly.2 along x,
+        # as with one finger each, whose bars reach over the end drains.
+        space = rule("poly.2")
+        if any(x1 < pad_x2 + space and pad_x1 < x2 + space
+               for x1, x2, _ in bars.values() for _, _, (pad_x1, pad_x2), _ in dummy_ends):
+            gate_bar = max(gate_bar, dummy_pad + space + poly_pad_half)
+
+        # stack the source bar and ring
+        source_bar = gate_bar + max(strip + rule("m1.2"), cut + rule("li.3"))
+        ring_bar = source_bar + strip + rule("m1.2")
+
+        # turn band centres into y
+        def band(centre: int, half_height: int, top: bool) -> tuple[int, int]:
+            if top:
+                return self.width + centre - half_height, self.width + centre + half_height
+            return -centre - half_height, -centre + half_height
+
+        # draw the diffusion strips
+        for rect in diffusions:
+            cell.add_rect(diffusion_layer, rect)
+
+        # draw gates to their bars
+        top_bar = band(gate_bar, poly_pad_half, True)
+        bottom_bar = band(gate_bar, poly_pad_half, False)
+        cap = rule("poly.8")
+        for x, gate in gate_x:
+            if gate.kind == "A":
+                cell.add_rect("poly", Rect(x, -cap, x + self.length, top_bar[0]))
+            elif gate.kind == "B":
+                cell.add_rect("poly", Rect(x, bottom_bar[1], x + self.length, self.width + cap))
+
+        # contact the gate bars
+        terminals: dict[str, list[Rect]] = {}
+        for device, top in (("A", True), ("B", False)):
+            x1, x2, drains = bars[device]
+            y1, y2 = band(gate_bar, poly_pad_half, top)
+            centre = (y1 + y2) // 2
+            cell.add_rect("poly", Rect(x1, y1, x2, y2))
+            for rx in drains:
+                licon(cell, "polycont", rx, centre)
+                cell.add_rect("locali", Rect(rx - li_end, centre - half, rx + li_end, centre + half))
+                mcon(cell, rx, centre)
+            bar = Rect(min(x1, drains[0] - strip_end), centre - strip_half,
+                       max(x2, drains[-1] + strip_end), centre + strip_half)
+            bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+            cell.add_rect("metal1", bar)
+            terminals[f"G_{device}"] = [bar]
+
+        # contact every region
+        for rx, _ in regions:
+            for y in contact_y:
+                licon(cell, contact_layer, rx, y)
+
+        # join the sources on li1
+        sources = [rx for rx, net in regions if net == "S"]
+        top_source = band(source_bar, half, True)
+        bottom_source = band(source_bar, half, False)
+        for rx in sources:
+            cell.add_rect("locali", Rect(rx - half, bottom_source[0], rx + half, top_source[1]))
+        for y1, y2 in (top_source, bottom_source):
+            cell.add_rect("locali", Rect(sources[0] - half, y1, sources[-1] + half, y2))
+
+        # cover the source bars
+        # Cover both li1 bars with met1, so that the two gate bars see the same neighbours. The
+        # one below joins the one above only through the li1 columns, so only the one above is
+        # the terminal.
+        for top in (True, False):
+            y1, y2 = band(source_bar, strip_half, top)
+            for rx in sources:
+                mcon(cell, rx, (y1 + y2) // 2)
+            bar = Rect(sources[0] - strip_end, y1, sources[-1] + strip_end, y2)
+            bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+            cell.add_rect("metal1", bar)
+            if top:
+                terminals["S"] = [bar]
+
+        # join the drains on met1
+        for device, top in (("A", True), ("B", False)):
+            net = f"D_{device}"
+            y1, y2 = band(drain_bar, strip_half, top)
+            columns = []
+            for rx, region_net in regions:
+                if region_net != net:
+                    continue
+                cell.add_rect("locali", Rect(rx - half, li_y1, rx + half, li_y2))
+                for y in mcon_y:
+                    mcon(cell, rx, y)
+                column = Rect(rx - strip_half, min(y1, column_y1), rx + strip_half, max(y2, column_y2))
+                cell.add_rect("metal1", column)
+                columns.append(column)
+            bar = Rect(columns[0].x1, y1, columns[-1].x2, y2)
+            bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+            cell.add_rect("metal1", bar)
+            terminals[net] = [bar] + columns
+
+        # contact and strap the dummies
+        for gates, centres, (pad_x1, pad_x2), outer_x in dummy_ends:
+            for x in gates:
+                cell.add_rect("poly", Rect(x, -dummy_pad, x + self.length, self.width + dummy_pad))
+            for top in (True, False):
+                y1, y2 = band(dummy_contact, half, top)
+                cell.add_rect("poly", Rect(pad_x1, y1 - rule("licon.8a"), pad_x2, y2 + rule("licon.8a")))
+                for centre in centres:
+                    licon(cell, "polycont", centre, y1 + half)
+                cell.add_rect("locali", Rect(min(outer_x, centres[0] - li_end), y1,
+                                             max(outer_x, centres[-1] + li_end), y2))
+
+        # draw the taps and ring
+        body = diffusions[0].union(diffusions[-1])
+        if self.dummies or self.tap:
+            top_ring = band(ring_bar, strip_half, True)
+            bottom_ring = band(ring_bar, strip_half, False)
+            if self.dummies:
+                li_bottom, li_top = -dummy_contact - half, self.width + dummy_contact + half
+            else:
+                li_bottom, li_top = li_y1, li_y2
+            columns = []
+            for tx in ring_x:
+                if self.tap:
+                    tap_layer, tap_contact_layer = _TAP[self.device]
+                    tap = Rect(tx - tap_half, 0, tx + tap_half, self.width)
+                    cell.add_rect(tap_layer, tap)
+                    for y in contact_y:
+                        licon(cell, tap_contact_layer, tx, y)
+                    body = body.union(tap)
+                cell.add_rect("locali", Rect(tx - half, li_bottom, tx + half, li_top))
+                for y in _spread(li_bottom, li_top, rule("ct.1"), rule("ct.1") + rule("ct.2")):
+                    mcon(cell, tx, y)
+                column = Rect(tx - strip_half, bottom_ring[0], tx + strip_half, top_ring[1])
+                cell.add_rect("metal1", column)
+                columns.append(column)
+            ring = [Rect(columns[0].x1, y1, columns[-1].x2, y2) for y1, y2 in (top_ring, bottom_ring)]
+            for rect in ring:
+                cell.add_rect("metal1", rect)
+            if self.dummies:
+                terminals["DUMMY"] = ring + columns
+            if self.tap:
+                terminals["B"] = ring + columns
+
+        # draw a pfet's nwell
+        if self.device == "pfet":
+            well = body.grown(max(rule("difftap.8"), rule("difftap.10")))
+            short_x = max(0, rule("nwell.1") - well.width)
+            short_y = max(0, rule("nwell.1") - well.height)
+            cell.add_rect("nwell", well.grown(_even_grow(short_x), _even_grow(short_y)))
+
+        return cell, terminals
