@@ -7,37 +7,47 @@ STEP = scripts/step.sh
 SIGNOFF_CONFIG = signoff/sram16x16.toml
 
 # Cells with a layout generator and a schematic
-CELLS = bitcell_6t mos_stack_demo mos_series_demo
+CELLS = bitcell_6t bitcell_array_16x16 \
+	demo_mos_stack demo_mos_parallel demo_tap_strip demo_matched_pair demo_matched_pair_abba \
+	demo_guard_ring demo_array_tiler
 GENERATOR_bitcell_6t = sram.bitcell
-GENERATOR_mos_stack_demo = sram.demo_cells
-ARGUMENTS_mos_stack_demo = --cell mos_stack_demo --tcl-only
-GENERATOR_mos_series_demo = sram.demo_cells
-ARGUMENTS_mos_series_demo = --cell mos_series_demo --tcl-only
+GENERATOR_bitcell_array_16x16 = sram.bitcell_array
+GENERATOR_demo_array_tiler = sram.bitcell_array
+GENERATOR_demo_matched_pair = sram.demo_matched_pair
+GENERATOR_demo_matched_pair_abba = sram.demo_matched_pair
+GENERATOR_demo_guard_ring = sram.demo_guard_ring
+generator = $(or $(GENERATOR_$(1)),sram.demo_cells)
+arguments = $(if $(filter bitcell_6t,$(1)),,--cell $(1) --tcl-only)
+
+# schematics typed out by the array generator and committed beside it
+TYPED = bitcell_array_16x16 demo_array_tiler
 
 LIBRARY = $(wildcard alkali_lattice/*.py alkali_lattice/primitives/*.py)
 # the bitcell's sizes come from the sizing code and the sweep's choice
 SIZING = sram/sizing.py sram/bitcell_choice.json
 GDS = $(CELLS:%=build/gds/%.gds)
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
+NETLISTS = $(filter-out $(TYPED:%=build/netlist/%.spice),$(CELLS:%=build/netlist/%.spice))
 
 .SECONDARY:
-.PHONY: all layouts netlists test unit signoff lock png sizing bitcell-plots clean
+.PHONY: all layouts netlists schematics test unit signoff lock png sizing bitcell-plots clean
 .SECONDEXPANSION:
 
 all: layouts netlists
 	@echo "Views:"
 	@for cell in $(CELLS); do \
-	    echo "  $$cell: build/gds/$$cell.gds, build/mag/$$cell.mag, build/netlist/$$cell.spice"; \
+	    schematic=build/netlist/$$cell.spice; \
+	    case " $(TYPED) " in *" $$cell "*) schematic=sram/$$cell.spice;; esac; \
+	    echo "  $$cell: build/gds/$$cell.gds, build/mag/$$cell.mag, $$schematic"; \
 	done
-	@echo "  layout picture: doc/bitcell_6t.png"
+	@echo "  layout pictures (make png): $(PICTURES:%=doc/%.png)"
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
 
 # generate the Magic Tcl of a cell
-build/tcl/%.tcl: $$(subst .,/,$$(GENERATOR_$$*)).py $(LIBRARY) $(SIZING)
+build/tcl/%.tcl: $$(subst .,/,$$(call generator,$$*)).py sram/bitcell.py $(LIBRARY) $(SIZING)
 	@mkdir -p build/tcl build/gds build/mag
-	$(PYTHON) -m $(GENERATOR_$*) $(ARGUMENTS_$*) --tcl $@ --gds build/gds/$*.gds --mag-dir build/mag
+	$(PYTHON) -m $(call generator,$*) $(call arguments,$*) --tcl $@ --gds build/gds/$*.gds --mag-dir build/mag
 
 # paint it in Magic and write GDS
 build/gds/%.gds: build/tcl/%.tcl
@@ -52,6 +62,10 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no .subckt $* into $@"; exit 1; }
+
+# type out the array schematics again after a change to their generator
+schematics:
+	for cell in $(TYPED); do $(PYTHON) -m sram.bitcell_array --cell $$cell --netlist sram/$$cell.spice || exit 1; done
 
 test:
 	@$(STEP) build $(MAKE) --no-print-directory all
@@ -81,8 +95,12 @@ bitcell-plots: layouts netlists
 	signoff sim $(SIGNOFF_CONFIG) bitcell --samples 0 --out build/bitcell_nominal
 	$(PYTHON) scripts/plot_bitcell.py build/bitcell_nominal/spec/bitcell doc --label "(extracted, no mismatch)"
 
-png: build/gds/bitcell_6t.gds
-	klayout -zz -r scripts/render_layout.py -rd gds=$< -rd cell=bitcell_6t -rd png=doc/bitcell_6t.png
+# draw the layout pictures of the documents
+PICTURES = bitcell_6t demo_array_tiler demo_tap_strip demo_matched_pair demo_matched_pair_abba demo_guard_ring
+png: $(PICTURES:%=build/gds/%.gds)
+	for cell in $(PICTURES); do \
+	    klayout -zz -r scripts/render_layout.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd png=doc/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

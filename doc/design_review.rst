@@ -8,8 +8,8 @@ two cases of a second review. For each finding you can see the failing
 case, the fix and the test or run that covers it. Where that test belongs
 to a later part of the work, the status names the step from the
 architecture, Order of work. At present the bitcell with its sizing and its
-bench, the core of the layout library with the MOS stack, the sign-off
-configuration and CI exist. DR-1 and DR-6 are handled, DR-2 is handled for
+bench, the layout library with its primitives, the 16 by 16 array, the
+sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-2 is handled for
 the bitcell, and every other row is open. The open cases
 R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
@@ -104,10 +104,14 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        reports missing taps.
      - medium
      - The bitcell's wells are tapped inside the cell, with edge taps
-       shared with the mirrored neighbour. Demo cells will carry their own
-       taps in the same way.
-     - ``signoff run`` on the bitcell, which judges its DRC and LVS.
-     - handled by the bitcell
+       shared with the mirrored neighbour. Every demonstration cell
+       carries its own taps, tap strip or guard ring.
+     - ``signoff run`` on the bitcell, the array and the demonstration
+       cells, which judges their DRC and LVS.
+     - handled: the bitcell, ``bitcell_array_16x16`` and the seven
+       demonstration cells of the primitives pass both DRC decks and LVS
+       in ``signoff run``. The route demonstration cells will follow the
+       same rule.
    * - DR-7
      - ``trunk_cut_dropped`` passes LVS as first written
      - Every router via has two cuts. Dropping one leaves trunk and branch

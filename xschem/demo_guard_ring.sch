@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Two-finger nfet stack demo} 40 -400 0 0 0.5 0.5 {}
+T {Two-finger nfet in a p-tap guard ring} 40 -400 0 0 0.5 0.5 {}
 N 220 -250 220 -280 {lab=d}
 N 220 -190 220 -160 {lab=s}
 N 180 -220 160 -220 {lab=g}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Three-finger pfet series demo} 40 -460 0 0 0.5 0.5 {}
+T {Three pfet fingers in series} 40 -460 0 0 0.5 0.5 {}
 N 220 -330 220 -360 {lab=s}
 N 220 -270 220 -230 {lab=n1}
 N 220 -170 220 -130 {lab=n2}

@@ -2,7 +2,7 @@
 
 alkali-lattice is a Python library of layout primitives for the SKY130 process that writes Magic Tcl, and `sram16x16`, a 16-word by 16-bit synchronous single-port SRAM built with it from `nfet_01v8` and `pfet_01v8` devices. The macro is meant for a microcontroller's scratch memory and must keep working from 1.62 V to 1.98 V at the tt, ss and ff corners after RC extraction. Every device is drawn by the library, and no kit cell or kit macro is used.
 
-The project is being built in the order that the architecture sets out. The 6T bitcell, the core of the layout library and the MOS stack primitive are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
+The project is being built in the order that the architecture sets out. The 6T bitcell, the layout library with all of its primitives, and the tapped 16 by 16 bitcell array are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
 
 ## Set-up
 
@@ -47,7 +47,7 @@ The sizes are a cell ratio of 2 and a pull-up ratio of 0.6, which `sram/sizing.p
 
 The cell taps its own wells, so it passes DRC and LVS on its own. The p and n taps and the vss rail sit on the top edge of the pitch and the bitline contacts on the bottom edge, so a row mirrored about either edge lays the same tap or contact over this one and shares it. The word-line poly contact sits on the right edge and is shared in the same way by the mirrored column.
 
-The abutment pitch is 5.100 um by 1.565 um (7.98 um2), as printed by `make`. The area that `signoff run signoff/sram16x16.toml` measured on 2026-12-25 (`bitcell_6t.area_um2`) is 11.204 um2. That figure is the bounding box of everything drawn, including the halves of the shared taps and contacts that reach past the pitch. A flat 3 by 3 tile of the sized cell, mirrored on alternate rows and columns, was run once on 2026-12-25 through Magic's full DRC and the kit's KLayout deck and showed no error. The array itself will be signed off with the array tiler.
+The abutment pitch is 5.100 um by 1.565 um (7.98 um2), as printed by `make`. The area that `signoff run signoff/sram16x16.toml` measured on 2026-12-25 (`bitcell_6t.area_um2`) is 11.204 um2. That figure is the bounding box of everything drawn, including the halves of the shared taps and contacts that reach past the pitch. The tiled array below is signed off as a whole.
 
 | Row | Limit | Worst corner after extraction, `signoff run` on 2026-12-25 |
 |---|---|---|
@@ -57,6 +57,23 @@ The abutment pitch is 5.100 um by 1.565 um (7.98 um2), as printed by `make`. The
 | retention_voltage (stretch), mean plus 3 sigma | at most 800 mV | 141.3 mV at tt |
 
 The picture is made by `make png`, which runs `scripts/render_layout.py` in KLayout.
+
+## Bitcell array
+
+![demo_array_tiler layout](doc/demo_array_tiler.png)
+
+`bitcell_array_16x16` holds 16 rows by 16 columns of `bitcell_6t`, placed by the array tiler. Odd rows are mirrored about x and odd columns about y, so each pair of rows shares one tap row and one vss rail, and each pair of columns shares its word-line contacts. The picture shows `demo_array_tiler`, two rows by four columns from the same generator with a tap strip between the two column pairs.
+
+| Port | Layer | Edge | Function |
+|---|---|---|---|
+| bl0 to bl15, blb0 to blb15 | met1 | south | bitlines, one pair for each column |
+| wl0 to wl15 | met2 | west | word lines, one for each row |
+| vdd | met2 | north | strap across the top, with a via1 on each column's vdd line |
+| vss | met1 | east | tap strip down the east edge, with a via1 on each of the eight vss rails |
+
+Every bitcell carries its own p and n taps on its tap edge, so no diffusion in the array lies more than about 1.6 um from a tap, against the 15 um that the kit's latch-up rules (LU.2 and LU.3) allow. The array therefore needs no tap strip for the tap distance. Its one strip, `bitcell_tap_strip`, runs down the east edge, where it adds a p tap column and joins the vss rails. The strip is one row high and is mirrored with its row, so it also carries the word line and the vss rail across when the tiler places it between column groups, as in the demonstration cell. A strip may sit only on a boundary between columns that share no word-line contact (an even boundary).
+
+The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/bitcell_array.py` (`make schematics`), and a unit test fails when the committed file differs from the generator's output. Its `bitcell_6t` subcircuit comes from the bitcell's own schematic. In `signoff run signoff/sram16x16.toml --only drc,lvs,pex` on 2026-12-25 the array had no DRC error in either deck and matched its schematic with 1536 devices and 50 ports. The area that run reported (`bitcell_array_16x16.area_um2`) is 2104.9 um2, the GDS outline of 82.03 um by 25.66 um with the implants that Magic adds. The bare pitch of 16 by 16 cells is 2042.5 um2. The rest is the east strip (0.36 um wide), the vdd strap and the edge contacts and implants that reach past the pitch.
 
 ## Layout library
 
@@ -68,14 +85,36 @@ The picture is made by `make png`, which runs `scripts/render_layout.py` in KLay
 | `alkali_lattice/contacts.py` | contacts and vias at the sizes that Magic draws them |
 | `alkali_lattice/magic.py` | runs Magic in batch on a Tcl file and fails with a clear message on any error |
 | `alkali_lattice/primitives/mos.py` | a MOS device or stack of parallel or series fingers with diffusion contacts, gate access up to met1 and an optional body tap |
+| `alkali_lattice/primitives/matched_pair.py` | two devices with a common source, interleaved or in the common-centroid order A B B A, with dummies at each end and an optional tap at both ends |
+| `alkali_lattice/primitives/tap_strip.py` | a row or column of substrate or well taps with licon, li1, mcon and met1 along it |
+| `alkali_lattice/primitives/guard_ring.py` | a closed ring of p or n tap with li1 and met1 all round, drawn around a Rect or around a placed cell at the kit's spacing |
+| `alkali_lattice/primitives/array_tiler.py` | rows by columns of a cell at its pitch, mirrored on alternate rows and columns, with strip cells on chosen column boundaries |
 
 Geometry is kept in nanometres. A shape off the 5 nm grid, a shape with no area, an unknown layer or a rule missing from the tech table raises an error. Orientations follow the usual names (R0, R90, R180, R270, MX, MY, MXR90, MYR90), with R90 turning counter-clockwise, and the Tcl writer maps them to Magic's own.
 
-The demonstration cells `mos_stack_demo` (a tapped nfet of two parallel fingers) and `mos_series_demo` (a tapped pfet of three series fingers) are signed off with the bitcell.
+The primitives draw with poly, li1 and met1 only, and leave via1 and the metals above to the cells that use them. Each primitive has a demonstration cell that carries its own taps or guard ring and is signed off with the bitcell.
+
+| Cell | Contents |
+|---|---|
+| `demo_mos_stack` | three pfet fingers in series, 0.42/0.15, with their own tap |
+| `demo_mos_parallel` | two nfet fingers in parallel, 0.84/0.15, with their own tap |
+| `demo_tap_strip` | two pfet fingers, 0.84/0.15, whose only well tie is an n tap strip below them |
+| `demo_matched_pair` | an nfet pair of two 1.0/0.3 fingers a side, interleaved, a dummy at each end |
+| `demo_matched_pair_abba` | the same pair in the order A B B A |
+| `demo_guard_ring` | two nfet fingers, 0.84/0.15, whose only body tie is a p tap guard ring |
+| `demo_array_tiler` | two rows by four columns of `bitcell_6t` with a tap strip between the column pairs |
+
+![demo_matched_pair_abba layout](doc/demo_matched_pair_abba.png)
+
+In the matched pair the gates of A rise to a poly bar above the diffusion and those of B drop to one below, with each drain's met1 bar on its own side. The common source runs on li1 columns to an li1 and met1 bar on each side, so that both halves see the same wiring around their gates. A dummy's gate is on the body and both of its regions carry the net of the region it shares with its neighbour, so it holds no current. In the interleaved order B then A cannot share a region, so the diffusion breaks after each A B couple. In the order A B B A both end dummies sit on the drain of A, which therefore carries more junction capacitance than the drain of B. Without a tap, the level above must tap the pair within the kit's 15 um.
+
+The guard ring's bottom and top sides run the full outer width, and its left and right sides run between them. Each side carries one row of licon and one row of mcon on its centre line, centred along the side, with a margin of the cut's spacing from each end. A side of length L then holds (L - 510 nm) // 340 nm + 1 licons and (L - 550 nm) // 360 nm + 1 mcons. An n ring lies in one nwell that covers everything it encloses, so it can surround pfets only.
+
+The schematics of the matched-pair demonstration cells are typed out by `xschem/matched_pair_schematics.py`, and a unit test fails when the committed files differ from its output.
 
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell and the two MOS stack demonstration cells pass DRC, LVS and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25 they took 220 s and 177 s, and the whole job 7 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array and the demonstration cells of the primitives pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25 they took 220 s and 177 s, and the whole job 7 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 
