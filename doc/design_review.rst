@@ -57,8 +57,9 @@ R2-1 and R2-2 are also named in the reasons of their rows in
      - bitcell part handled: one deck prints every bitcell figure, the
        ``[spice] init`` lines carry the kit's settings and one thread, and
        the deck runs with KLU. In ``.ci/run`` on a clean clone under
-       ``taskset -c 0,1`` on 2026-12-25 the 120 bitcell runs took 220 s,
-       the fault's 120 runs 177 s and the whole job 7 minutes. The pattern
+       ``taskset -c 0,1`` on 2026-12-25 the 120 bitcell runs took 274 s,
+       the fault's 120 runs 230 s and the whole job 9 minutes, with the
+       array and the demonstration cells in the layout checks. The pattern
        test's timing is open, for the column step.
    * - DR-3
      - Replica timing misses ``replica_short`` or loses the split at ff

@@ -73,7 +73,7 @@ The picture is made by `make png`, which runs `scripts/render_layout.py` in KLay
 
 Every bitcell carries its own p and n taps on its tap edge, so no diffusion in the array lies more than about 1.6 um from a tap, against the 15 um that the kit's latch-up rules (LU.2 and LU.3) allow. The array therefore needs no tap strip for the tap distance. Its one strip, `bitcell_tap_strip`, runs down the east edge, where it adds a p tap column and joins the vss rails. The strip is one row high and is mirrored with its row, so it also carries the word line and the vss rail across when the tiler places it between column groups, as in the demonstration cell. A strip may sit only on a boundary between columns that share no word-line contact (an even boundary).
 
-The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/bitcell_array.py` (`make schematics`), and a unit test fails when the committed file differs from the generator's output. Its `bitcell_6t` subcircuit comes from the bitcell's own schematic. In `signoff run signoff/sram16x16.toml --only drc,lvs,pex` on 2026-12-25 the array had no DRC error in either deck and matched its schematic with 1536 devices and 50 ports. The area that run reported (`bitcell_array_16x16.area_um2`) is 2104.9 um2, the GDS outline of 82.03 um by 25.66 um with the implants that Magic adds. The bare pitch of 16 by 16 cells is 2042.5 um2. The rest is the east strip (0.36 um wide), the vdd strap and the edge contacts and implants that reach past the pitch.
+The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/bitcell_array.py` (`make schematics`), and a unit test fails when the committed file differs from the generator's output. Its `bitcell_6t` subcircuit comes from the bitcell's own schematic. In the sign-off of `.ci/run` on a clean clone on 2026-12-25 the array had no DRC error in either deck and matched its schematic with 1536 devices and 50 ports. The area that run reported (`bitcell_array_16x16.area_um2`) is 2104.9 um2, the GDS outline of 82.03 um by 25.66 um with the implants that Magic adds. The bare pitch of 16 by 16 cells is 2042.5 um2. The rest is the east strip (0.36 um wide), the vdd strap and the edge contacts and implants that reach past the pitch.
 
 ## Layout library
 
@@ -114,7 +114,7 @@ The schematics of the matched-pair demonstration cells are typed out by `xschem/
 
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array and the demonstration cells of the primitives pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25 they took 220 s and 177 s, and the whole job 7 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array and the demonstration cells of the primitives pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25, after the array and the demonstration cells were added, they took 274 s and 230 s, the layout checks (DRC, LVS and extraction of all nine cells) 21 s, and the whole job 9 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 
