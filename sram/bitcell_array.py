@@ -4,16 +4,17 @@ from __future__ import annotations
 
 import argparse
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from alkali_lattice.contacts import VIA1_DRAWN, via1
 from alkali_lattice.geometry import Rect
 from alkali_lattice.layout import LayoutCell
-from alkali_lattice.magic import run_magic
 from alkali_lattice.primitives.array_tiler import ArrayTiler
 from alkali_lattice.primitives.tap_strip import TapStrip
 from alkali_lattice.tech import rule
 from sram.bitcell import RAIL_WIDTH, build_bitcell
+from sram.demo_cells import main as write_cell
 
 STRIP_NAME = "bitcell_tap_strip"
 LABEL_SIZE = 140
@@ -149,14 +150,11 @@ def netlist(name: str) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Write a bitcell array's Magic Tcl and GDS, or its schematic.")
+    parser = argparse.ArgumentParser(description="Write a bitcell array's Magic Tcl and GDS, or its schematic.",
+                                     epilog="Other options are those of sram.demo_cells.")
     parser.add_argument("--cell", choices=sorted(ARRAYS), required=True)
-    parser.add_argument("--tcl", type=Path)
-    parser.add_argument("--gds", type=Path)
-    parser.add_argument("--mag-dir", type=Path, default=Path("build/mag"))
-    parser.add_argument("--tcl-only", action="store_true", help="write the Tcl and leave Magic to the caller")
     parser.add_argument("--netlist", type=Path, help="write the schematic to this file and nothing else")
-    args = parser.parse_args(argv)
+    args, rest = parser.parse_known_args(argv)
 
     # type out the schematic
     if args.netlist:
@@ -164,21 +162,8 @@ def main(argv=None) -> int:
         print(f"{args.cell}: schematic in {args.netlist}")
         return 0
 
-    # write the Tcl, then paint it
-    tcl = args.tcl or Path("build/tcl") / f"{args.cell}.tcl"
-    gds = args.gds or Path("build/gds") / f"{args.cell}.gds"
-    for folder in (tcl.parent, gds.parent, args.mag_dir):
-        folder.mkdir(parents=True, exist_ok=True)
-    array = build_array(args.cell)
-    tcl.write_text(array.magic_tcl(gds_path=str(gds.resolve()), mag_dir=str(args.mag_dir.resolve())))
-    box = array.bbox()
-    print(f"{args.cell}: {box.width / 1000:.3f} x {box.height / 1000:.3f} um, "
-          f"{len(array.instances)} instances, Tcl in {tcl}")
-    if args.tcl_only:
-        return 0
-    run_magic(tcl)
-    print(f"{args.cell}: GDS in {gds}")
-    return 0
+    # write the layout as the demonstration cells are written
+    return write_cell(["--cell", args.cell] + rest, cells={args.cell: partial(build_array, args.cell)})
 
 
 if __name__ == "__main__":

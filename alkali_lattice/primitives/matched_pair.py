@@ -8,7 +8,7 @@ from ..contacts import licon, mcon
 from ..geometry import GRID_NM, Rect
 from ..layout import LayoutCell
 from ..tech import rule
-from .mos import DEVICES, _DIFFUSION, _TAP, _check_size, _min_area_strip, _snap_down, _spread
+from .mos import DEVICES, _DIFFUSION, _TAP, _check_flag, _min_area_strip, _snap_down, _spread, check_device
 
 # name of a dummy gate in order()
 DUMMY = "dummy"
@@ -73,21 +73,13 @@ class MatchedPair:
     tap: bool = False
 
     def __post_init__(self):
-        if self.device not in DEVICES:
-            known = " or ".join(DEVICES)
-            raise ValueError(f"unknown device type {self.device!r}, expected {known}")
-        _check_size(self.width, "channel width W", rule("difftap.2"), "difftap.2")
-        _check_size(self.length, "gate length L", rule("poly.1a"), "poly.1a")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
-            raise ValueError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
-        if not isinstance(self.common_centroid, bool):
-            raise ValueError(f"common_centroid must be True or False, not {self.common_centroid!r}")
+        check_device(self.device, self.width, self.length, self.fingers)
+        _check_flag(self.common_centroid, "common_centroid")
         if self.common_centroid and self.fingers % 2:
             raise ValueError(f"common_centroid needs an even number of fingers for A B B A, not {self.fingers}")
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
             raise ValueError(f"dummies must be a whole number of at least 0, not {self.dummies!r}")
-        if not isinstance(self.tap, bool):
-            raise ValueError(f"tap must be True or False, not {self.tap!r}")
+        _check_flag(self.tap, "tap")
 
     @property
     def model(self) -> str:

@@ -41,6 +41,22 @@ def _check_size(value, name: str, floor: int, floor_rule: str) -> None:
         raise ValueError(f"{name} = {value} nm is off the {GRID_NM} nm grid")
 
 
+def _check_flag(value, name: str) -> None:
+    if not isinstance(value, bool):
+        raise ValueError(f"{name} must be True or False, not {value!r}")
+
+
+def check_device(device: str, width: int, length: int, fingers: int) -> None:
+    """Refuse a device type, size or finger count that the kit's models or rules do not allow."""
+    if device not in DEVICES:
+        known = " or ".join(DEVICES)
+        raise ValueError(f"unknown device type {device!r}, expected {known}")
+    _check_size(width, "channel width W", rule("difftap.2"), "difftap.2")
+    _check_size(length, "gate length L", rule("poly.1a"), "poly.1a")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+
+
 def _min_area_strip(rect: Rect, area: int, horizontal: bool) -> Rect:
     """Lengthen a strip about its centre until it reaches area (nm2)."""
     if horizontal:
@@ -71,17 +87,9 @@ class MosStack:
     series: bool = False
 
     def __post_init__(self):
-        if self.device not in DEVICES:
-            known = " or ".join(DEVICES)
-            raise ValueError(f"unknown device type {self.device!r}, expected {known}")
-        _check_size(self.width, "channel width W", rule("difftap.2"), "difftap.2")
-        _check_size(self.length, "gate length L", rule("poly.1a"), "poly.1a")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
-            raise ValueError(f"fingers must be a whole number of at least 1, not {self.fingers!r}")
-        if not isinstance(self.tap, bool):
-            raise ValueError(f"tap must be True or False, not {self.tap!r}")
-        if not isinstance(self.series, bool):
-            raise ValueError(f"series must be True or False, not {self.series!r}")
+        check_device(self.device, self.width, self.length, self.fingers)
+        _check_flag(self.tap, "tap")
+        _check_flag(self.series, "series")
 
     @property
     def model(self) -> str:
