@@ -71,7 +71,7 @@ The picture is made by `make png`, which runs `scripts/render_layout.py` in KLay
 | vdd | met2 | north | strap across the top, with a via1 on each column's vdd line |
 | vss | met1 | east | tap strip down the east edge, with a via1 on each of the eight vss rails |
 
-Every bitcell carries its own p and n taps on its tap edge, so no diffusion in the array lies more than about 1.6 um from a tap, against the 15 um that the kit's latch-up rules (LU.2 and LU.3) allow. The array therefore needs no tap strip for the tap distance. Its one strip, `bitcell_tap_strip`, runs down the east edge, where it adds a p tap column and joins the vss rails. The strip is one row high and is mirrored with its row, so it also carries the word line and the vss rail across when the tiler places it between column groups, as in the demonstration cell. A strip may sit only on a boundary between columns that share no word-line contact (an even boundary).
+Every bitcell carries its own p and n taps on its tap edge, so no diffusion in the array lies more than 1.8 um from the centre of a tap contact (the farthest corner of n diffusion from a p tap contact in `demo_array_tiler`, as the generator's shapes give it), against the 15 um that the kit's latch-up rules (LU.2 and LU.3) allow. The array therefore needs no tap strip for the tap distance. Its one strip, `bitcell_tap_strip`, runs down the east edge, where it adds a p tap column and joins the vss rails. The strip is one row high and is mirrored with its row, so it also carries the word line and the vss rail across when the tiler places it between column groups, as in the demonstration cell. A strip may sit only on a boundary between columns that share no word-line contact (an even boundary).
 
 The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/bitcell_array.py` (`make schematics`), and a unit test fails when the committed file differs from the generator's output. Its `bitcell_6t` subcircuit comes from the bitcell's own schematic. In the sign-off of `.ci/run` on a clean clone on 2026-12-25 the array had no DRC error in either deck and matched its schematic with 1536 devices and 50 ports. The area that run reported (`bitcell_array_16x16.area_um2`) is 2104.9 um2, the GDS outline of 82.03 um by 25.66 um with the implants that Magic adds. The bare pitch of 16 by 16 cells is 2042.5 um2. The rest is the east strip (0.36 um wide), the vdd strap and the edge contacts and implants that reach past the pitch.
 
