@@ -2,7 +2,11 @@
 
 import pytest
 
+from alkali_lattice.geometry import Rect
+from alkali_lattice.primitives.guard_ring import GuardRing
+from alkali_lattice.primitives.matched_pair import MatchedPair
 from alkali_lattice.primitives.mos import MosStack
+from alkali_lattice.primitives.tap_strip import TapStrip
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -20,9 +24,9 @@ def test_invalid_input_raises(arguments, message):
 
 def test_three_fingers_alternate_source_and_drain():
     cell, terminals = MosStack("nfet", 840, 150, 3).build()
-    diffusion = sorted([(rect.x1, net) for net in ("S", "D") for rect in terminals[net]])
+    diffusion = sorted([(rect.x1, net) for net in ("S", "D") for rect in terminals[net][1:]])
     assert [net for _, net in diffusion] == ["S", "D", "S", "D"]
-    assert len(terminals["G"]) == 3
+    assert len(terminals["G"]) == 1 + 3
     assert "B" not in terminals
 
 
@@ -49,9 +53,9 @@ def test_series_terminals_are_the_two_ends_and_the_gate(tap):
     cell, terminals = stack.build()
     expected = {"G", "S", "D", "B"} if tap else {"G", "S", "D"}
     assert set(terminals) == expected
-    assert len(terminals["S"]) == len(terminals["D"]) == 1
+    assert len(terminals["S"]) == len(terminals["D"]) == 1 + 1
     assert terminals["S"][0].x2 < terminals["D"][0].x1
-    assert len(terminals["G"]) == 3
+    assert len(terminals["G"]) == 1 + 3
     assert stack.diffusion_nets() == ["S", None, None, "D"]
 
 
@@ -84,13 +88,27 @@ def test_parallel_stack_geometry_is_unchanged():
     cell, terminals = MosStack("nfet", 840, 150, 2, tap=True).build()
     corners = {net: [(rect.x1, rect.y1, rect.x2, rect.y2) for rect in rects]
                for net, rects in terminals.items()}
+    # bars and columns are 260 nm wide, the width of a drawn via1
     assert corners == {
-        "G": [(225, 1255, 455, 1485), (655, 1255, 885, 1485)],
-        "S": [(10, -275, 240, 745), (870, -275, 1100, 745)],
-        "D": [(440, 95, 670, 1115)],
-        "B": [(1470, -275, 1700, 1115)],
+        "G": [(195, 1285, 915, 1545), (210, 1285, 470, 1545), (640, 1285, 900, 1545)],
+        "S": [(-5, -305, 1115, -45), (-5, -305, 255, 745), (855, -305, 1115, 745)],
+        "D": [(425, 885, 685, 1145), (425, 95, 685, 1145)],
+        "B": [(1455, -305, 1715, 1145)],
     }
     assert _gate_edges(cell) == [265, 695]
     assert len(_diffusion_contacts(cell)) == 3 * 2
     box = cell.bbox()
-    assert (box.x1, box.y1, box.x2, box.y2) == (0, -275, 1790, 1485)
+    assert (box.x1, box.y1, box.x2, box.y2) == (-5, -305, 1790, 1545)
+
+
+@pytest.mark.parametrize("build", [
+    lambda: MosStack("nfet", 840, 150, 2, tap=True).build(),
+    lambda: MosStack("pfet", 420, 150, 3, tap=True, series=True).build(),
+    lambda: TapStrip("n", 2000, vertical=True).build(),
+    lambda: GuardRing("p", Rect(0, 0, 2000, 2000)).build(),
+    lambda: MatchedPair("nfet", 1000, 300, 2, common_centroid=True, tap=True).build(),
+])
+def test_primitives_draw_no_router_layer(build):
+    # the cut-shape check counts every via1 and higher cut of a routed cell as the router's
+    cell, _ = build()
+    assert not {shape.layer for shape in cell.shapes} & {"via1", "metal2", "via2", "metal3", "via3", "metal4"}

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..contacts import licon, mcon
+from ..contacts import VIA1_DRAWN, licon, mcon
 from ..geometry import GRID_NM, Rect
 from ..layout import LayoutCell
 from ..tech import rule
@@ -109,12 +109,16 @@ class MosStack:
         return ["S" if index % 2 == 0 else "D" for index in range(self.fingers + 1)]
 
     def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-        """Draw the stack; return the cell and its met1 terminals by net (G, S, D and B), left to right."""
+        """Draw the stack; return the cell and its met1 terminals by net (G, S, D and B).
+
+        Each net's list holds its joining bar first, then its columns left to right.
+        """
         cell = LayoutCell(name or self.cell_name)
         diffusion_layer, contact_layer = _DIFFUSION[self.device]
         cut = rule("licon.1")
         half = cut // 2
-        strip = rule("ct.1") + 2 * rule("m1.4")
+        # Make every met1 bar and column wide enough to carry a router via1 inside it.
+        strip = max(rule("ct.1") + 2 * rule("m1.4"), VIA1_DRAWN)
         strip_half = strip // 2
         terminals: dict[str, list[Rect]] = {"G": [], "S": [], "D": []}
 
@@ -172,7 +176,9 @@ class MosStack:
             terminals[net].append(column)
         for net, y1, y2 in (("S", source_y1, source_y2), ("D", drain_y1, drain_y2)):
             columns = terminals[net]
-            cell.add_rect("metal1", Rect(columns[0].x1, y1, columns[-1].x2, y2))
+            bar = Rect(columns[0].x1, y1, columns[-1].x2, y2)
+            cell.add_rect("metal1", bar)
+            columns.insert(0, bar)
 
         # draw the gates and their poly bar
         if self.device == "nfet":
@@ -201,7 +207,9 @@ class MosStack:
             terminals["G"].append(Rect(x - strip_half, gate_strip_y1, x + strip_half, gate_strip_y2))
         strip_end = rule("ct.1") // 2 + rule("m1.5")
         gate_strip = Rect(gate_centres[0] - strip_end, gate_strip_y1, gate_centres[-1] + strip_end, gate_strip_y2)
-        cell.add_rect("metal1", _min_area_strip(gate_strip, rule("m1.6"), horizontal=True))
+        gate_strip = _min_area_strip(gate_strip, rule("m1.6"), horizontal=True)
+        cell.add_rect("metal1", gate_strip)
+        terminals["G"].insert(0, gate_strip)
 
         # draw the body tap beside the strip
         body = Rect(0, 0, diffusion_x2, self.width)
