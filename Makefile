@@ -9,27 +9,42 @@ SIGNOFF_CONFIG = signoff/sram16x16.toml
 # Cells with a layout generator and a schematic
 CELLS = bitcell_6t bitcell_array_16x16 \
 	demo_mos_stack demo_mos_parallel demo_tap_strip demo_matched_pair demo_matched_pair_abba \
-	demo_guard_ring demo_array_tiler
+	demo_guard_ring demo_array_tiler $(ROUTE_CELLS)
+ROUTE_CELLS = route_straight route_straight_cuts route_straight_fillhcut route_straight_fillvcut \
+	route_left route_right route_vertical route_vertical_antenna
 GENERATOR_bitcell_6t = sram.bitcell
 GENERATOR_bitcell_array_16x16 = sram.bitcell_array
 GENERATOR_demo_array_tiler = sram.bitcell_array
 GENERATOR_demo_matched_pair = sram.demo_matched_pair
 GENERATOR_demo_matched_pair_abba = sram.demo_matched_pair
 GENERATOR_demo_guard_ring = sram.demo_guard_ring
+$(foreach cell,$(ROUTE_CELLS),$(eval GENERATOR_$(cell) = sram.demo_routes))
 generator = $(or $(GENERATOR_$(1)),sram.demo_cells)
 arguments = $(if $(filter bitcell_6t,$(1)),,--cell $(1) --tcl-only)
 
 # schematics typed out by the array generator and committed beside it
 TYPED = bitcell_array_16x16 demo_array_tiler
 
+# the route cells' schematics are the subcircuits of tests/cases/routes.spice; the cut
+# check expects at least the vias that each route draws (route_straight stays on met1)
+ROUTES_SPICE = tests/cases/routes.spice
+VIAS_route_straight = 0
+VIAS_route_straight_cuts = 4
+VIAS_route_straight_fillhcut = 4
+VIAS_route_straight_fillvcut = 4
+VIAS_route_left = 3
+VIAS_route_right = 3
+VIAS_route_vertical = 2
+VIAS_route_vertical_antenna = 6
+
 LIBRARY = $(wildcard alkali_lattice/*.py alkali_lattice/primitives/*.py)
 # the bitcell's sizes come from the sizing code and the sweep's choice
 SIZING = sram/sizing.py sram/bitcell_choice.json
 GDS = $(CELLS:%=build/gds/%.gds)
-NETLISTS = $(filter-out $(TYPED:%=build/netlist/%.spice),$(CELLS:%=build/netlist/%.spice))
+NETLISTS = $(filter-out $(TYPED:%=build/netlist/%.spice) $(ROUTE_CELLS:%=build/netlist/%.spice),$(CELLS:%=build/netlist/%.spice))
 
 .SECONDARY:
-.PHONY: all layouts netlists schematics test unit signoff lock png sizing bitcell-plots clean
+.PHONY: all layouts netlists schematics cuts test unit signoff lock png sizing bitcell-plots clean
 .SECONDEXPANSION:
 
 all: layouts netlists
@@ -37,6 +52,7 @@ all: layouts netlists
 	@for cell in $(CELLS); do \
 	    schematic=build/netlist/$$cell.spice; \
 	    case " $(TYPED) " in *" $$cell "*) schematic=sram/$$cell.spice;; esac; \
+	    case " $(ROUTE_CELLS) " in *" $$cell "*) schematic=$(ROUTES_SPICE);; esac; \
 	    echo "  $$cell: build/gds/$$cell.gds, build/mag/$$cell.mag, $$schematic"; \
 	done
 	@echo "  layout pictures (make png): $(PICTURES:%=doc/%.png)"
@@ -45,7 +61,7 @@ layouts: $(GDS)
 netlists: $(NETLISTS)
 
 # generate the Magic Tcl of a cell
-build/tcl/%.tcl: $$(subst .,/,$$(call generator,$$*)).py sram/bitcell.py $(LIBRARY) $(SIZING)
+build/tcl/%.tcl: $$(subst .,/,$$(call generator,$$*)).py sram/bitcell.py $(LIBRARY) $(SIZING) $(ROUTES_SPICE)
 	@mkdir -p build/tcl build/gds build/mag
 	$(PYTHON) -m $(call generator,$*) $(call arguments,$*) --tcl $@ --gds build/gds/$*.gds --mag-dir build/mag
 
@@ -67,8 +83,13 @@ build/netlist/%.spice: xschem/%.sch
 schematics:
 	for cell in $(TYPED); do $(PYTHON) -m sram.bitcell_array --cell $$cell --netlist sram/$$cell.spice || exit 1; done
 
+# check that every via of the route cells is a pair of cuts
+cuts: $(ROUTE_CELLS:%=build/gds/%.gds)
+	$(foreach cell,$(ROUTE_CELLS),$(PYTHON) scripts/check_cuts.py build/gds/$(cell).gds --min-vias $(VIAS_$(cell)) &&) true
+
 test:
 	@$(STEP) build $(MAKE) --no-print-directory all
+	@$(STEP) cut-check $(MAKE) --no-print-directory cuts
 	@$(STEP) unit-tests $(MAKE) --no-print-directory unit
 	@$(STEP) signoff $(MAKE) --no-print-directory signoff
 
@@ -96,7 +117,8 @@ bitcell-plots: layouts netlists
 	$(PYTHON) scripts/plot_bitcell.py build/bitcell_nominal/spec/bitcell doc --label "(extracted, no mismatch)"
 
 # draw the layout pictures of the documents
-PICTURES = bitcell_6t demo_array_tiler demo_tap_strip demo_matched_pair demo_matched_pair_abba demo_guard_ring
+PICTURES = bitcell_6t demo_array_tiler demo_tap_strip demo_matched_pair demo_matched_pair_abba demo_guard_ring \
+	$(ROUTE_CELLS)
 png: $(PICTURES:%=build/gds/%.gds)
 	for cell in $(PICTURES); do \
 	    klayout -zz -r scripts/render_layout.py -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd png=doc/$$cell.png || exit 1; \

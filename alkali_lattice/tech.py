@@ -79,6 +79,16 @@ RULES = {
     "m3.1": 300,           # met3 width
     "m3.2": 300,           # met3 spacing
     "m3.4": 65,            # met3 enclosure of via2
+    "m3.6": 240000,        # met3 area, nm2 (0.24 um2)
+    "via3.1": 200,         # via3 size
+    "via3.2": 200,         # via3 spacing
+    "via3.4": 60,          # met3 enclosure of via3
+    "via3.5": 90,          # met3 enclosure of via3, one pair of opposite sides
+    # metal 4
+    "m4.1": 300,           # met4 width
+    "m4.2": 300,           # met4 spacing
+    "m4.3": 65,            # met4 enclosure of via3
+    "m4.4a": 240000,       # met4 area, nm2 (0.24 um2)
 }
 
 
@@ -107,9 +117,22 @@ MAGIC_LAYERS = frozenset({
 # Layers on which a port label may sit
 METAL_LAYERS = ("locali", "metal1", "metal2", "metal3", "metal4")
 
+# Routing layers by the kit's names, bottom up, with their Magic names
+ROUTING_LAYERS = {"li1": "locali", "met1": "metal1", "met2": "metal2", "met3": "metal3", "met4": "metal4"}
+
 
 def magic_layer(name: str) -> str:
     """Return a Magic layer name, refusing one the tech table does not list."""
     if name not in MAGIC_LAYERS:
         raise TechError(f"layer {name!r} is not a known sky130A Magic layer")
     return name
+
+
+def routing_layer(name: str) -> str:
+    """Return the Magic name of a routing layer given by the kit's name (met2) or Magic's (metal2)."""
+    if name in ROUTING_LAYERS:
+        return ROUTING_LAYERS[name]
+    if name in ROUTING_LAYERS.values():
+        return name
+    known = ", ".join(ROUTING_LAYERS)
+    raise TechError(f"{name!r} is not a routing layer; expected one of {known}")

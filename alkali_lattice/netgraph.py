@@ -1,0 +1,170 @@
+"""Placed cells and their net graph."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+
+from .geometry import Rect, Transform, nm
+from .layout import LayoutCell
+from .primitives.mos import TERMINAL_LAYER, MosStack
+from .spice import Instance, Subcircuit
+
+# device models that the placer draws as MOS stacks, by the names a netlist may use
+DEVICE_MODELS = {
+    "nfet_01v8": "nfet", "sky130_fd_pr__nfet_01v8": "nfet",
+    "pfet_01v8": "pfet", "sky130_fd_pr__pfet_01v8": "pfet",
+}
+
+# terminal of a MOS stack for each device pin, in netlist order
+DEVICE_PINS = ("D", "G", "S", "B")
+
+# parameters that a device line may give
+DEVICE_PARAMETERS = {"W", "L", "nf"}
+
+
+class PlacementError(ValueError):
+    """A subcircuit that cannot be placed."""
+
+
+@dataclass(frozen=True)
+class Terminal:
+    """One pin of a placed instance with its met1 rectangles."""
+
+    instance: str
+    pin: str
+    layer: str
+    rects: tuple[Rect, ...]
+
+    @property
+    def access(self) -> Rect:
+        """The largest rectangle, where routes land; the first of equal ones."""
+        return max(self.rects, key=lambda rect: rect.area)
+
+    def __str__(self):
+        return f"{self.instance}:{self.pin}"
+
+
+def _microns(instance: Instance, name: str, text: str) -> int:
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlacementError(f"line {instance.line}: {instance.name} {name}={text} is not a number of um") from None
+    try:
+        return nm(value)
+    except ValueError as error:
+        raise PlacementError(f"line {instance.line}: {instance.name} {name}={text}: {error}") from None
+
+
+def device_stack(instance: Instance) -> MosStack:
+    """The tapped MOS stack that draws one device line, W being the total width of its nf fingers."""
+    if instance.cell not in DEVICE_MODELS:
+        known = ", ".join(sorted(DEVICE_MODELS))
+        raise PlacementError(f"line {instance.line}: {instance.name} uses {instance.cell}, "
+                             f"which the placer cannot draw; it draws {known}")
+    unread = sorted(set(instance.params) - DEVICE_PARAMETERS)
+    if unread:
+        raise PlacementError(f"line {instance.line}: {instance.name} gives {', '.join(unread)}, "
+                             f"which the placer does not read (it reads W, L and nf)")
+    for name in ("W", "L"):
+        if name not in instance.params:
+            raise PlacementError(f"line {instance.line}: {instance.name} has no {name}")
+    fingers_text = instance.params.get("nf", "1")
+    if not fingers_text.isdigit() or int(fingers_text) < 1:
+        raise PlacementError(f"line {instance.line}: {instance.name} nf={fingers_text} is not a whole number of fingers")
+    fingers = int(fingers_text)
+
+    # split the total width W into nf fingers
+    width = _microns(instance, "W", instance.params["W"])
+    if width % fingers:
+        raise PlacementError(f"line {instance.line}: {instance.name} W={instance.params['W']} does not split "
+                             f"into {fingers} equal fingers")
+    try:
+        return MosStack(DEVICE_MODELS[instance.cell], width // fingers,
+                        _microns(instance, "L", instance.params["L"]), fingers, tap=True)
+    except ValueError as error:
+        raise PlacementError(f"line {instance.line}: {instance.name}: {error}") from None
+
+
+@dataclass
+class PlacedCell(LayoutCell):
+    """A cell built from a subcircuit, with each net mapped to the terminals of its placed instances."""
+
+    nets: dict[str, list[Terminal]] = field(default_factory=dict)
+
+    def match(self, regex: str, exclude_instances: str = "", include_instances: str = "") -> dict[str, list[Terminal]]:
+        """The nets whose names the regex finds, with their terminals after the instance filters."""
+        try:
+            pattern = re.compile(regex)
+            exclude = re.compile(exclude_instances) if exclude_instances else None
+            include = re.compile(include_instances) if include_instances else None
+        except re.error as error:
+            raise PlacementError(f"{self.name}: bad regular expression: {error}") from None
+        found = {}
+        for net, terminals in self.nets.items():
+            if not pattern.search(net):
+                continue
+            kept = [terminal for terminal in terminals
+                    if (exclude is None or not exclude.search(terminal.instance))
+                    and (include is None or include.search(terminal.instance))]
+            if kept:
+                found[net] = kept
+        if not found:
+            raise PlacementError(f"{self.name}: no net matches {regex!r} "
+                                 f"(nets: {', '.join(self.nets)})")
+        return found
+
+    def add_connectivity_route(self, layer: str, regex: str, route_type: str, options: str = "", cuts: int = 2,
+                               exclude_instances: str = "", include_instances: str = ""):
+        """Route every matching net in one shape on one layer (see alkali_lattice.route)."""
+        from .route import connectivity_route
+        return connectivity_route(self, layer, regex, route_type, options, cuts, exclude_instances, include_instances)
+
+
+def place(subcircuit: Subcircuit, columns: list[list[str]] | None = None,
+          gap_x: int = 1500, gap_y: int = 1000) -> PlacedCell:
+    """Draw each device of a subcircuit and place them in columns, bottom up, left to right.
+
+    Without columns every instance goes into one column in netlist order.
+    """
+    names = [instance.name for instance in subcircuit.instances]
+    columns = [names] if columns is None else columns
+    placed_names = [name for column in columns for name in column]
+    unknown = sorted(set(placed_names) - set(names))
+    if unknown:
+        raise PlacementError(f"{subcircuit.name}: columns name {', '.join(unknown)}, which the subcircuit lacks")
+    missing = [name for name in names if name not in placed_names]
+    if missing or len(placed_names) != len(set(placed_names)):
+        raise PlacementError(f"{subcircuit.name}: columns must name every instance once "
+                             f"(missing {', '.join(missing) or 'none'})")
+
+    # draw each distinct device once
+    cell = PlacedCell(subcircuit.name)
+    instances = {instance.name: instance for instance in subcircuit.instances}
+    drawn: dict[MosStack, tuple[LayoutCell, dict[str, list[Rect]]]] = {}
+    for instance in subcircuit.instances:
+        if instance.kind != "M" and instance.cell not in DEVICE_MODELS:
+            raise PlacementError(f"line {instance.line}: {instance.name} is an instance of {instance.cell}; "
+                                 f"the placer draws only MOS devices")
+        stack = device_stack(instance)
+        if stack not in drawn:
+            drawn[stack] = stack.build()
+
+    # stack each column and move on by its widest cell
+    x = 0
+    for column in columns:
+        y = 0
+        widest = 0
+        for name in column:
+            instance = instances[name]
+            device, pins = drawn[device_stack(instance)]
+            box = device.bbox()
+            transform = Transform("R0", x - box.x1, y - box.y1)
+            cell.place(device, transform, name)
+            for pin, net in zip(DEVICE_PINS, instance.nets):
+                rects = tuple(transform.rect(rect) for rect in pins[pin])
+                cell.nets.setdefault(net, []).append(Terminal(name, pin, TERMINAL_LAYER, rects))
+            y += box.height + gap_y
+            widest = max(widest, box.width)
+        x += widest + gap_x
+    return cell

@@ -1,0 +1,51 @@
+"""Route demonstration cells."""
+
+from __future__ import annotations
+
+from functools import partial
+from pathlib import Path
+
+from alkali_lattice.netgraph import DEVICE_MODELS, PlacedCell, place
+from alkali_lattice.spice import read_spice
+from sram.demo_cells import main
+
+ROUTES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "routes.spice"
+
+# columns of instances, bottom up, and the routes of each cell
+DEMOS = {
+    "route_straight": ([["XM1"], ["XM2"]], [("met1", r"^g$", "-", "")]),
+    "route_straight_cuts": ([["XM1"], ["XM2"]], [("met3", r"^g$", "-", "")]),
+    "route_straight_fillhcut": ([["XM1"], ["XM2"]], [("met2", r"^s$", "-", "fillhcut")]),
+    "route_straight_fillvcut": ([["XM1"], ["XM2"]], [("met2", r"^vss$", "-", "fillvcut")]),
+    "route_left": ([["XM1", "XM2"], ["XM3"]], [("met2", r"^d$", "-|--", "")]),
+    "route_right": ([["XM1"], ["XM2", "XM3"]], [("met2", r"^d$", "--|-", "")]),
+    "route_vertical": ([["XM1", "XM2"]], [("met2", r"^d$", "||", "")]),
+    "route_vertical_antenna": ([["XM1", "XM2"]], [("met2", r"^d$", "||", "antenna")]),
+}
+
+
+def build_demo(name: str) -> PlacedCell:
+    """Place the cell's subcircuit, route it by net name and label its ports on met1."""
+    library = read_spice(ROUTES, known_cells=DEVICE_MODELS)
+    subcircuit = library.subcircuits[name]
+    columns, routes = DEMOS[name]
+    cell = place(subcircuit, columns)
+    for layer, regex, route_type, options in routes:
+        for result in cell.add_connectivity_route(layer, regex, route_type, options):
+            if result.note:
+                print(f"{name}: {result.note}")
+
+    # Copy each port's access rectangle into the top cell under its label, because
+    # Magic joins a label only to paint of its own cell.
+    for port in subcircuit.ports:
+        access = cell.nets[port][0].access
+        cell.add_rect("metal1", access)
+        cell.add_port(port, "metal1", access)
+    return cell
+
+
+CELLS = {name: partial(build_demo, name) for name in DEMOS}
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(cells=CELLS))

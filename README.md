@@ -2,7 +2,7 @@
 
 alkali-lattice is a Python library of layout primitives for the SKY130 process that writes Magic Tcl, and `sram16x16`, a 16-word by 16-bit synchronous single-port SRAM built with it from `nfet_01v8` and `pfet_01v8` devices. The macro is meant for a microcontroller's scratch memory and must keep working from 1.62 V to 1.98 V at the tt, ss and ff corners after RC extraction. Every device is drawn by the library, and no kit cell or kit macro is used.
 
-The project is being built in the order that the architecture sets out. The 6T bitcell, the layout library with all of its primitives, and the tapped 16 by 16 bitcell array are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
+The project is being built in the order that the architecture sets out. The 6T bitcell, the layout library with all of its primitives, the tapped 16 by 16 bitcell array and the router's first four shapes are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
 
 ## Set-up
 
@@ -84,6 +84,9 @@ The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/b
 | `alkali_lattice/layout.py` | `LayoutCell` with shapes, labels, ports in a stated order, placed instances and the Magic Tcl writer |
 | `alkali_lattice/contacts.py` | contacts and vias at the sizes that Magic draws them |
 | `alkali_lattice/magic.py` | runs Magic in batch on a Tcl file and fails with a clear message on any error |
+| `alkali_lattice/spice.py` | SPICE subcircuit parser (subcircuits, X and M instances, parameters, continuation lines, comments), which names the line of every error |
+| `alkali_lattice/netgraph.py` | draws and places the devices of a subcircuit and maps each net to its terminals |
+| `alkali_lattice/route.py` | route shapes, their options and the two-cut vias |
 | `alkali_lattice/primitives/mos.py` | a MOS device or stack of parallel or series fingers with diffusion contacts, gate access up to met1 and an optional body tap |
 | `alkali_lattice/primitives/matched_pair.py` | two devices with a common source, interleaved or in the common-centroid order A B B A, with dummies at each end and an optional tap at both ends |
 | `alkali_lattice/primitives/tap_strip.py` | a row or column of substrate or well taps with licon, li1, mcon and met1 along it |
@@ -112,9 +115,50 @@ The guard ring's bottom and top sides run the full outer width, and its left and
 
 The schematics of the matched-pair demonstration cells are typed out by `xschem/matched_pair_schematics.py`, and a unit test fails when the committed files differ from its output.
 
+## Router
+
+The router follows the ideas of the net-driven router in the cicpy Routes guide (sections Preferred APIs, Route types and Options), in its own code and names. You describe a cell as a SPICE subcircuit, `alkali_lattice/spice.py` parses it, and `alkali_lattice/netgraph.py` draws each device line as a tapped MOS stack, places the instances in columns and maps every net to the met1 terminals of the placed instances. You then ask for each route by layer, net-name regular expression and shape.
+
+```python
+from alkali_lattice.netgraph import DEVICE_MODELS, place
+from alkali_lattice.spice import read_spice
+
+library = read_spice("tests/cases/routes.spice", known_cells=DEVICE_MODELS)
+cell = place(library.subcircuits["route_left"], columns=[["XM1", "XM2"], ["XM3"]])
+cell.add_connectivity_route("met2", r"^d$", "-|--", "nolabel")
+```
+
+A device line gives W as the total width of its nf fingers, and L, in um (`XM1 d g s vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=2`). A terminal's access rectangle is the largest of its met1 rectangles, which is the joining bar of a wide stack or the single column of a two-finger drain. `add_connectivity_route(layer, regex, route_type, options, cuts, exclude_instances, include_instances)` routes every net that the expression finds, after the two instance filters. A regular expression that finds no net raises an error.
+
+| Shape | Code | Demonstration cell | What it draws |
+|---|---|---|---|
+| straight | `-` | `route_straight` | one terminal to another along x; on the terminals' own layer it fills the band they share |
+| straight with cuts | `-` | `route_straight_cuts` | the same on a higher metal, with a via stack at the start and the end |
+| left | `-\|--` | `route_left` | many terminals to one on their right, with the trunk a metal space beside the group |
+| right | `--\|-` | `route_right` | one terminal to many on its right, with the trunk a metal space before the group |
+| vertical | `\|\|` | `route_vertical` | stacked terminals joined straight up over their common x range |
+
+| Option | Effect |
+|---|---|
+| `fillhcut` | fills a horizontal access rectangle with 2x1 vias along its length (`route_straight_fillhcut`) |
+| `fillvcut` | fills a vertical access rectangle with 1x2 vias along its length (`route_straight_fillvcut`) |
+| `antenna` | lifts a vertical trunk two metals up with a stack of 1x2 vias at each end, and keeps it on its layer when the trunk is too short for the two stacks (`route_vertical_antenna`) |
+| `nolabel` | leaves out the net-name label that a route otherwise puts on its first wire |
+
+Every other name of the guide's Options section is read and refused with a message that it is not served yet, and an unknown name is refused as unknown. The U shapes, straps and the trunk-and-branch route are still open rows of `signoff/pending`.
+
+Every via that the router places is exactly two cuts, 1x2 on a vertical access rectangle and 2x1 on a horizontal one, painted as one Magic contact of the size that holds two cuts with their border. The lower metal of the via must lie inside the terminal's access rectangle, so that the router adds no metal on the terminal's layer, and the route raises an error where two cuts do not fit. The `cuts` argument must therefore be 2. The MOS stack draws its bars and columns 260 nm wide, the width of a drawn via1, so that a via1 fits on them.
+
+The cut-shape check, `scripts/check_cuts.py`, reads a routed GDS and fails when a router via is not a 1x2 or 2x1 pair of cuts, or when fewer router vias are found than the route draws. It tells the router's vias from the devices' contacts by hierarchy and layer: the router draws only in the routed cell itself, every device is an instance of a cell of its own, and the primitives draw no cut above mcon (a unit test asserts this for each primitive). So every via, via2, via3 and via4 cut among the top cell's own shapes is a router cut, and the cuts inside instances are ignored. `make test` runs the check on every route demonstration cell before the unit tests.
+
+![route_left](doc/route_left.png)
+![route_straight_fillvcut](doc/route_straight_fillvcut.png)
+
+The pictures of the other route cells are in `doc/` (`make png`).
+
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array and the demonstration cells of the primitives pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25, after the array and the demonstration cells were added, they took 274 s and 230 s, the layout checks (DRC, LVS and extraction of all nine cells) 21 s, and the whole job 9 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25, after the array and the demonstration cells were added, they took 274 s and 230 s, the layout checks (DRC, LVS and extraction of all nine cells) 21 s, and the whole job 9 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router's remaining shapes, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 
