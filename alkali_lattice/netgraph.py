@@ -91,6 +91,18 @@ class PlacedCell(LayoutCell):
     """A cell built from a subcircuit, with each net mapped to the terminals of its placed instances."""
 
     nets: dict[str, list[Terminal]] = field(default_factory=dict)
+    routed: list[tuple[str, str, Rect]] = field(default_factory=list)
+
+    def net_shapes(self, layer: str):
+        """Yield (net, rect) for every terminal rectangle and routed shape on a layer."""
+        for net, terminals in self.nets.items():
+            for terminal in terminals:
+                if terminal.layer == layer:
+                    for rect in terminal.rects:
+                        yield net, rect
+        for net, routed_layer, rect in self.routed:
+            if routed_layer == layer:
+                yield net, rect
 
     def match(self, regex: str, exclude_instances: str = "", include_instances: str = "") -> dict[str, list[Terminal]]:
         """The nets whose names the regex finds, with their terminals after the instance filters."""
@@ -120,12 +132,21 @@ class PlacedCell(LayoutCell):
         from .route import connectivity_route
         return connectivity_route(self, layer, regex, route_type, options, cuts, exclude_instances, include_instances)
 
+    def add_orthogonal_connectivity_route(self, vertical_layer: str, horizontal_layer: str, regex: str,
+                                          options: str = "", cuts: int = 2, exclude_instances: str = "",
+                                          include_instances: str = "", access_layer: str | None = None):
+        """Join every matching net by a trunk and branches (see alkali_lattice.route)."""
+        from .route import orthogonal_route
+        return orthogonal_route(self, vertical_layer, horizontal_layer, regex, options, cuts,
+                                exclude_instances, include_instances, access_layer)
+
 
 def place(subcircuit: Subcircuit, columns: list[list[str]] | None = None,
-          gap_x: int = 1500, gap_y: int = 1000) -> PlacedCell:
+          gap_x: int = 1500, gap_y: int = 1000, pitch_x: int | None = None) -> PlacedCell:
     """Draw each device of a subcircuit and place them in columns, bottom up, left to right.
 
-    Without columns every instance goes into one column in netlist order.
+    Without columns every instance goes into one column in netlist order. Columns stand
+    gap_x apart, or at pitch_x from left edge to left edge when that is given.
     """
     names = [instance.name for instance in subcircuit.instances]
     columns = [names] if columns is None else columns
@@ -166,5 +187,10 @@ def place(subcircuit: Subcircuit, columns: list[list[str]] | None = None,
                 cell.nets.setdefault(net, []).append(Terminal(name, pin, TERMINAL_LAYER, rects))
             y += box.height + gap_y
             widest = max(widest, box.width)
-        x += widest + gap_x
+        if pitch_x is None:
+            x += widest + gap_x
+        elif pitch_x < widest:
+            raise PlacementError(f"{subcircuit.name}: a column {widest} nm wide does not fit a pitch of {pitch_x} nm")
+        else:
+            x += pitch_x
     return cell

@@ -4,7 +4,7 @@ import pytest
 
 from alkali_lattice.geometry import Rect
 from alkali_lattice.netgraph import PlacedCell, PlacementError, Terminal
-from alkali_lattice.route import OPTION_WORDS, RouteError, parse_options
+from alkali_lattice.route import OPTION_WORDS, SERVED_OPTIONS, RouteError, parse_options
 
 # every option name of the reference guide's Options section, in the forms it gives
 REFERENCE_OPTIONS = sorted(OPTION_WORDS) + [
@@ -34,7 +34,7 @@ def test_served_options_parse():
     assert parse_options("") == parse_options(" , ")
 
 
-@pytest.mark.parametrize("option", sorted(set(REFERENCE_OPTIONS) - {"nolabel", "fillhcut", "fillvcut", "antenna"}))
+@pytest.mark.parametrize("option", sorted(set(REFERENCE_OPTIONS) - SERVED_OPTIONS - {"track2"}))
 def test_reference_options_not_served_yet_are_refused(option):
     with pytest.raises(RouteError, match="not served"):
         parse_options(option)
@@ -154,10 +154,10 @@ def test_antenna_falls_back_on_a_short_trunk():
 
 @pytest.mark.parametrize("arguments, message", [
     (("met2", r"^a$", "~"), "unknown route type"),
-    (("met2", r"^a$", "|-"), "not built yet"),
     (("met9", r"^a$", "-"), "not a routing layer"),
     (("li1", r"^a$", "-"), "not on locali"),
-    (("met2", r"^a$", "-", "antenna"), "vertical route"),
+    (("met2", r"^a$", "-", "antenna"), "does not apply to the straight route"),
+    (("met2", r"^a$", "||", "noSpace"), "does not apply to the vertical route"),
     (("met2", r"^a$", "-", "", 1), "two cuts"),
     (("met1", r"^a$", "||"), "layer above"),
 ])
