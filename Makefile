@@ -11,7 +11,8 @@ CELLS = bitcell_6t bitcell_array_16x16 \
 	demo_mos_stack demo_mos_parallel demo_tap_strip demo_matched_pair demo_matched_pair_abba \
 	demo_guard_ring demo_array_tiler $(ROUTE_CELLS)
 ROUTE_CELLS = route_straight route_straight_cuts route_straight_fillhcut route_straight_fillvcut \
-	route_left route_right route_vertical route_vertical_antenna
+	route_left route_right route_vertical route_vertical_antenna route_u_left route_u_right \
+	route_u_top route_u_bottom route_strap route_strap_vertical route_trunk_branch route_trunk_branch_16
 GENERATOR_bitcell_6t = sram.bitcell
 GENERATOR_bitcell_array_16x16 = sram.bitcell_array
 GENERATOR_demo_array_tiler = sram.bitcell_array
@@ -36,6 +37,14 @@ VIAS_route_left = 3
 VIAS_route_right = 3
 VIAS_route_vertical = 2
 VIAS_route_vertical_antenna = 6
+VIAS_route_u_left = 2
+VIAS_route_u_right = 2
+VIAS_route_u_top = 2
+VIAS_route_u_bottom = 2
+VIAS_route_strap = 3
+VIAS_route_strap_vertical = 3
+VIAS_route_trunk_branch = 9
+VIAS_route_trunk_branch_16 = 33
 
 LIBRARY = $(wildcard alkali_lattice/*.py alkali_lattice/primitives/*.py)
 # the bitcell's sizes come from the sizing code and the sweep's choice
@@ -44,7 +53,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(filter-out $(TYPED:%=build/netlist/%.spice) $(ROUTE_CELLS:%=build/netlist/%.spice),$(CELLS:%=build/netlist/%.spice))
 
 .SECONDARY:
-.PHONY: all layouts netlists schematics cuts test unit signoff lock png sizing bitcell-plots clean
+.PHONY: all layouts netlists schematics cuts deps test unit signoff lock png sizing bitcell-plots clean
 .SECONDEXPANSION:
 
 all: layouts netlists
@@ -87,7 +96,12 @@ schematics:
 cuts: $(ROUTE_CELLS:%=build/gds/%.gds)
 	$(foreach cell,$(ROUTE_CELLS),$(PYTHON) scripts/check_cuts.py build/gds/$(cell).gds --min-vias $(VIAS_$(cell)) &&) true
 
-test:
+# install the two packages that the tests and benches import, when they are missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+
+test: deps
 	@$(STEP) build $(MAKE) --no-print-directory all
 	@$(STEP) cut-check $(MAKE) --no-print-directory cuts
 	@$(STEP) unit-tests $(MAKE) --no-print-directory unit

@@ -8,9 +8,9 @@ two cases of a second review. For each finding you can see the failing
 case, the fix and the test or run that covers it. Where that test belongs
 to a later part of the work, the status names the step from the
 architecture, Order of work. At present the bitcell with its sizing and its
-bench, the layout library with its primitives, the 16 by 16 array, the
-sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-2 is handled for
-the bitcell, and every other row is open. The open cases
+bench, the layout library with its primitives and its router, the 16 by 16
+array, the sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-7 is covered,
+DR-2 is handled for the bitcell, and every other row is open. The open cases
 R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
 
@@ -124,7 +124,13 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        connection.
      - The ``trunk_cut_dropped`` fault entry on the trunk-and-branch demo
        cell.
-     - open, for the router step
+     - covered: ``tests/faults/trunk_cut_dropped.patch`` leaves out the
+       lowest trunk via of ``route_trunk_branch`` after the router's checks,
+       the router has no switch for it, and the faults check of
+       ``signoff run`` needs ``lvs:route_trunk_branch`` to fail. In a
+       scratch run on 2026-12-25 the patched cell failed LVS (port d lacks
+       two drains) while the cut-shape check still passed on its eight
+       remaining vias.
    * - DR-8
      - Guard-ring count compared with the generator's own record
      - A patch that drops the ring call also drops the record, so zero

@@ -2,18 +2,18 @@
 
 alkali-lattice is a Python library of layout primitives for the SKY130 process that writes Magic Tcl, and `sram16x16`, a 16-word by 16-bit synchronous single-port SRAM built with it from `nfet_01v8` and `pfet_01v8` devices. The macro is meant for a microcontroller's scratch memory and must keep working from 1.62 V to 1.98 V at the tt, ss and ff corners after RC extraction. Every device is drawn by the library, and no kit cell or kit macro is used.
 
-The project is being built in the order that the architecture sets out. The 6T bitcell, the layout library with all of its primitives, the tapped 16 by 16 bitcell array and the router's first four shapes are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
+The project is being built in the order that the architecture sets out. The 6T bitcell, the layout library with all of its primitives, the tapped 16 by 16 bitcell array and the router with all of its shapes are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
 
 ## Set-up
 
-You need the sky130A kit under `$PDK_ROOT`, Magic, netgen, xschem, KLayout, ngspice and `signoff` on your `PATH`, and Python 3.11 or newer with NumPy. Install the package and its test tools once with `python3 -m pip install -e ".[test]"`. Then two commands cover the work:
+You need the sky130A kit under `$PDK_ROOT`, Magic, netgen, xschem, KLayout, ngspice and `signoff` on your `PATH`, and Python 3.11 or newer with pip. Two commands cover the work on a fresh clone, with nothing run before them:
 
 ```
 make         # build every layout and netlist, and print where the views are
-make test    # build, run the unit tests and the whole sign-off
+make test    # build, check the router's cuts, run the unit tests and the whole sign-off
 ```
 
-`make test` prints the wall time of each step, the sign-off verdict and the list of open items in `signoff/pending`. CI runs `.ci/run`, which installs what it needs and then calls `make test`.
+`make test` first installs pytest and NumPy with pip when Python cannot import them. It prints the wall time of each step, the sign-off verdict and the list of open items in `signoff/pending`. CI runs `.ci/run`, which installs make and rsync where they are missing and then calls `make test`.
 
 If you work beside a checkout of the shared files, `make lock` copies the locked specification into `signoff/`. `make sizing` sweeps the bitcell sizes through the bitcell bench and `make bitcell-plots` draws its curves (which needs `python3 -m pip install -e ".[plot]"`). Neither runs in CI.
 
@@ -137,28 +137,61 @@ A device line gives W as the total width of its nf fingers, and L, in um (`XM1 d
 | left | `-\|--` | `route_left` | many terminals to one on their right, with the trunk a metal space beside the group |
 | right | `--\|-` | `route_right` | one terminal to many on its right, with the trunk a metal space before the group |
 | vertical | `\|\|` | `route_vertical` | stacked terminals joined straight up over their common x range |
+| U left | `\|-` | `route_u_left` | a vertical trunk left of stacked terminals, with both ends returned into it |
+| U right | `-\|` | `route_u_right` | the same with the trunk on the right |
+| U top | `--\|` | `route_u_top` | a horizontal bar above terminals side by side, with a stub down to each |
+| U bottom | `\|--` | `route_u_bottom` | the same with the bar below |
+| strap | option `strap` | `route_strap` | the first terminal of the net as anchor, strapped along x through every peer in line with it |
+| vertical strap | option `strap,vertical` | `route_strap_vertical` | the same along y |
+| trunk and branch | `add_orthogonal_connectivity_route` | `route_trunk_branch`, `route_trunk_branch_16` | a vertical trunk on a free track, a horizontal branch from each terminal, and a 1x2 trunk via where each branch meets the trunk |
+
+`add_orthogonal_connectivity_route(vertical_layer, horizontal_layer, regex, options, cuts, exclude_instances, include_instances, access_layer=None)` collects the terminals on the access layer (the vertical layer unless you name another), drops a via stack on the middle of each up to the horizontal layer, and looks for a free track for the trunk. Tracks are tried outward from the terminals, right then left, one track pitch at a time, starting a metal space clear of the stacks. A track is free when no metal of another net on the vertical layer lies within that layer's spacing along the trunk, and the route raises an error that names the net when no track inside the cell is free. Branches at one height share their trunk via. `route_trunk_branch_16` joins the gates of 16 devices at the bitcell's column pitch of 5.1 um, the shape of a control line across the column periphery, and because the gates stand in one row its branches form one bar with a single trunk via.
 
 | Option | Effect |
 |---|---|
 | `fillhcut` | fills a horizontal access rectangle with 2x1 vias along its length (`route_straight_fillhcut`) |
 | `fillvcut` | fills a vertical access rectangle with 1x2 vias along its length (`route_straight_fillvcut`) |
 | `antenna` | lifts a vertical trunk two metals up with a stack of 1x2 vias at each end, and keeps it on its layer when the trunk is too short for the two stacks (`route_vertical_antenna`) |
+| `trackN` | moves the trunk of a left, right or U route N track pitches (width plus spacing) away from its terminals, or toward them for a negative N |
+| `noSpace` | puts that trunk against the terminals' edge instead of a metal space beyond it |
+| `novert` | leaves out the trunk of a left or right route, for a trunk that you draw another way |
+| `offsethigh`, `offsetlow` | moves the stubs on the group side of a left or right route one wire width up or down |
+| `offsethighend`, `offsetlowend` | does the same on the side of the single terminal |
+| `strap`, `vertical` | straps instead of the shape's own logic; `vertical` is refused without `strap` |
 | `nolabel` | leaves out the net-name label that a route otherwise puts on its first wire |
 
-Every other name of the guide's Options section is read and refused with a message that it is not served yet, and an unknown name is refused as unknown. The U shapes, straps and the trunk-and-branch route are still open rows of `signoff/pending`.
+The trunk-and-branch route takes only `nolabel`. Every other name of the guide's Options section is read and refused with a message that it is not served yet, an option given to a shape that it does not change is refused, and an unknown name is refused as unknown.
+
+Before a route draws anything it checks each new metal shape against the terminals and the earlier routes of every other net on the same layer, and raises an error that names both nets where they would touch or come closer than the layer's spacing.
 
 Every via that the router places is exactly two cuts, 1x2 on a vertical access rectangle and 2x1 on a horizontal one, painted as one Magic contact of the size that holds two cuts with their border. The lower metal of the via must lie inside the terminal's access rectangle, so that the router adds no metal on the terminal's layer, and the route raises an error where two cuts do not fit. The `cuts` argument must therefore be 2. The MOS stack draws its bars and columns 260 nm wide, the width of a drawn via1, so that a via1 fits on them.
 
 The cut-shape check, `scripts/check_cuts.py`, reads a routed GDS and fails when a router via is not a 1x2 or 2x1 pair of cuts, or when fewer router vias are found than the route draws. It tells the router's vias from the devices' contacts by hierarchy and layer: the router draws only in the routed cell itself, every device is an instance of a cell of its own, and the primitives draw no cut above mcon (a unit test asserts this for each primitive). So every via, via2, via3 and via4 cut among the top cell's own shapes is a router cut, and the cuts inside instances are ignored. `make test` runs the check on every route demonstration cell before the unit tests.
 
-![route_left](doc/route_left.png)
-![route_straight_fillvcut](doc/route_straight_fillvcut.png)
+The pictures below come from `make png`, one for each route demonstration cell.
 
-The pictures of the other route cells are in `doc/` (`make png`).
+| Cell | Picture |
+|---|---|
+| `route_straight` | ![route_straight](doc/route_straight.png) |
+| `route_straight_cuts` | ![route_straight_cuts](doc/route_straight_cuts.png) |
+| `route_straight_fillhcut` | ![route_straight_fillhcut](doc/route_straight_fillhcut.png) |
+| `route_straight_fillvcut` | ![route_straight_fillvcut](doc/route_straight_fillvcut.png) |
+| `route_left` | ![route_left](doc/route_left.png) |
+| `route_right` | ![route_right](doc/route_right.png) |
+| `route_vertical` | ![route_vertical](doc/route_vertical.png) |
+| `route_vertical_antenna` | ![route_vertical_antenna](doc/route_vertical_antenna.png) |
+| `route_u_left` | ![route_u_left](doc/route_u_left.png) |
+| `route_u_right` | ![route_u_right](doc/route_u_right.png) |
+| `route_u_top` | ![route_u_top](doc/route_u_top.png) |
+| `route_u_bottom` | ![route_u_bottom](doc/route_u_bottom.png) |
+| `route_strap` | ![route_strap](doc/route_strap.png) |
+| `route_strap_vertical` | ![route_strap_vertical](doc/route_strap_vertical.png) |
+| `route_trunk_branch` | ![route_trunk_branch](doc/route_trunk_branch.png) |
+| `route_trunk_branch_16` | ![route_trunk_branch_16](doc/route_trunk_branch_16.png) |
 
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25, after the array and the demonstration cells were added, they took 274 s and 230 s, the layout checks (DRC, LVS and extraction of all nine cells) 21 s, and the whole job 9 minutes. The macro's rows have no bench yet, and the macro, the periphery, the router's remaining shapes, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25, after the array and the demonstration cells were added, they took 274 s and 230 s, the layout checks (DRC, LVS and extraction of all nine cells) 21 s, and the whole job 9 minutes. The macro's rows have no bench yet, and the macro, the periphery, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 
