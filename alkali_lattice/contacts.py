@@ -11,6 +11,10 @@ from .tech import rule
 VIA1_DRAWN = rule("via.1a") + 2 * rule("via.4a")
 VIA2_DRAWN = rule("via2.1a") + 2 * rule("via2.4")
 
+# met1 that a router via of two via1 cuts in a row needs: the cuts, their spacing and
+# the one-direction enclosure at both ends
+VIA1_PAIR_LENGTH = 2 * rule("via.1a") + rule("via.2") + 2 * rule("via.5a")
+
 
 def licon(cell: LayoutCell, layer: str, x: int, y: int) -> Rect:
     """One licon of the given Magic contact type (ndiffc, pdiffc, polycont, taps) centred on (x, y)."""

@@ -69,9 +69,10 @@ def test_no_via1_or_higher_is_drawn(common_centroid):
 
 def test_committed_schematics_are_the_script_output():
     folder = Path(__file__).resolve().parents[1] / "xschem"
-    spec = importlib.util.spec_from_file_location("matched_pair_schematics", folder / "matched_pair_schematics.py")
+    spec = importlib.util.spec_from_file_location("typed_schematics", folder / "typed_schematics.py")
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
-    for name, (title, fingers) in script.SCHEMATICS.items():
+    for name, table in script.SCHEMATICS.items():
         committed = (folder / f"{name}.sch").read_text()
-        assert committed == script.schematic(title, fingers), f"rerun xschem/matched_pair_schematics.py for {name}"
+        expected = script.schematic(name, table["title"], table["pins"], table["devices"])
+        assert committed == expected, f"rerun xschem/typed_schematics.py for {name}"

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..contacts import licon, mcon
+from ..contacts import VIA1_DRAWN, VIA1_PAIR_LENGTH, licon, mcon
 from ..geometry import GRID_NM, Rect
 from ..layout import LayoutCell
 from ..tech import rule
@@ -39,6 +39,14 @@ def _orient(devices: list[str], drain_first: bool) -> list[Gate]:
 
 def _shared(gates: list[Gate]) -> int:
     return sum(before.right == after.left for before, after in zip(gates, gates[1:]))
+
+
+def _router_bar(bar: Rect, span: tuple[int, int]) -> Rect:
+    """Run a horizontal met1 bar over the whole span, and at least a via1 pair's length and the met1 area."""
+    bar = Rect(min(bar.x1, span[0]), bar.y1, max(bar.x2, span[1]), bar.y2)
+    bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+    short = VIA1_PAIR_LENGTH - bar.width
+    return bar.grown(_even_grow(short), 0) if short > 0 else bar
 
 
 def _even_grow(short: int) -> int:
@@ -141,7 +149,8 @@ class MatchedPair:
         diffusion_layer, contact_layer = _DIFFUSION[self.device]
         cut = rule("licon.1")
         half = cut // 2
-        strip = rule("ct.1") + 2 * rule("m1.4")
+        # Make every met1 bar wide and long enough to carry a router via1 pair.
+        strip = max(rule("ct.1") + 2 * rule("m1.4"), VIA1_DRAWN)
         strip_half = strip // 2
         strip_end = rule("ct.1") // 2 + rule("m1.5")
         li_end = half + rule("li.5")
@@ -181,6 +190,11 @@ class MatchedPair:
         tap_gap = max(rule("difftap.3"), 2 * rule("psdm.5a"))
         tap_half = rule("licon.7") + half
         ring_x = (-tap_gap - tap_half, diffusion_x2 + tap_gap + tap_half)
+
+        # Run every bar between the ring columns, a met1 space clear of them, so that a router
+        # via can sit anywhere along it.
+        span = (ring_x[0] + strip_half + rule("m1.2"), ring_x[1] - strip_half - rule("m1.2"))
+        span = (span[0] + -span[0] % GRID_NM, span[1] - span[1] % GRID_NM)
 
         # place the dummy contacts
         # Give each end's dummies one shared poly pad above and one below: separate pads, wider
@@ -270,7 +284,7 @@ class MatchedPair:
                 mcon(cell, rx, centre)
             bar = Rect(min(x1, drains[0] - strip_end), centre - strip_half,
                        max(x2, drains[-1] + strip_end), centre + strip_half)
-            bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+            bar = _router_bar(bar, span)
             cell.add_rect("metal1", bar)
             terminals[f"G_{device}"] = [bar]
 
@@ -297,7 +311,7 @@ class MatchedPair:
             for rx in sources:
                 mcon(cell, rx, (y1 + y2) // 2)
             bar = Rect(sources[0] - strip_end, y1, sources[-1] + strip_end, y2)
-            bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+            bar = _router_bar(bar, span)
             cell.add_rect("metal1", bar)
             if top:
                 terminals["S"] = [bar]
@@ -317,7 +331,7 @@ class MatchedPair:
                 cell.add_rect("metal1", column)
                 columns.append(column)
             bar = Rect(columns[0].x1, y1, columns[-1].x2, y2)
-            bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+            bar = _router_bar(bar, span)
             cell.add_rect("metal1", bar)
             terminals[net] = [bar] + columns
 
