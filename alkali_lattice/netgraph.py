@@ -35,10 +35,13 @@ class Terminal:
     pin: str
     layer: str
     rects: tuple[Rect, ...]
+    access_index: int | None = None
 
     @property
     def access(self) -> Rect:
-        """The largest rectangle, where routes land; the first of equal ones."""
+        """Where routes land: the rectangle at access_index, or else the largest, the first of equal ones."""
+        if self.access_index is not None:
+            return self.rects[self.access_index]
         return max(self.rects, key=lambda rect: rect.area)
 
     def __str__(self):
@@ -92,6 +95,9 @@ class PlacedCell(LayoutCell):
 
     nets: dict[str, list[Terminal]] = field(default_factory=dict)
     routed: list[tuple[str, str, Rect]] = field(default_factory=list)
+    outline: Rect | None = None
+    # terminals already joined to another of their net, which routes leave out
+    joined: set[tuple[str, str]] = field(default_factory=set)
 
     def net_shapes(self, layer: str):
         """Yield (net, rect) for every terminal rectangle and routed shape on a layer."""
@@ -117,7 +123,8 @@ class PlacedCell(LayoutCell):
             if not pattern.search(net):
                 continue
             kept = [terminal for terminal in terminals
-                    if (exclude is None or not exclude.search(terminal.instance))
+                    if (terminal.instance, terminal.pin) not in self.joined
+                    and (exclude is None or not exclude.search(terminal.instance))
                     and (include is None or include.search(terminal.instance))]
             if kept:
                 found[net] = kept
@@ -134,11 +141,12 @@ class PlacedCell(LayoutCell):
 
     def add_orthogonal_connectivity_route(self, vertical_layer: str, horizontal_layer: str, regex: str,
                                           options: str = "", cuts: int = 2, exclude_instances: str = "",
-                                          include_instances: str = "", access_layer: str | None = None):
+                                          include_instances: str = "", access_layer: str | None = None,
+                                          side: str | None = None):
         """Join every matching net by a trunk and branches (see alkali_lattice.route)."""
         from .route import orthogonal_route
         return orthogonal_route(self, vertical_layer, horizontal_layer, regex, options, cuts,
-                                exclude_instances, include_instances, access_layer)
+                                exclude_instances, include_instances, access_layer, side)
 
 
 def place(subcircuit: Subcircuit, columns: list[list[str]] | None = None,

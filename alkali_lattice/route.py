@@ -403,6 +403,12 @@ def _straight(route: _Route) -> None:
     route.wire(route.layer, start[0], y, end[0], y)
 
 
+def _reach(route: _Route, rects: list[Rect]) -> Rect:
+    """The outline of the given rectangles and of the route's pads so far on its own layer."""
+    rects = rects + [rect for layer, rect, _ in route.pending if layer == route.layer]
+    return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects), max(r.x2 for r in rects), max(r.y2 for r in rects))
+
+
 def _beside(route: _Route, edge: int, outward: int) -> int:
     """A trunk's centre a space beyond an edge (outward is +1 or -1), moved by trackN, on the grid."""
     half = _half_width(route.layer)
@@ -419,31 +425,35 @@ def _one_to_many(route: _Route, trunk_left: bool) -> None:
     ordered = sorted(route.terminals, key=lambda terminal: terminal.access.x1 + terminal.access.x2)
     single = ordered[-1] if trunk_left else ordered[0]
     group = ordered[:-1] if trunk_left else ordered[1:]
-    if trunk_left:
-        edge = max(terminal.access.x2 for terminal in group)
-        if edge >= single.access.x1:
-            raise RouteError(f"net {route.net}: {single} does not lie right of the group it joins")
-        trunk = _beside(route, edge, +1)
-    else:
-        edge = min(terminal.access.x1 for terminal in group)
-        if edge <= single.access.x2:
-            raise RouteError(f"net {route.net}: {single} does not lie left of the group it joins")
-        trunk = _beside(route, edge, -1)
+    if trunk_left and max(terminal.access.x2 for terminal in group) >= single.access.x1:
+        raise RouteError(f"net {route.net}: {single} does not lie right of the group it joins")
+    if not trunk_left and min(terminal.access.x1 for terminal in group) <= single.access.x2:
+        raise RouteError(f"net {route.net}: {single} does not lie left of the group it joins")
 
-    # drop cuts on each terminal at the end nearer the trunk, and run stubs to the trunk
+    # drop cuts on each terminal at the end nearer the trunk
     step = WIDTH[route.layer]
-    ys = []
+    meets = []
     for terminal in group + [single]:
         start = terminal in group
         near = terminal.access.x2 if start == trunk_left else terminal.access.x1
         high = route.options.offsethigh if start else route.options.offsethighend
         low = route.options.offsetlow if start else route.options.offsetlowend
         y = _centre(terminal.access)[1] + (step if high else -step if low else 0)
-        x, y = route.connect(terminal, near, y, False, fixed="y" if high or low else "")
+        meets.append(route.connect(terminal, near, y, False, fixed="y" if high or low else ""))
+
+    # stand the trunk beside the group and its pads, and run the stubs to it
+    group_pads = [rect for layer, rect, _ in route.pending if layer == route.layer
+                  and not (single.access.x1 <= rect.x1 and rect.x2 <= single.access.x2)]
+    edges = [terminal.access for terminal in group] + group_pads
+    if trunk_left:
+        trunk = _beside(route, max(rect.x2 for rect in edges), +1)
+    else:
+        trunk = _beside(route, min(rect.x1 for rect in edges), -1)
+    for x, y in meets:
         route.wire(route.layer, x, y, trunk, y)
-        ys.append(y)
 
     # join the stubs on the trunk
+    ys = [y for _, y in meets]
     if min(ys) != max(ys) and not route.options.novert:
         route.wire(route.layer, trunk, min(ys), trunk, max(ys))
 
@@ -453,16 +463,12 @@ def _u_side(route: _Route, trunk_left: bool) -> None:
     if len(route.terminals) < 2:
         raise RouteError(f"net {route.net}: a {route.shape} route needs at least two stacked terminals")
     _needs_cuts(route)
-    if trunk_left:
-        trunk = _beside(route, min(terminal.access.x1 for terminal in route.terminals), -1)
-    else:
-        trunk = _beside(route, max(terminal.access.x2 for terminal in route.terminals), +1)
-    ys = []
-    for terminal in route.terminals:
-        near = terminal.access.x1 if trunk_left else terminal.access.x2
-        x, y = route.connect(terminal, near, _centre(terminal.access)[1], False)
+    meets = [route.connect(terminal, *_clear_point(route, terminal), False) for terminal in route.terminals]
+    reach = _reach(route, [terminal.access for terminal in route.terminals])
+    trunk = _beside(route, reach.x1, -1) if trunk_left else _beside(route, reach.x2, +1)
+    for x, y in meets:
         route.wire(route.layer, x, y, trunk, y)
-        ys.append(y)
+    ys = [y for _, y in meets]
     route.wire(route.layer, trunk, min(ys), trunk, max(ys))
 
 
@@ -471,16 +477,12 @@ def _u_bar(route: _Route, above: bool) -> None:
     if len(route.terminals) < 2:
         raise RouteError(f"net {route.net}: a {route.shape} route needs at least two terminals")
     _needs_cuts(route)
-    if above:
-        bar = _beside(route, max(terminal.access.y2 for terminal in route.terminals), +1)
-    else:
-        bar = _beside(route, min(terminal.access.y1 for terminal in route.terminals), -1)
-    xs = []
-    for terminal in route.terminals:
-        near = terminal.access.y2 if above else terminal.access.y1
-        x, y = route.connect(terminal, _centre(terminal.access)[0], near, True)
+    meets = [route.connect(terminal, *_clear_point(route, terminal), True) for terminal in route.terminals]
+    reach = _reach(route, [terminal.access for terminal in route.terminals])
+    bar = _beside(route, reach.y2, +1) if above else _beside(route, reach.y1, -1)
+    for x, y in meets:
         route.wire(route.layer, x, y, x, bar)
-        xs.append(x)
+    xs = [x for x, _ in meets]
     route.wire(route.layer, min(xs), bar, max(xs), bar)
 
 
@@ -516,7 +518,9 @@ def _vertical_route(route: _Route) -> None:
     if high <= low:
         raise RouteError(f"net {route.net}: the terminals {', '.join(map(str, ordered))} are not stacked")
     x = _snap((low + high) // 2)
-    centres = [_centre(terminal.access)[1] for terminal in ordered]
+    # a stack on a column may slide along it to clear other nets; one on a bar stays centred
+    centres = [_clear_point(route, terminal)[1] if _vertical(terminal.access, True) else _centre(terminal.access)[1]
+               for terminal in ordered]
 
     # promote the trunk two layers up when its length holds a stack at each end
     if route.options.antenna:
@@ -590,13 +594,14 @@ def connectivity_route(cell, layer: str, regex: str, route_type: str, options: s
 
 def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: str, options: str = "",
                      cuts: int = 2, exclude_instances: str = "", include_instances: str = "",
-                     access_layer: str | None = None) -> list[RouteResult]:
+                     access_layer: str | None = None, side: str | None = None) -> list[RouteResult]:
     """Join each matching net by a vertical trunk on a free track and a horizontal branch to each terminal.
 
     Each terminal gets a via stack up to the horizontal layer, and each branch a 1x2 trunk cut where it
     meets the trunk; branches at one height share their trunk cut. A track is free when no metal of
     another net on the vertical layer lies within its spacing along the trunk. Tracks are tried outward
-    from the terminals, right then left, one track pitch at a time, within the cell's outline.
+    from the terminals, right then left, one track pitch at a time, within the cell's outline (the
+    placement's outline where it sets one, else the drawn one).
     """
     chosen = parse_options(options)
     if chosen.chosen() - {"nolabel"}:
@@ -608,7 +613,9 @@ def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: st
     access = _metal(access_layer) if access_layer else vertical
     if vertical == horizontal:
         raise RouteError(f"the trunk and the branches need two layers, not {vertical} for both")
-    outline = cell.bbox()
+    if side not in (None, "left", "right"):
+        raise RouteError(f"side must be left or right, not {side!r}")
+    outline = getattr(cell, "outline", None) or cell.bbox()
 
     results = []
     for net, terminals in cell.match(regex, exclude_instances, include_instances).items():
@@ -616,17 +623,52 @@ def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: st
         if len(on_access) < 2:
             raise RouteError(f"net {net}: fewer than two terminals on the access layer {access}")
         route = _Route(cell, net, on_access, horizontal, "trunk_branch", chosen)
-        _trunk_and_branch(route, vertical, outline)
+        _trunk_and_branch(route, vertical, outline, side)
         results.append(route.finish())
     return results
 
 
-def _trunk_and_branch(route: _Route, vertical: str, outline: Rect) -> None:
+class _Collect:
+    """A sink that keeps what a via would draw, for trying it in place."""
+
+    def __init__(self):
+        self.shapes: list[tuple[str, Rect]] = []
+
+    def add_rect(self, layer: str, rect: Rect, part: str = "") -> None:
+        self.shapes.append((layer, rect))
+
+
+def _clear_point(route: _Route, terminal) -> tuple[int, int]:
+    """The point nearest the access rectangle's middle where a stack up to the route layer clears other nets.
+
+    Points are tried along the rectangle's long side in 10 nm steps; where none clears, the middle is
+    returned and the route's own check reports the clash.
+    """
+    rect = terminal.access
+    vertical = _vertical(rect, False)
+    middle = _centre(rect)
+    footprint = _footprint(VIA_LEVELS[route.access], vertical, 0, 0)
+    low, high = (rect.y1 - footprint.y1, rect.y2 - footprint.y2) if vertical else \
+        (rect.x1 - footprint.x1, rect.x2 - footprint.x2)
+    start = middle[1] if vertical else middle[0]
+    offsets = sorted(range(low - start, high - start + 1, 10), key=abs)
+    for offset in offsets:
+        point = (middle[0], start + offset) if vertical else (start + offset, middle[1])
+        trial = _Collect()
+        via_stack(trial, route.access, route.layer, *point, vertical)
+        if all(net == route.net or _distance(shape, other) >= SPACING[layer]
+               for layer, shape in trial.shapes if layer in SPACING and layer != route.access
+               for net, other in route.cell.net_shapes(layer)):
+            return point
+    return middle
+
+
+def _trunk_and_branch(route: _Route, vertical: str, outline: Rect, side: str | None = None) -> None:
     horizontal = route.layer
     lower, upper = sorted((vertical, horizontal), key=METALS.index)
 
-    # drop a stack on the middle of each terminal
-    meets = [route.connect(terminal, *_centre(terminal.access), False) for terminal in route.terminals]
+    # drop a stack on each terminal, slid from the middle until it clears other nets
+    meets = [route.connect(terminal, *_clear_point(route, terminal), False) for terminal in route.terminals]
     ys = sorted({y for _, y in meets})
 
     # start the track search a space clear of the stacks on both layers
@@ -648,18 +690,21 @@ def _trunk_and_branch(route: _Route, vertical: str, outline: Rect) -> None:
     pad = cut_pads[vertical]
     candidates = []
     for step in range(max(1, (outline.width + pitch - 1) // pitch)):
-        candidates += [right + step * pitch, left - step * pitch]
+        candidates += [x for x, name in ((right + step * pitch, "right"), (left - step * pitch, "left"))
+                       if side in (None, name)]
     trunk = None
     for x in candidates:
         if not (outline.x1 <= x + pad.x1 and x + pad.x2 <= outline.x2):
             continue
-        span = Rect(x + pad.x1, ys[0] + pad.y1, x + pad.x2, ys[-1] + pad.y2)
-        if all(net == route.net or _distance(span, rect) >= SPACING[vertical]
-               for net, rect in route.cell.net_shapes(vertical)):
+        trial = [(vertical, Rect(x + pad.x1, ys[0] + pad.y1, x + pad.x2, ys[-1] + pad.y2))]
+        trial += [(layer, rect.moved(x, y)) for y in ys for layer, rect in cut_pads.items()]
+        if all(net == route.net or _distance(shape, other) >= SPACING[layer]
+               for layer, shape in trial for net, other in route.cell.net_shapes(layer)):
             trunk = x
             break
     if trunk is None:
-        raise RouteError(f"net {route.net}: no free track on {vertical} for the trunk inside the cell")
+        where = f" on the {side}" if side else ""
+        raise RouteError(f"net {route.net}: no free track on {vertical} for the trunk inside the cell{where}")
 
     # branch from each stack to the trunk
     for x, y in meets:

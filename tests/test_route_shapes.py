@@ -151,3 +151,35 @@ def test_trunk_with_no_free_track_raises_and_names_the_net():
 def test_bad_trunk_and_branch_request_raises(arguments, message):
     with pytest.raises(RouteError, match=message):
         _outline(_stacked()).add_orthogonal_connectivity_route(*arguments)
+
+
+def test_side_keeps_the_trunk_search_to_one_side():
+    cell = _outline(_cell(Rect(0, 0, 260, 2000), Rect(0, 4000, 260, 6000)))
+    (result,) = cell.add_orthogonal_connectivity_route("met2", "met3", r"^a$", access_layer="met1", side="left")
+    assert _trunks(result)[0].x2 < 0
+    with pytest.raises(RouteError, match="side must be left or right"):
+        _outline(_stacked()).add_orthogonal_connectivity_route("met2", "met3", r"^a$", access_layer="met1",
+                                                                side="up")
+
+
+def test_placement_outline_bounds_the_trunk_search():
+    cell = _outline(_cell(Rect(0, 0, 260, 2000), Rect(0, 4000, 260, 6000)))
+    cell.outline = Rect(-200, -5000, 1500, 20000)
+    with pytest.raises(RouteError, match="no free track"):
+        cell.add_orthogonal_connectivity_route("met2", "met3", r"^a$", access_layer="met1", side="left")
+
+
+def test_joined_terminals_are_left_out():
+    cell = _cell(Rect(0, 0, 2000, 260), Rect(4000, 0, 6000, 260), Rect(8000, 0, 10000, 260))
+    cell.joined.add(("M2", "D"))
+    (result,) = cell.add_connectivity_route("met2", r"^a$", "-")
+    assert result.vias == 2
+
+
+def test_stack_slides_along_its_bar_to_clear_another_net():
+    # another net's met2 sits over the middle of the lower bar, so its stack moves along x
+    cell = _outline(_cell(Rect(0, 0, 4000, 260), Rect(0, 5000, 4000, 5260)))
+    cell.routed.append(("b", "metal2", Rect(1700, -300, 2300, 600)))
+    (result,) = cell.add_connectivity_route("met2", r"^a$", "|-")
+    contacts = [shape.rect for shape in cell.shapes if shape.layer == "via1" and shape.rect.y1 < 1000]
+    assert len(contacts) == 1 and (contacts[0].x2 < 1700 - 140 or contacts[0].x1 > 2300 + 140)
