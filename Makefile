@@ -7,7 +7,7 @@ STEP = scripts/step.sh
 SIGNOFF_CONFIG = signoff/sram16x16.toml
 
 # Cells with a layout generator and a schematic
-CELLS = bitcell_6t bitcell_array_16x16 \
+CELLS = bitcell_6t bitcell_array_16x16 sense_amplifier \
 	demo_mos_stack demo_mos_parallel demo_tap_strip demo_matched_pair demo_matched_pair_abba \
 	demo_guard_ring demo_array_tiler $(ROUTE_CELLS)
 ROUTE_CELLS = route_straight route_straight_cuts route_straight_fillhcut route_straight_fillvcut \
@@ -19,6 +19,7 @@ GENERATOR_demo_array_tiler = sram.bitcell_array
 GENERATOR_demo_matched_pair = sram.demo_matched_pair
 GENERATOR_demo_matched_pair_abba = sram.demo_matched_pair
 GENERATOR_demo_guard_ring = sram.demo_guard_ring
+GENERATOR_sense_amplifier = sram.sense_amplifier
 $(foreach cell,$(ROUTE_CELLS),$(eval GENERATOR_$(cell) = sram.demo_routes))
 generator = $(or $(GENERATOR_$(1)),sram.demo_cells)
 arguments = $(if $(filter bitcell_6t,$(1)),,--cell $(1) --tcl-only)
@@ -53,7 +54,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(filter-out $(TYPED:%=build/netlist/%.spice) $(ROUTE_CELLS:%=build/netlist/%.spice),$(CELLS:%=build/netlist/%.spice))
 
 .SECONDARY:
-.PHONY: all layouts netlists schematics cuts deps test unit signoff lock png sizing bitcell-plots clean
+.PHONY: all layouts netlists schematics cuts ring deps test unit signoff lock png sizing bitcell-plots clean
 .SECONDEXPANSION:
 
 all: layouts netlists
@@ -92,18 +93,25 @@ build/netlist/%.spice: xschem/%.sch
 schematics:
 	for cell in $(TYPED); do $(PYTHON) -m sram.bitcell_array --cell $$cell --netlist sram/$$cell.spice || exit 1; done
 
-# check that every via of the route cells is a pair of cuts
-cuts: $(ROUTE_CELLS:%=build/gds/%.gds)
-	$(foreach cell,$(ROUTE_CELLS),$(PYTHON) scripts/check_cuts.py build/gds/$(cell).gds --min-vias $(VIAS_$(cell)) &&) true
+# check that every via of the routed cells is a pair of cuts
+CUT_CELLS = $(ROUTE_CELLS) sense_amplifier
+VIAS_sense_amplifier = 55
+cuts: $(CUT_CELLS:%=build/gds/%.gds)
+	$(foreach cell,$(CUT_CELLS),$(PYTHON) scripts/check_cuts.py build/gds/$(cell).gds --min-vias $(VIAS_$(cell)) &&) true
 
 # install the two packages that the tests and benches import, when they are missing
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	    $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
+# check the sense amplifier's guard ring against the counts worked out by hand
+ring: build/gds/sense_amplifier.gds
+	$(PYTHON) scripts/check_guard_ring.py $< --cell sense_amplifier --expected tests/cases/sense_amplifier_ring.toml
+
 test: deps
 	@$(STEP) build $(MAKE) --no-print-directory all
 	@$(STEP) cut-check $(MAKE) --no-print-directory cuts
+	@$(STEP) ring-check $(MAKE) --no-print-directory ring
 	@$(STEP) unit-tests $(MAKE) --no-print-directory unit
 	@$(STEP) signoff $(MAKE) --no-print-directory signoff
 
@@ -131,7 +139,7 @@ bitcell-plots: layouts netlists
 	$(PYTHON) scripts/plot_bitcell.py build/bitcell_nominal/spec/bitcell doc --label "(extracted, no mismatch)"
 
 # draw the layout pictures of the documents
-PICTURES = bitcell_6t demo_array_tiler demo_tap_strip demo_matched_pair demo_matched_pair_abba demo_guard_ring \
+PICTURES = bitcell_6t sense_amplifier demo_array_tiler demo_tap_strip demo_matched_pair demo_matched_pair_abba demo_guard_ring \
 	$(ROUTE_CELLS)
 png: $(PICTURES:%=build/gds/%.gds)
 	for cell in $(PICTURES); do \

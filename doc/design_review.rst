@@ -9,8 +9,9 @@ case, the fix and the test or run that covers it. Where that test belongs
 to a later part of the work, the status names the step from the
 architecture, Order of work. At present the bitcell with its sizing and its
 bench, the layout library with its primitives and its router, the 16 by 16
-array, the sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-7 is covered,
-DR-2 is handled for the bitcell, and every other row is open. The open cases
+array, the sense amplifier, the sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-7, DR-8 and
+DR-9 are covered, DR-2 is handled for the bitcell, and every other row is
+open, as are ST-1 to ST-5 of the review of the self-timing change. The open cases
 R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
 
@@ -142,7 +143,14 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        layer or fewer contacts fail.
      - The tests of the guard-ring check and the ``guard_ring_deleted``
        fault entry.
-     - open, for the sense amplifier step
+     - covered: ``tests/cases/sense_amplifier_ring.toml`` holds the counts
+       worked out by hand from the ring's footprint in the GDS and the cut
+       pitches (25 licons and 24 mcons on the bottom and top sides, 13 and
+       12 on the left and right). ``make ring`` checks them in CI, the
+       check's tests fail a gap, a missing met1, a missing cut and a
+       missing or unreadable GDS, and the ``guard_ring_deleted`` fault,
+       which returns before the ring is drawn, is caught by the count
+       (``found 0 licon``) in ``signoff run``.
    * - DR-9
      - First sense-amplifier pair misses its offset budget
      - A 0.5/0.3 finger has a threshold sigma near 20.5 mV. Two per half
@@ -153,7 +161,11 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        34 mV. The budget is 45 mV with the latch and the error of a 40-run
        sigma.
      - The ``offset`` bench on the extracted sense amplifier.
-     - open, for the sense amplifier step
+     - covered: two 1.0/0.3 fingers a side, drawn as two mirrored A B
+       halves with shorted dummies, in a p tap guard ring. In ``signoff run``
+       on 2026-12-25 the extracted cell's mean minus 3 sigma of 40 runs lay
+       between -30.5 mV and -33.0 mV for both signs at all six corners,
+       within the 45 mV budget, which the project's own offset rows hold.
    * - DR-10
      - Liberty comparison covers clock-to-out only
      - If the command's models checks cannot serve the macro, setup, hold,
@@ -200,6 +212,70 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        bits 2 and 3. All 16 words are read after each pass.
      - The ``pattern`` bench.
      - open, for the whole-macro step
+
+Review of the self-timing change
+--------------------------------
+
+Findings ST-1 to ST-5 came from a review of the self-timing change by hand
+calculation. Each is open for the replica timing step, and each names the
+run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 34 8 36
+
+   * - Id
+     - Finding
+     - Fix
+     - Severity
+     - Covered by, and status
+   * - ST-1
+     - The sense-enable buffer's delay was counted nowhere, so
+       ``replica_short`` passed
+     - The read path carries an exact copy of the sense-enable chain, with
+       a dummy load equal to the sense-enable net, and the design note
+       states the difference between the chain and its copy at each corner.
+     - critical
+     - ``split_mc``, the sense_margin goal and the ``replica_short`` fault
+       entry; open, for the replica timing step. ``build:cell:self_timing``
+       must show the chain's copy.
+   * - ST-2
+     - The dummy decoder row drove a lighter load than a real row
+     - The dummy row is a real row at the array edge, over 16 dummy cells
+       (32 access gates) with open bitline contacts, and its predecoder gate
+       carries a real one's load. D is stated from extraction at each
+       corner.
+     - critical
+     - ``split_mc`` at six corners and the pattern test; open, for the
+       replica timing step. ``build:cell:replica_bitline`` and
+       ``build:cell:self_timing`` must show the dummy row's full load.
+   * - ST-3
+     - The replica's fixed load left ``replica_short`` passing
+     - k = 2 with a detector trip near 2vdd/3, the replica's precharge and
+       detector at the foot of its column with no periphery wire, and the
+       fault's split predicted from the extracted capacitance.
+     - major
+     - The ``replica_short`` fault entry and the design note's prediction;
+       open, for the replica timing step.
+   * - ST-4
+     - The CI budget overran 60 minutes on 2 cores, and ``split_mc`` was
+       not in it
+     - The budget is held as CPU minutes over 2 cores, ``split_mc`` runs
+       one read on a reduced extracted deck, and each is timed under a
+       two-core ``taskset`` before it is added.
+     - major
+     - The wall time that CI prints for every run, and the two-core timing
+       runs at the column and replica steps; open. The sense amplifier's
+       Monte Carlo now stands in CI at all six corners (see DR-2).
+   * - ST-5
+     - The trimmed array changed the loads that set the split
+     - The trimmed array keeps every timing-path load, and it is compared
+       once with the full macro at ss and ff, within 15 mV of split and
+       10 ps of clock_to_out.
+     - major
+     - That comparison run, recorded with the choice of the trimmed form;
+       open, for the whole-macro step. ``sram16x16:spec:pattern_errors``
+       must show the kept loads if it runs on the trimmed array.
 
 Second review
 -------------

@@ -2,7 +2,7 @@
 
 alkali-lattice is a Python library of layout primitives for the SKY130 process that writes Magic Tcl, and `sram16x16`, a 16-word by 16-bit synchronous single-port SRAM built with it from `nfet_01v8` and `pfet_01v8` devices. The macro is meant for a microcontroller's scratch memory and must keep working from 1.62 V to 1.98 V at the tt, ss and ff corners after RC extraction. Every device is drawn by the library, and no kit cell or kit macro is used.
 
-The project is being built in the order that the architecture sets out. The 6T bitcell, the layout library with all of its primitives, the tapped 16 by 16 bitcell array and the router with all of its shapes are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
+The project is being built in the order that the architecture sets out. The 6T bitcell, the layout library with all of its primitives, the tapped 16 by 16 bitcell array, the router with all of its shapes and the sense amplifier are in place and pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open (see Sign-off status).
 
 ## Set-up
 
@@ -75,6 +75,28 @@ Every bitcell carries its own p and n taps on its tap edge, so no diffusion in t
 
 The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/bitcell_array.py` (`make schematics`), and a unit test fails when the committed file differs from the generator's output. Its `bitcell_6t` subcircuit comes from the bitcell's own schematic. In the sign-off of `.ci/run` on a clean clone on 2026-12-25 the array had no DRC error in either deck and matched its schematic with 1536 devices and 50 ports. The area that run reported (`bitcell_array_16x16.area_um2`) is 2104.9 um2, the GDS outline of 82.03 um by 25.66 um with the implants that Magic adds. The bare pitch of 16 by 16 cells is 2042.5 um2. The rest is the east strip (0.36 um wide), the vdd strap and the edge contacts and implants that reach past the pitch.
 
+## Sense amplifier
+
+![sense_amplifier layout](doc/sense_amplifier.png)
+
+`sense_amplifier` is a latch-type sense amplifier with PMOS isolation devices on the bitlines, a sense enable `en` and the two latch nodes as its full-swing outputs `dout` and `doutb`. Its NMOS input pair has two 1.0/0.3 fingers a side, drawn as two mirrored halves (A B, then B A) with a shorted dummy at each end of each half, inside a closed p tap guard ring with contacts on li1 and met1. The cell spans two bitcell columns (10.2 um) and is 17.1 um tall. The sixteen amplifiers will stand in two tiers of eight, each tier as wide as the array: the lower tier serves the even columns and the upper tier the odd ones, whose bitlines pass over the lower tier. `doc/sense_amplifier.md` is its guide.
+
+| Port | Direction | Function |
+|---|---|---|
+| bl, blb | inout | bitline pair |
+| en | in | sense enable, active high |
+| dout, doutb | out | latch nodes; dout high when bl is above blb |
+| vdd, vss | inout | supplies |
+
+| Row | Limit | Worst corner after extraction, `signoff run` on 2026-12-25 |
+|---|---|---|
+| offset_low_tail and offset_high_tail (locked, for the sense_margin goal), mean minus 3 sigma of 40 runs at ss, 1.62 V | none (stretch) | -31.5 mV and -30.7 mV |
+| offset_low_tail_corners, offset_high_tail_corners and offset_budget_slowest, the project's own budget rows | at least -45 mV at all six corners | -33.0 mV at ss, 1.98 V, 125 C |
+
+At a 50 mV difference the losing output falls through half the supply 213.6 ps after the enable's midpoint at ss, 1.62 V, 125 C, without mismatch.
+
+The guard ring is checked by `scripts/check_guard_ring.py` (`make ring`, part of `make test`), which reads the GDS and fails unless the ring is closed on all four sides in tap with its implant, li1 and met1, and each side carries the licon and mcon counts of `tests/cases/sense_amplifier_ring.toml`. Those counts are worked out by hand in that file from the ring's footprint and the cut pitches. The planted fault `guard_ring_deleted` stops the ring from being drawn and is caught by that count.
+
 ## Layout library
 
 | Module | Role |
@@ -87,6 +109,8 @@ The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/b
 | `alkali_lattice/spice.py` | SPICE subcircuit parser (subcircuits, X and M instances, parameters, continuation lines, comments), which names the line of every error |
 | `alkali_lattice/netgraph.py` | draws and places the devices of a subcircuit and maps each net to its terminals |
 | `alkali_lattice/route.py` | route shapes, their options and the two-cut vias |
+| `scripts/check_cuts.py` | the cut-shape check of a routed GDS |
+| `scripts/check_guard_ring.py` | the guard-ring check of the sense amplifier's GDS |
 | `alkali_lattice/primitives/mos.py` | a MOS device or stack of parallel or series fingers with diffusion contacts, gate access up to met1 and an optional body tap |
 | `alkali_lattice/primitives/matched_pair.py` | two devices with a common source, interleaved or in the common-centroid order A B B A, with dummies at each end and an optional tap at both ends |
 | `alkali_lattice/primitives/tap_strip.py` | a row or column of substrate or well taps with licon, li1, mcon and met1 along it |
@@ -113,7 +137,7 @@ In the matched pair the gates of A rise to a poly bar above the diffusion and th
 
 The guard ring's bottom and top sides run the full outer width, and its left and right sides run between them. Each side carries one row of licon and one row of mcon on its centre line, centred along the side, with a margin of the cut's spacing from each end. A side of length L then holds (L - 510 nm) // 340 nm + 1 licons and (L - 550 nm) // 360 nm + 1 mcons. An n ring lies in one nwell that covers everything it encloses, so it can surround pfets only.
 
-The schematics of the matched-pair demonstration cells are typed out by `xschem/matched_pair_schematics.py`, and a unit test fails when the committed files differ from its output.
+The schematics of the matched-pair demonstration cells are typed out from device tables by `xschem/typed_schematics.py`, and a unit test fails when the committed files differ from its output.
 
 ## Router
 
@@ -145,7 +169,7 @@ A device line gives W as the total width of its nf fingers, and L, in um (`XM1 d
 | vertical strap | option `strap,vertical` | `route_strap_vertical` | the same along y |
 | trunk and branch | `add_orthogonal_connectivity_route` | `route_trunk_branch`, `route_trunk_branch_16` | a vertical trunk on a free track, a horizontal branch from each terminal, and a 1x2 trunk via where each branch meets the trunk |
 
-`add_orthogonal_connectivity_route(vertical_layer, horizontal_layer, regex, options, cuts, exclude_instances, include_instances, access_layer=None)` collects the terminals on the access layer (the vertical layer unless you name another), drops a via stack on the middle of each up to the horizontal layer, and looks for a free track for the trunk. Tracks are tried outward from the terminals, right then left, one track pitch at a time, starting a metal space clear of the stacks. A track is free when no metal of another net on the vertical layer lies within that layer's spacing along the trunk, and the route raises an error that names the net when no track inside the cell is free. Branches at one height share their trunk via. `route_trunk_branch_16` joins the gates of 16 devices at the bitcell's column pitch of 5.1 um, the shape of a control line across the column periphery, and because the gates stand in one row its branches form one bar with a single trunk via.
+`add_orthogonal_connectivity_route(vertical_layer, horizontal_layer, regex, options, cuts, exclude_instances, include_instances, access_layer=None)` collects the terminals on the access layer (the vertical layer unless you name another), drops a via stack on the middle of each up to the horizontal layer, and looks for a free track for the trunk. Tracks are tried outward from the terminals, right then left, one track pitch at a time, starting a metal space clear of the stacks. A track is free when no metal of another net on the vertical layer lies within that layer's spacing along the trunk, and the route raises an error that names the net when no track inside the cell is free. Branches at one height share their trunk via. The keyword `side` ("left" or "right") keeps the search to one side, and a placement may set the cell's outline for it. `route_trunk_branch_16` joins the gates of 16 devices at the bitcell's column pitch of 5.1 um, the shape of a control line across the column periphery, and because the gates stand in one row its branches form one bar with a single trunk via.
 
 | Option | Effect |
 |---|---|
@@ -162,7 +186,7 @@ A device line gives W as the total width of its nf fingers, and L, in um (`XM1 d
 
 The trunk-and-branch route takes only `nolabel`. Every other name of the guide's Options section is read and refused with a message that it is not served yet, an option given to a shape that it does not change is refused, and an unknown name is refused as unknown.
 
-Before a route draws anything it checks each new metal shape against the terminals and the earlier routes of every other net on the same layer, and raises an error that names both nets where they would touch or come closer than the layer's spacing.
+Before a route draws anything it checks each new metal shape against the terminals and the earlier routes of every other net on the same layer, and raises an error that names both nets where they would touch or come closer than the layer's spacing. Where a via stack may sit anywhere along its access rectangle (the trunk-and-branch, U and vertical routes), it slides in 10 nm steps from the middle until its pads clear every other net. A placement can mark terminals that it has already joined to their net on met1, and routes then leave them out.
 
 Every via that the router places is exactly two cuts, 1x2 on a vertical access rectangle and 2x1 on a horizontal one, painted as one Magic contact of the size that holds two cuts with their border. The lower metal of the via must lie inside the terminal's access rectangle, so that the router adds no metal on the terminal's layer, and the route raises an error where two cuts do not fit. The `cuts` argument must therefore be 2. The MOS stack draws its bars and columns 260 nm wide, the width of a drawn via1, so that a via1 fits on them.
 
@@ -197,4 +221,5 @@ The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 ar
 
 - `doc/bitcell.md` is the guide to the bitcell: its sizes, its figures at each corner and its benches.
 - `doc/bitcell_sweep.md` is the table of the sizing sweep, written by `make sizing`.
+- `doc/sense_amplifier.md` is the guide to the sense amplifier: its circuit, layout, offset and resolution.
 - `doc/design_review.rst` lists the findings against the architecture and how each is covered.
