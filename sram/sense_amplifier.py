@@ -69,8 +69,11 @@ def _at(cell: LayoutCell, x: int, y: int, orientation: str = "R0") -> Transform:
     return Transform(orientation, x - box.x1, y - box.y1)
 
 
-def input_pair() -> tuple[LayoutCell, dict[str, list[tuple[str, list[Rect]]]]]:
-    """The two halves of the input pair side by side inside a p tap guard ring."""
+def input_pair() -> tuple[LayoutCell, dict]:
+    """The two halves of the input pair side by side inside a p tap guard ring.
+
+    Return the ringed cell, and each half's pins with its placement and the ring's terminals.
+    """
     half, pins = INPUT_HALF.build("input_half")
     core = LayoutCell("input_pair")
     left = _at(half, 0, 0)
@@ -141,21 +144,22 @@ def build() -> PlacedCell:
                                 max(r.x2 for r in wells), max(r.y2 for r in wells)))
 
     # tie sources to their own taps, and the pair's dummies to the guard ring, on met1
-    _tie(cell, _terminal(cell, "footer", "S").rects[0], _terminal(cell, "footer", "B").rects[0])
+    _tie(cell, "vss", _terminal(cell, "footer", "S").rects[0], _terminal(cell, "footer", "B").rects[0])
     cell.joined.add(("footer", "S"))
     for name in ("load_left", "load_right"):
         source = _terminal(cell, name, "S").rects[0]
         ring = next(rect for rect in _terminal(cell, name, "B").rects if rect.y1 > source.y2 and rect.width > rect.height)
-        _tie(cell, source, ring)
+        _tie(cell, "vdd", source, ring)
         cell.joined.add((name, "S"))
     # the isolation devices' taps lie in the loads' well, which joins them to vdd
     cell.joined.update({("isolation_left", "B"), ("isolation_right", "B")})
-    ring_sides = _terminal(cell, "input", "ring").rects
+    ring_sides = [rect for rect in _terminal(cell, "input", "ring").rects if rect.height > rect.width]
     for name in ("input_left", "input_right"):
-        for column in (rect for rect in _terminal(cell, name, "DUMMY").rects if rect.height > rect.width):
-            side = min(ring_sides, key=lambda rect: abs(rect.x1 + rect.x2 - column.x1 - column.x2))
-            if side.height > side.width and abs(side.x1 - column.x1) < 2000:
-                _tie(cell, column, side)
+        # tie the outer dummy column of each half to the ring side that it faces
+        columns = [rect for rect in _terminal(cell, name, "DUMMY").rects if rect.height > rect.width]
+        column, side = min(((column, side) for column in columns for side in ring_sides),
+                           key=lambda pair: abs(pair[0].x1 - pair[1].x1))
+        _tie(cell, "vss", column, side)
         cell.joined.add((name, "DUMMY"))
 
     # Route the latch nodes on met2 branches to met3 trunks on opposite sides, the tail on
@@ -181,8 +185,8 @@ def _terminal(cell: PlacedCell, instance: str, pin: str) -> Terminal:
                 if terminal.instance == instance and terminal.pin == pin)
 
 
-def _tie(cell: PlacedCell, first: Rect, second: Rect) -> Rect:
-    """Bridge two met1 rectangles of one net across the gap between them."""
+def _tie(cell: PlacedCell, net: str, first: Rect, second: Rect) -> Rect:
+    """Bridge two met1 rectangles of one net across the gap between them, and enter the bridge under it."""
     if first.x2 < second.x1 or second.x2 < first.x1:
         low, high = max(first.y1, second.y1), min(first.y2, second.y2)
         left, right = sorted((first, second), key=lambda rect: rect.x1)
@@ -192,6 +196,7 @@ def _tie(cell: PlacedCell, first: Rect, second: Rect) -> Rect:
         below, above = sorted((first, second), key=lambda rect: rect.y1)
         bridge = Rect(low, below.y2 - 5, high, above.y1 + 5)
     cell.add_rect(TERMINAL_LAYER, bridge)
+    cell.routed.append((net, TERMINAL_LAYER, bridge))
     return bridge
 
 
