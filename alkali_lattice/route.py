@@ -599,9 +599,10 @@ def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: st
 
     Each terminal gets a via stack up to the horizontal layer, and each branch a 1x2 trunk cut where it
     meets the trunk; branches at one height share their trunk cut. A track is free when no metal of
-    another net on the vertical layer lies within its spacing along the trunk. Tracks are tried outward
-    from the terminals, right then left, one track pitch at a time, within the cell's outline (the
-    placement's outline where it sets one, else the drawn one).
+    another net lies within its layer's spacing of the trunk or of a trunk cut's pads. Tracks are tried
+    outward from the terminals' stacks, right then left, one track pitch at a time, within the cell's
+    outline (the placement's outline where it sets one, else the drawn one); side ("left" or "right")
+    keeps the search to one side.
     """
     chosen = parse_options(options)
     if chosen.chosen() - {"nolabel"}:

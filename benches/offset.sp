@@ -7,12 +7,12 @@ sense_amplifier offset bench: input offset by bisection, and resolution time
 
 xdut bl blb en dout doutb vdd vss sense_amplifier
 
-* supplies and the sense enable, which rises at 1 ns in 50 ps
+* supplies and the sense enable, which rises at 0.2 ns in 50 ps
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbl bl 0 {vdd}
 Vblb blb 0 {vdd}
-Ven en 0 PWL(0 0 1n 0 1.05n {vdd})
+Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})
 
 * loads of the output latch's inputs on the two latch nodes
 Cdout dout 0 5f
@@ -40,9 +40,9 @@ while step lt 13
     alter vblb dc = $&const.supply
   end
 
-  * fire the latch and read dout 1.8 ns after the enable
-  tran 5p 3n
-  meas tran level_out find v(dout) at=2.8n
+  * fire the latch and read dout 1 ns after the enable
+  tran 5p 1.25n
+  meas tran level_out find v(dout) at=1.2n
   let decision = level_out gt const.supply / 2
   set decided = "$&decision"
   echo "offset_step $&const.step $&const.difference $decided"
@@ -70,7 +70,7 @@ end
 alter vbl dc = $&const.supply
 let level = const.supply - 0.05
 alter vblb dc = $&level
-tran 5p 3n
+tran 5p 1.25n
 let half = const.supply / 2
 meas tran resolve_s trig v(en) val=$&half rise=1 targ v(doutb) val=$&half fall=1
 let resolve_ps = resolve_s * 1e12

@@ -93,7 +93,7 @@ The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/b
 | offset_low_tail and offset_high_tail (locked, for the sense_margin goal), mean minus 3 sigma of 40 runs at ss, 1.62 V | none (stretch) | -31.5 mV and -30.7 mV |
 | offset_low_tail_corners, offset_high_tail_corners and offset_budget_slowest, the project's own budget rows | at least -45 mV at all six corners | -33.0 mV at ss, 1.98 V, 125 C |
 
-At a 50 mV difference the losing output falls through half the supply 213.6 ps after the enable's midpoint at ss, 1.62 V, 125 C, without mismatch.
+At a 50 mV difference the losing output falls through half the supply 213.6 ps after the enable's midpoint at ss, 1.62 V, 125 C, without mismatch (`signoff sim signoff/sram16x16.toml offset --samples 0` on 2026-12-25).
 
 The guard ring is checked by `scripts/check_guard_ring.py` (`make ring`, part of `make test`), which reads the GDS and fails unless the ring is closed on all four sides in tap with its implant, li1 and met1, and each side carries the licon and mcon counts of `tests/cases/sense_amplifier_ring.toml`. Those counts are worked out by hand in that file from the ring's footprint and the cut pitches. The planted fault `guard_ring_deleted` stops the ring from being drawn and is caught by that count.
 
@@ -169,7 +169,7 @@ A device line gives W as the total width of its nf fingers, and L, in um (`XM1 d
 | vertical strap | option `strap,vertical` | `route_strap_vertical` | the same along y |
 | trunk and branch | `add_orthogonal_connectivity_route` | `route_trunk_branch`, `route_trunk_branch_16` | a vertical trunk on a free track, a horizontal branch from each terminal, and a 1x2 trunk via where each branch meets the trunk |
 
-`add_orthogonal_connectivity_route(vertical_layer, horizontal_layer, regex, options, cuts, exclude_instances, include_instances, access_layer=None)` collects the terminals on the access layer (the vertical layer unless you name another), drops a via stack on the middle of each up to the horizontal layer, and looks for a free track for the trunk. Tracks are tried outward from the terminals, right then left, one track pitch at a time, starting a metal space clear of the stacks. A track is free when no metal of another net on the vertical layer lies within that layer's spacing along the trunk, and the route raises an error that names the net when no track inside the cell is free. Branches at one height share their trunk via. The keyword `side` ("left" or "right") keeps the search to one side, and a placement may set the cell's outline for it. `route_trunk_branch_16` joins the gates of 16 devices at the bitcell's column pitch of 5.1 um, the shape of a control line across the column periphery, and because the gates stand in one row its branches form one bar with a single trunk via.
+`add_orthogonal_connectivity_route(vertical_layer, horizontal_layer, regex, options, cuts, exclude_instances, include_instances, access_layer=None)` collects the terminals on the access layer (the vertical layer unless you name another), drops a via stack on the middle of each up to the horizontal layer, and looks for a free track for the trunk. Tracks are tried outward from the terminals, right then left, one track pitch at a time, starting a metal space clear of the stacks. A track is free when no metal of another net lies within its layer's spacing of the trunk or of a trunk via's pads, and the route raises an error that names the net when no track inside the cell is free. Branches at one height share their trunk via. The keyword `side` ("left" or "right") keeps the search to one side, and a placement may set the cell's outline for it. `route_trunk_branch_16` joins the gates of 16 devices at the bitcell's column pitch of 5.1 um, the shape of a control line across the column periphery, and because the gates stand in one row its branches form one bar with a single trunk via.
 
 | Option | Effect |
 |---|---|

@@ -32,7 +32,7 @@ The routes are chosen for the same balance. Each latch node runs on met2 branche
 
 ## Offset
 
-The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on the extracted cell with R and C. Each run holds one mismatch sample. It lowers one bitline below the supply by the difference under test, as a read does, fires `en` and reads `dout` 1.8 ns later. It first decides both ends of -100 mV to +100 mV, then halves the range eleven times, so the last range is 0.1 mV wide. The post script checks that the ends disagree in the right sense and that every step tried the middle of the range before it, and prints `offset_mv` (positive when `bl` must be above `blb`) and `negated_offset_mv`. A run whose ends do not disagree is an undecided search and fails.
+The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on the extracted cell with R and C. Each run holds one mismatch sample. It lowers one bitline below the supply by the difference under test, as a read does, fires `en` and reads `dout` 1 ns later. It first decides both ends of -100 mV to +100 mV, then halves the range eleven times, so the last range is 0.1 mV wide. The post script checks that the ends disagree in the right sense and that every step tried the middle of the range before it, and prints `offset_mv` (positive when `bl` must be above `blb`) and `negated_offset_mv`. A run whose ends do not disagree is an undecided search and fails.
 
 | Corner | Mean minus 3 sigma of offset_mv | Mean minus 3 sigma of negated_offset_mv |
 |---|---|---|
