@@ -164,7 +164,7 @@ R2-1 and R2-2 are also named in the reasons of their rows in
      - covered: two 1.0/0.3 fingers a side, drawn as two mirrored A B
        halves with shorted dummies, in a p tap guard ring. In ``signoff run``
        on 2026-12-25 the extracted cell's mean minus 3 sigma of 40 runs lay
-       between -30.5 mV and -33.0 mV for both signs at all six corners,
+       between -30.0 mV and -32.9 mV for both signs at all six corners,
        within the 45 mV budget, which the project's own offset rows hold.
    * - DR-10
      - Liberty comparison covers clock-to-out only

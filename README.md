@@ -90,8 +90,8 @@ The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/b
 
 | Row | Limit | Worst corner after extraction, `signoff run` on 2026-12-25 |
 |---|---|---|
-| offset_low_tail and offset_high_tail (locked, for the sense_margin goal), mean minus 3 sigma of 40 runs at ss, 1.62 V | none (stretch) | -31.5 mV and -30.7 mV |
-| offset_low_tail_corners, offset_high_tail_corners and offset_budget_slowest, the project's own budget rows | at least -45 mV at all six corners | -33.0 mV at ss, 1.98 V, 125 C |
+| offset_low_tail and offset_high_tail (locked, for the sense_margin goal), mean minus 3 sigma of 40 runs at ss, 1.62 V | none (stretch) | -30.8 mV and -31.1 mV |
+| offset_low_tail_corners, offset_high_tail_corners and offset_budget_slowest, the project's own budget rows | at least -45 mV at all six corners | -32.9 mV at ss, 1.98 V, 125 C |
 
 At a 50 mV difference the losing output falls through half the supply 213.6 ps after the enable's midpoint at ss, 1.62 V, 125 C, without mismatch (`signoff sim signoff/sram16x16.toml offset --samples 0` on 2026-12-25).
 
@@ -215,7 +215,7 @@ The pictures below come from `make png`, one for each route demonstration cell.
 
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row, and the planted fault `pulldown_narrow` is caught by that row. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs), which is the only bench so far, and the `faults` line is that of the fault's own 120 runs. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25, after the array and the demonstration cells were added, they took 274 s and 230 s, the layout checks (DRC, LVS and extraction of all nine cells) 21 s, and the whole job 9 minutes. The macro's rows have no bench yet, and the macro, the periphery, the views and the other planted faults are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners and meets the project's budget rows. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs) and the sense amplifier's (6 corners of 40 runs), and the `faults` line that of the three faults, each a run of its own. The macro's rows other than these have no bench yet, and the macro, the rest of the periphery, the views and the replica fault are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 

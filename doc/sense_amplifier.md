@@ -28,7 +28,7 @@ Each amplifier is two columns wide and serves one column, so the sixteen amplifi
 
 The input pair is two mirrored halves, A B and B A, each a matched pair with one finger of each device and a shorted dummy at each end. An A B B A row on one diffusion strip would give dout two drain regions and both end dummies, and doutb one drain region. In this kind of amplifier the latch nodes first fall together from the supply and the difference in their capacitance decides the race. In a one-off ngspice run on 2026-12-25 with the junction areas of such a row estimated by hand, the offset without mismatch lay beyond the 100 mV of the search, and the split halves, whose nodes carry the same regions, brought it to 0.2 mV. The same holds for the loads.
 
-The routes are chosen for the same balance. Each latch node runs on met2 branches to a met3 trunk, dout on the left and doutb on the right, so that each node has one outer and one inner terminal in each half and the two trunks mirror each other about the centre. The enable rises on met3 exactly up the centre line to a bar over the isolation devices, so that it couples to both latch nodes alike. In an earlier layout that routed the enable down one side, the extracted cell coupled 1.27 fF from en to doutb and 0.23 fF to dout, and `signoff sim` without mismatch at ss gave 51.7 mV of offset; with the enable on the centre line the couplings are 0.63 fF each and the same run gave -3.0 mV. The tail and the supplies run on met4, and the sources and dummies are tied to their taps and to the guard ring on met1.
+The routes are chosen for the same balance. Each latch node runs on met2 branches to a met3 trunk, dout on the left and doutb on the right, so that each node has one outer and one inner terminal in each half and the two trunks mirror each other about the centre. The enable rises on met3 exactly up the centre line to a bar over the isolation devices, so that it couples to both latch nodes alike. In an earlier layout that routed the enable down one side, the extracted cell coupled 1.27 fF from en to doutb and 0.23 fF to dout, and `signoff sim` without mismatch at ss gave 51.7 mV of offset; with the enable on the centre line the couplings are 0.63 fF each and the same run gave -3.0 mV (-2.5 mV with the bench's present timing). The tail and the supplies run on met4, and the sources and dummies are tied to their taps and to the guard ring on met1.
 
 ## Offset
 
@@ -36,12 +36,12 @@ The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on 
 
 | Corner | Mean minus 3 sigma of offset_mv | Mean minus 3 sigma of negated_offset_mv |
 |---|---|---|
-| tt, 1.62 V, 25 C | -31.2 mV | -30.6 mV |
+| tt, 1.62 V, 25 C | -30.3 mV | -31.1 mV |
 | tt, 1.98 V, 25 C | -32.4 mV | -31.2 mV |
-| ss, 1.62 V, 125 C | -31.5 mV | -30.7 mV |
-| ss, 1.98 V, 125 C | -33.0 mV | -31.5 mV |
-| ff, 1.62 V, -40 C | -30.6 mV | -30.6 mV |
-| ff, 1.98 V, -40 C | -31.7 mV | -31.0 mV |
+| ss, 1.62 V, 125 C | -30.8 mV | -31.1 mV |
+| ss, 1.98 V, 125 C | -32.9 mV | -31.5 mV |
+| ff, 1.62 V, -40 C | -30.0 mV | -30.9 mV |
+| ff, 1.98 V, -40 C | -31.7 mV | -31.1 mV |
 
 The figures are from `signoff run signoff/sram16x16.toml` on 2026-12-25, 40 runs at each corner. The pair's budget is a 3-sigma offset of 45 mV, and the rows `offset_low_tail_corners`, `offset_high_tail_corners` and the two `offset_budget_slowest` rows hold both tails to it at every corner. The locked rows `offset_low_tail` and `offset_high_tail` give the same figures at the slowest corner to the `sense_margin` goal.
 
@@ -49,7 +49,7 @@ The bisection was compared once with a second method on the schematic at tt, 1.6
 
 ## Resolution
 
-The time from the enable's midpoint until the losing output falls through half the supply, at a 50 mV difference, is printed by every run of the bench as `resolve_ps`. Without mismatch on the extracted cell (`signoff sim signoff/sram16x16.toml offset --samples 0` on 2026-12-25) it was 213.6 ps at ss, 1.62 V, 125 C, against the 0.4 ns that the architecture's timing budget gives the sense amplifier and the output latch together. The same run gave 164.2 ps at tt, 1.62 V and 94.9 ps at ff, 1.98 V, and an offset without mismatch of -2.5 mV to -3.5 mV at the six corners.
+The time from the enable's midpoint until the losing output falls through half the supply, at a 50 mV difference, is printed by every run of the bench as `resolve_ps`. Without mismatch on the extracted cell (`signoff sim signoff/sram16x16.toml offset --samples 0` on 2026-12-25) it was 213.6 ps at ss, 1.62 V, 125 C, against the 0.4 ns that the architecture's timing budget gives the sense amplifier and the output latch together. The same run gave 164.2 ps at tt, 1.62 V and 94.9 ps at ff, 1.98 V, and an offset without mismatch of -2.0 mV to -3.4 mV at the six corners.
 
 ## Rerunning
 
