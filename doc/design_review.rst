@@ -58,10 +58,12 @@ R2-1 and R2-2 are also named in the reasons of their rows in
      - bitcell part handled: one deck prints every bitcell figure, the
        ``[spice] init`` lines carry the kit's settings and one thread, and
        the deck runs with KLU. In ``.ci/run`` on a clean clone under
-       ``taskset -c 0,1`` on 2026-12-25 the 120 bitcell runs took 274 s,
-       the fault's 120 runs 230 s and the whole job 9 minutes, with the
-       array and the demonstration cells in the layout checks. The pattern
-       test's timing is open, for the column step.
+       ``taskset -c 0,1`` on 2026-12-25 the 120 bitcell runs and the 240
+       sense-amplifier runs took 506 s, the three faults 536 s and the
+       whole job 19 minutes, with 26 cells in the layout checks. The
+       offset bench was shortened before that run (the enable fires at
+       0.2 ns and is read 1 ns later), which cut its share from about
+       960 s. The pattern test's timing is open, for the column step.
    * - DR-3
      - Replica timing misses ``replica_short`` or loses the split at ff
      - With k of 4 or more, a two-cell replica (62 ps against 96 ps at ss)

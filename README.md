@@ -215,7 +215,7 @@ The pictures below come from `make png`, one for each route demonstration cell.
 
 ## Sign-off status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners and meets the project's budget rows. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs) and the sense amplifier's (6 corners of 40 runs), and the `faults` line that of the three faults, each a run of its own. The macro's rows other than these have no bench yet, and the macro, the rest of the periphery, the views and the replica fault are not built. Each of these is a row of `signoff/pending`.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners and meets the project's budget rows. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught. In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs) and the sense amplifier's (6 corners of 40 runs), and the `faults` line that of the three faults, each a run of its own. In `.ci/run` on a clean clone held on 2 cores on 2026-12-25 they took 506 s and 536 s, the layout checks (DRC, LVS and extraction of 26 cells) 46 s, and the whole job 19 minutes. The macro's rows other than these have no bench yet, and the macro, the rest of the periphery, the views and the replica fault are not built. Each of these is a row of `signoff/pending`.
 
 ## Documents
 

@@ -43,7 +43,7 @@ The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on 
 | ff, 1.62 V, -40 C | -30.0 mV | -30.9 mV |
 | ff, 1.98 V, -40 C | -31.7 mV | -31.1 mV |
 
-The figures are from `signoff run signoff/sram16x16.toml` on 2026-12-25, 40 runs at each corner. The pair's budget is a 3-sigma offset of 45 mV, and the rows `offset_low_tail_corners`, `offset_high_tail_corners` and the two `offset_budget_slowest` rows hold both tails to it at every corner. The locked rows `offset_low_tail` and `offset_high_tail` give the same figures at the slowest corner to the `sense_margin` goal.
+The figures are from `signoff run signoff/sram16x16.toml` on 2026-12-25, 40 runs at each corner, and the clean-clone run of `.ci/run` that day gave the same values. The pair's budget is a 3-sigma offset of 45 mV, and the rows `offset_low_tail_corners`, `offset_high_tail_corners` and the two `offset_budget_slowest` rows hold both tails to it at every corner. The locked rows `offset_low_tail` and `offset_high_tail` give the same figures at the slowest corner to the `sense_margin` goal.
 
 The bisection was compared once with a second method on the schematic at tt, 1.62 V (`tests/test_sense_amplifier_methods.py`). With one finger of A or of B made 10% wider, a transient that ramps the difference by 1 mV every 4 ns sense cycle found the flip at +8.0 mV and -8.0 mV, where the bisection found +7.57 mV and -7.57 mV.
 
