@@ -79,7 +79,7 @@ The array's schematic, `sram/bitcell_array_16x16.spice`, is typed out by `sram/b
 
 ![sense_amplifier layout](doc/sense_amplifier.png)
 
-`sense_amplifier` is a latch-type sense amplifier with PMOS isolation devices on the bitlines, a sense enable `en` and the two latch nodes as its full-swing outputs `dout` and `doutb`. Its NMOS input pair has two 1.0/0.3 fingers a side, drawn as two mirrored halves (A B, then B A) with a shorted dummy at each end of each half, inside a closed p tap guard ring with contacts on li1 and met1. The cell spans two bitcell columns (10.2 um) and is 17.1 um tall. The sixteen amplifiers will stand in two tiers of eight, each tier as wide as the array: the lower tier serves the even columns and the upper tier the odd ones, whose bitlines pass over the lower tier. `doc/sense_amplifier.md` is its guide.
+`sense_amplifier` is a latch-type sense amplifier with PMOS isolation devices on the bitlines, a sense enable `en` and the two latch nodes as its full-swing outputs `dout` and `doutb`. Its NMOS input pair has two 1.0/0.3 fingers a side, drawn as two mirrored halves (A B, then B A) with a shorted dummy at each end of each half, inside a closed p tap guard ring with contacts on li1 and met1. The cell spans two bitcell columns (10.2 um), and its drawn shapes are 8.86 um by 17.47 um as `make` prints them. The area that `signoff run` reported on 2026-12-25 (`sense_amplifier.area_um2`) is 159.1 um2. The sixteen amplifiers will stand in two tiers of eight, each tier as wide as the array: the lower tier serves the even columns and the upper tier the odd ones, whose bitlines pass over the lower tier. `doc/sense_amplifier.md` is its guide.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -22,7 +22,7 @@ The schematic is `xschem/sense_amplifier.sch`, typed out from its device table b
 
 ## Layout
 
-The cell spans two bitcell columns, 10.2 um, and the drawn shapes keep 0.67 um inside that width on each side. From the bottom, the rows are the footer, the input pair in its p tap guard ring, the latch loads and the isolation devices, and the loads and isolation devices share one nwell. The cell is 17.1 um tall.
+The cell spans two bitcell columns, 10.2 um, and the drawn shapes keep 0.67 um inside that width on each side. From the bottom, the rows are the footer, the input pair in its p tap guard ring, the latch loads and the isolation devices, and the loads and isolation devices share one nwell. The drawn shapes are 8.86 um by 17.47 um, as `make` prints them; the vss bar under the footer reaches 0.6 um below the rows.
 
 Each amplifier is two columns wide and serves one column, so the sixteen amplifiers stand in two tiers of eight, each tier as wide as the array. The lower tier serves the even columns and the upper tier the odd ones, and the bitlines of the upper tier's columns pass over the lower tier on metal that the amplifiers leave free. The column periphery that will carry them is not built yet.
 
