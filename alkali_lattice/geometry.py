@@ -19,6 +19,26 @@ def check_grid(value: int, what: str = "coordinate") -> int:
     return value
 
 
+def snap_down(value: int) -> int:
+    """Round down onto the grid."""
+    return value - value % GRID_NM
+
+
+def snap_up(value: int) -> int:
+    """Round up onto the grid."""
+    return value + -value % GRID_NM
+
+
+def middle(low: int, high: int) -> int:
+    """Centre of a span, rounded down onto the grid."""
+    return snap_down((low + high) // 2)
+
+
+def half_growth(total: int) -> int:
+    """Growth on each side, on the grid, that adds at least total in all."""
+    return -(-total // (2 * GRID_NM)) * GRID_NM
+
+
 def nm(microns: float) -> int:
     """Convert microns to nanometres, refusing values off the grid."""
     value = round(microns * 1000)

@@ -41,10 +41,29 @@ class Label:
 
 
 @dataclass(frozen=True)
+class Pin:
+    """A connection point of a cell: its rectangles on one layer, the joining one first where there is one."""
+
+    layer: str
+    rects: tuple[Rect, ...]
+
+    def transformed(self, transform: Transform) -> "Pin":
+        return Pin(self.layer, tuple(transform.rect(rect) for rect in self.rects))
+
+    def largest(self) -> Rect:
+        """The largest rectangle, the first of equal ones."""
+        return max(self.rects, key=lambda rect: rect.area)
+
+
+@dataclass(frozen=True)
 class Instance:
     name: str
     cell: "LayoutCell"
     transform: Transform
+
+    def pin(self, name: str) -> Pin:
+        """A pin of the placed cell in the parent's coordinates."""
+        return self.cell.pin(name).transformed(self.transform)
 
 
 @dataclass
@@ -54,6 +73,7 @@ class LayoutCell:
     labels: list[Label] = field(default_factory=list)
     ports: list[str] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
+    pins: dict[str, Pin] = field(default_factory=dict)
 
     # drawing
     def add_rect(self, layer: str, rect: Rect) -> Shape:
@@ -76,6 +96,51 @@ class LayoutCell:
         if name not in self.ports:
             self.ports.append(name)
         return label
+
+    def add_pin(self, name: str, layer: str, rects) -> Pin:
+        """Record a connection point that a parent can reach through its instances; it draws nothing."""
+        rects = tuple(rects)
+        if not rects or not all(isinstance(rect, Rect) for rect in rects):
+            raise GeometryError(f"{self.name}: pin {name} needs one or more Rects, not {rects!r}")
+        if layer not in METAL_LAYERS:
+            raise TechError(f"{self.name}: pin {name} must sit on metal, not {layer!r}")
+        if name in self.pins:
+            raise GeometryError(f"{self.name}: pin {name} is defined twice")
+        self.pins[name] = Pin(layer, rects)
+        return self.pins[name]
+
+    def add_pins_of(self, instance: "Instance", prefix: str = "") -> None:
+        """Record every pin of an instance as a pin of this cell, its name prefixed."""
+        for name in instance.cell.pins:
+            pin = instance.pin(name)
+            self.add_pin(prefix + name, pin.layer, pin.rects)
+
+    def export_pin(self, instance: "Instance", pin: str, port: str | None = None,
+                   index: int | None = None) -> Label:
+        """Make an instance's pin a port of this cell, on the pin's largest rectangle or the one at index."""
+        placed = instance.pin(pin)
+        rect = placed.largest() if index is None else placed.rects[index]
+        return self.add_port_on_copy(port or pin, placed.layer, rect)
+
+    def add_port_on_copy(self, name: str, layer: str, rect: Rect) -> Label:
+        """Label a port on a copy of metal that an instance already draws."""
+        # Copy the metal into this cell under the label, because Magic joins a label only
+        # to paint of the label's own cell.
+        self.add_rect(layer, rect)
+        return self.add_port(name, layer, rect)
+
+    def pin(self, name: str) -> Pin:
+        try:
+            return self.pins[name]
+        except KeyError:
+            known = ", ".join(self.pins) or "none"
+            raise GeometryError(f"{self.name} has no pin {name} (pins: {known})") from None
+
+    def instance(self, name: str) -> "Instance":
+        for placed in self.instances:
+            if placed.name == name:
+                return placed
+        raise GeometryError(f"{self.name} has no instance {name}")
 
     def place(self, cell: "LayoutCell", transform: Transform = Transform(), name: str | None = None) -> Instance:
         name = name or f"{cell.name}_{len(self.instances)}"

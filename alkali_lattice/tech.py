@@ -114,6 +114,15 @@ MAGIC_LAYERS = frozenset({
     "metal4",
 })
 
+# Magic layers of a device's channel diffusion and its contact
+DIFFUSION_LAYERS = {"nfet": ("ndiff", "ndiffc"), "pfet": ("pdiff", "pdiffc")}
+
+# Magic layers of a tap and its contact, by the tap's implant
+TAP_LAYERS = {"p": ("psubdiff", "psubdiffcont"), "n": ("nsubdiff", "nsubdiffcont")}
+
+# implant of the tap that ties each device's body
+BODY_TAP = {"nfet": "p", "pfet": "n"}
+
 # Layers on which a port label may sit
 METAL_LAYERS = ("locali", "metal1", "metal2", "metal3", "metal4")
 
