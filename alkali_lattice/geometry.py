@@ -114,6 +114,13 @@ class Rect:
                 and other.x2 <= self.x2 and other.y2 <= self.y2)
 
 
+def rect_distance(first: Rect, second: Rect) -> float:
+    """Edge-to-edge distance of two rectangles; zero where they touch or overlap."""
+    dx = max(0, second.x1 - first.x2, first.x1 - second.x2)
+    dy = max(0, second.y1 - first.y2, first.y1 - second.y2)
+    return (dx * dx + dy * dy) ** 0.5
+
+
 # Each orientation maps (x, y) to a new point before the offset is added.
 # R90 turns counter-clockwise, MX mirrors about the x axis (y -> -y), MY about the y axis,
 # and MXR90 and MYR90 mirror first and then turn by 90 degrees.

@@ -187,7 +187,7 @@ class LayoutCell:
 
     # Magic Tcl
     def _paint_tcl(self) -> list[str]:
-        lines = [f"load {self.name} -silent", "select top cell", "erase *"]
+        lines = [f"load {_name(self.name)} -silent", "select top cell", "erase *"]
         order = {layer: index for index, layer in enumerate(_PAINT_ORDER)}
         for shape in sorted(self.shapes, key=lambda s: order[s.layer]):
             lines.append(f"box {_box(shape.rect)}")
@@ -195,13 +195,13 @@ class LayoutCell:
         for inst in self.instances:
             t = inst.transform
             lines.append(
-                f"getcell {inst.cell.name} {_MAGIC_ORIENTATION[t.orientation]} "
+                f"getcell {_name(inst.cell.name)} {_MAGIC_ORIENTATION[t.orientation]} "
                 f"child 0 0 parent {_um(t.dx)} {_um(t.dy)}"
             )
-            lines.append(f"identify {inst.name}")
+            lines.append(f"identify {_name(inst.name)}")
         for label in self.labels:
             lines.append(f"box {_box(label.rect)}")
-            lines.append(f"label {label.text} c {label.layer}")
+            lines.append(f"label {_name(label.text)} c {label.layer}")
             if label.text in self.ports:
                 lines.append(f"port make {self.ports.index(label.text) + 1}")
         return lines
@@ -211,20 +211,40 @@ class LayoutCell:
         lines = ["drc off"]
         # Save from inside mag_dir, because "save PATH" renames the cell to the whole path.
         if mag_dir:
-            lines.append(f"cd {mag_dir}")
+            lines.append(f"cd {_path(mag_dir)}")
         for cell in self.subcells() + [self]:
             lines.append(f"# cell {cell.name}")
             # Remove an earlier save first, because load would read it back with its old
             # instances and "erase *" clears only paint.
             if mag_dir:
-                lines.append(f"file delete -force {cell.name}.mag")
+                lines.append(f"file delete -force {_name(cell.name + '.mag')}")
             lines.extend(cell._paint_tcl())
             if mag_dir:
-                lines.append(f"save {cell.name}")
-        lines.append(f"load {self.name}")
+                lines.append(f"save {_name(cell.name)}")
+        lines.append(f"load {_name(self.name)}")
         if gds_path:
-            lines.append(f"gds write {gds_path}")
+            lines.append(f"gds write {_path(gds_path)}")
         return "\n".join(lines) + "\n"
+
+
+def _braced(text: str, what: str) -> str:
+    """Quote a word for Tcl, so that brackets, dollars and spaces in it reach Magic as they are."""
+    if not text or any(char in "{}\\" or not char.isprintable() for char in text):
+        raise GeometryError(f"{what} {text!r} cannot be written into Magic Tcl; "
+                            f"it must be non-empty, printable and free of braces and backslashes")
+    return "{" + text + "}"
+
+
+def _name(text: str) -> str:
+    """A cell, instance or label name, quoted; Magic takes no space inside one."""
+    quoted = _braced(text, "name")
+    if any(char.isspace() for char in text):
+        raise GeometryError(f"name {text!r} holds a space, which Magic does not take in a name")
+    return quoted
+
+
+def _path(text) -> str:
+    return _braced(str(text), "path")
 
 
 def _um(value: int) -> str:

@@ -28,6 +28,12 @@ class Instance:
     cell: str
     params: dict[str, str]
     line: int
+    source: str = "<text>"
+
+    @property
+    def where(self) -> str:
+        """The source and line, as an error message starts."""
+        return f"{self.source}:{self.line}"
 
 
 @dataclass
@@ -203,7 +209,7 @@ def _instance(tokens: list[str], source: str, line: int) -> Instance:
                          f"but has {len(names)} names: {' '.join(names) or 'none'}")
     if kind == "X" and not names:
         raise SpiceError(source, line, f"{name} has no cell name")
-    return Instance(name, kind, names[:-1], names[-1], params, line)
+    return Instance(name, kind, names[:-1], names[-1], params, line, source)
 
 
 def _open(tokens: list[str], source: str, line: int) -> Subcircuit:

@@ -5,7 +5,6 @@ from __future__ import annotations
 from alkali_lattice.layout import LayoutCell
 from alkali_lattice.primitives.guard_ring import surround
 from alkali_lattice.primitives.mos import TERMINAL_LAYER, MosStack
-from sram.demo_cells import main
 
 # port order, the same as in xschem/demo_guard_ring.sch
 DEMO_GUARD_RING_PORTS = ["g", "s", "d", "vss"]
@@ -30,9 +29,3 @@ def demo_guard_ring() -> LayoutCell:
     cell.add_port("vss", TERMINAL_LAYER, ring_terminals["ring"][0])
     return cell
 
-
-CELLS = {"demo_guard_ring": demo_guard_ring}
-
-
-if __name__ == "__main__":
-    raise SystemExit(main(cells=CELLS))

@@ -5,7 +5,6 @@ from __future__ import annotations
 from alkali_lattice.layout import LayoutCell
 from alkali_lattice.primitives.matched_pair import MatchedPair
 from alkali_lattice.primitives.mos import TERMINAL_LAYER
-from sram.demo_cells import main
 
 # port order, the same as in xschem/demo_matched_pair.sch and demo_matched_pair_abba.sch
 MATCHED_PAIR_DEMO_PORTS = ["ga", "gb", "da", "db", "s", "vss"]
@@ -34,9 +33,3 @@ def demo_matched_pair_abba() -> LayoutCell:
     pair = MatchedPair("nfet", width=1000, length=300, fingers=2, common_centroid=True, dummies=1, tap=True)
     return _labelled(pair, "demo_matched_pair_abba")
 
-
-CELLS = {"demo_matched_pair": demo_matched_pair, "demo_matched_pair_abba": demo_matched_pair_abba}
-
-
-if __name__ == "__main__":
-    raise SystemExit(main(cells=CELLS))

@@ -2,13 +2,11 @@
 
 from __future__ import annotations
 
-from functools import partial
 from pathlib import Path
 
 from alkali_lattice.netgraph import DEVICE_MODELS, PlacedCell, place
 from alkali_lattice.route import ROUTE_TYPES
 from alkali_lattice.spice import read_spice
-from sram.demo_cells import main
 
 ROUTES = Path(__file__).resolve().parents[1] / "tests" / "cases" / "routes.spice"
 
@@ -61,9 +59,3 @@ def build_demo(name: str) -> PlacedCell:
         cell.add_port(port, "metal1", access)
     return cell
 
-
-CELLS = {name: partial(build_demo, name) for name in DEMOS}
-
-
-if __name__ == "__main__":
-    raise SystemExit(main(cells=CELLS))

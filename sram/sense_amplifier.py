@@ -9,7 +9,6 @@ from alkali_lattice.netgraph import PlacedCell, Terminal
 from alkali_lattice.primitives.guard_ring import surround
 from alkali_lattice.primitives.matched_pair import MatchedPair
 from alkali_lattice.primitives.mos import TERMINAL_LAYER, MosStack
-from sram.demo_cells import main
 
 CELL_NAME = "sense_amplifier"
 
@@ -199,9 +198,3 @@ def _tie(cell: PlacedCell, net: str, first: Rect, second: Rect) -> Rect:
     cell.routed.append((net, TERMINAL_LAYER, bridge))
     return bridge
 
-
-CELLS = {CELL_NAME: build}
-
-
-if __name__ == "__main__":
-    raise SystemExit(main(cells=CELLS))

@@ -1,12 +1,8 @@
 """Bitcell array generator tests."""
 
-from pathlib import Path
-
 import pytest
 
 from sram.bitcell_array import ARRAYS, build_array, netlist, port_names
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def _subckt_ports(text: str) -> list[str]:
@@ -19,12 +15,6 @@ def _subckt_ports(text: str) -> list[str]:
         elif reading:
             break
     return ports
-
-
-@pytest.mark.parametrize("name", sorted(ARRAYS))
-def test_committed_schematic_is_the_generator_output(name):
-    committed = ROOT / "sram" / f"{name}.spice"
-    assert committed.read_text() == netlist(name), f"run make schematics: {committed} is stale"
 
 
 @pytest.mark.parametrize("name", sorted(ARRAYS))

@@ -40,8 +40,8 @@ def test_instance_uses_magic_orientation():
     parent.place(child, Transform("R90", 500, 0), "rotated")
     tcl = parent.magic_tcl()
     # Magic's getcell turns clockwise, so a counter-clockwise R90 is its 270
-    assert "getcell child 270 child 0 0 parent 0.500um 0.000um" in tcl
-    assert tcl.index("load child") < tcl.index("load parent")
+    assert "getcell {child} 270 child 0 0 parent 0.500um 0.000um" in tcl
+    assert tcl.index("load {child}") < tcl.index("load {parent}")
 
 
 def test_duplicate_instance_name_raises():
@@ -65,3 +65,26 @@ def test_bbox_includes_instances():
 def test_empty_cell_bbox_raises():
     with pytest.raises(GeometryError):
         LayoutCell("empty").bbox()
+
+
+@pytest.mark.parametrize("text", ["a{b", "a}b", "a\\b", "a\nb", ""])
+def test_name_that_tcl_cannot_carry_raises(text):
+    cell = LayoutCell("quoted")
+    cell.add_rect("metal1", Rect(0, 0, 1000, 200))
+    cell.add_label(text, "metal1", Rect(0, 0, 200, 200))
+    with pytest.raises(GeometryError, match="cannot be written into Magic Tcl"):
+        cell.magic_tcl()
+
+
+def test_name_with_a_space_raises():
+    cell = LayoutCell("two words")
+    cell.add_rect("metal1", Rect(0, 0, 1000, 200))
+    with pytest.raises(GeometryError, match="holds a space"):
+        cell.magic_tcl()
+
+
+def test_bus_label_is_quoted():
+    cell = LayoutCell("bus")
+    cell.add_rect("metal1", Rect(0, 0, 1000, 200))
+    cell.add_port("addr[0]", "metal1", Rect(0, 0, 200, 200))
+    assert "label {addr[0]} c metal1" in cell.magic_tcl()

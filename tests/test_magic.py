@@ -109,3 +109,50 @@ def test_second_write_into_the_same_folder_replaces_the_cells(tmp_path):
     run_magic(script)
     saved = (tmp_path / "mag" / "parent_again.mag").read_text()
     assert saved.count("use child_again") == 1
+
+
+def _gds_boxes(path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(68, 20)))
+    scale = round(layout.dbu * 1000)
+    return [(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale)
+            for box in (polygon.bbox() for polygon in region.each())]
+
+
+def _gds_labels(path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.add(shape.text.string)
+    return found
+
+
+def test_bus_names_reach_the_gds(tmp_path):
+    cell = LayoutCell("bus")
+    cell.add_rect("metal1", Rect(0, 0, 2000, 300))
+    cell.add_port("addr[0]", "metal1", Rect(0, 0, 300, 300))
+    cell.add_label("dout[15]", "metal1", Rect(600, 0, 900, 300))
+    gds = tmp_path / "bus.gds"
+    script = tmp_path / "bus.tcl"
+    script.write_text(cell.magic_tcl(gds_path=str(gds), mag_dir=str(tmp_path)))
+    run_magic(script)
+    assert {"addr[0]", "dout[15]"} <= _gds_labels(gds)
+
+
+def test_paths_with_spaces_are_written(tmp_path):
+    folder = tmp_path / "with space"
+    folder.mkdir()
+    cell = LayoutCell("spaced")
+    cell.add_rect("metal1", Rect(0, 0, 1000, 300))
+    script = folder / "spaced.tcl"
+    script.write_text(cell.magic_tcl(gds_path=str(folder / "spaced cell.gds"), mag_dir=str(folder)))
+    run_magic(script)
+    assert _gds_boxes(folder / "spaced cell.gds") == [(0, 0, 1000, 300)]
+    assert (folder / "spaced.mag").is_file()

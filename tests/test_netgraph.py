@@ -95,3 +95,37 @@ def test_bad_device_line_raises(line, message):
 def test_bad_columns_raise(columns, message):
     with pytest.raises(PlacementError, match=message):
         place(_subcircuit(), columns)
+
+
+@pytest.mark.parametrize("line, count", [
+    ("XM1 d g s sky130_fd_pr__nfet_01v8 W=0.84 L=0.15", 3),
+    ("XM1 d g s b extra sky130_fd_pr__nfet_01v8 W=0.84 L=0.15", 5),
+])
+def test_kit_device_line_without_four_nets_raises(line, count):
+    text = f"* one device\n.subckt one d g s b extra\n{line}\n.ends\n"
+    subcircuit = parse_spice(text, "cases.spice", known_cells=DEVICE_MODELS).subcircuits["one"]
+    with pytest.raises(PlacementError, match=f"^cases.spice:3: XM1 gives {count} nets"):
+        place(subcircuit)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"gap_x": -3000}, "gap_x -3000 nm is negative"),
+    ({"gap_y": -1000}, "gap_y -1000 nm is negative"),
+    ({"gap_y": 2162}, "gap_y 2162 nm is off the 5 nm grid"),
+    ({"gap_x": 1500.0}, "gap_x 1500.0 is not an integer"),
+    ({"pitch_x": 5102}, "pitch_x 5102 nm is off the 5 nm grid"),
+])
+def test_bad_gap_names_its_argument(arguments, message):
+    with pytest.raises(PlacementError, match=f"^pair: {message}"):
+        place(_subcircuit(), [["XM1"], ["M2"]], **arguments)
+
+
+@pytest.mark.parametrize("gap_y", [0, 135])
+def test_crowded_terminals_of_two_nets_raise(gap_y):
+    with pytest.raises(PlacementError, match=r"XM1:G \(net g\) and M2:[SB] \(net (s2|vss)\) come \d+ nm apart"):
+        place(_subcircuit(), gap_y=gap_y)
+
+
+def test_terminals_at_the_metal_space_are_placed():
+    cell = place(_subcircuit(), gap_y=140)
+    assert len(cell.instances) == 2
