@@ -47,7 +47,7 @@ VIAS_route_strap_vertical = 3
 VIAS_route_trunk_branch = 9
 VIAS_route_trunk_branch_16 = 33
 
-LIBRARY = $(wildcard alkali_lattice/*.py alkali_lattice/primitives/*.py)
+LIBRARY = $(wildcard alkali_lattice/*.py alkali_lattice/primitives/*.py alkali_lattice/route/*.py)
 # the bitcell's sizes come from the sizing code and the sweep's choice
 SIZING = sram/sizing.py sram/bitcell_choice.json
 GDS = $(CELLS:%=build/gds/%.gds)
