@@ -46,9 +46,14 @@ def build_demo(name: str) -> PlacedCell:
     for route in routes:
         if len(route) == 4 and route[2] in ROUTE_TYPES:
             results = cell.add_connectivity_route(*route)
+            request = f"{route[0]} {route[2]}"
         else:
             vertical, horizontal, regex, access = route
             results = cell.add_orthogonal_connectivity_route(vertical, horizontal, regex, access_layer=access)
+            request = f"{vertical} trunk, {horizontal} branches"
+
+        # report the nets that the expression joined, and any fallback
+        print(f"{name}: {request} joined {', '.join(results.nets)}")
         for result in results:
             if result.note:
                 print(f"{name}: {result.note}")

@@ -100,10 +100,30 @@ def test_fillhcut_fills_a_horizontal_rectangle_with_pairs():
     assert contacts[1].x1 - contacts[0].x2 > 170
 
 
-def test_fillvcut_leaves_horizontal_rectangles_alone():
-    cell = _bars()
-    (result,) = cell.add_connectivity_route("met2", r"^a$", "-", "fillvcut")
-    assert result.vias == 2
+def test_fill_that_fills_nothing_is_refused():
+    # both bars are horizontal, so fillvcut finds no vertical access rectangle to fill
+    with pytest.raises(RouteError, match="net a: route option fillvcut fills nothing, because no access "
+                                         "rectangle of the net takes vertical"):
+        _bars().add_connectivity_route("met2", r"^a$", "-", "fillvcut")
+    with pytest.raises(RouteError, match="route option fillhcut fills nothing"):
+        _cell(Rect(0, 0, 260, 2000), Rect(4000, 0, 4260, 2000)).add_connectivity_route("met2", r"^a$", "-", "fillhcut")
+
+
+def test_both_fills_need_both_orientations():
+    # one horizontal bar and one vertical column: each fill option fills one terminal
+    cell = _cell(Rect(0, 0, 2000, 260), Rect(4000, -1000, 4260, 1260))
+    (result,) = cell.add_connectivity_route("met2", r"^a$", "-", "fillhcut,fillvcut")
+    assert result.vias == 2 + 2
+    with pytest.raises(RouteError, match="fillvcut fills nothing"):
+        _bars().add_connectivity_route("met2", r"^a$", "-", "fillhcut,fillvcut")
+
+
+@pytest.mark.parametrize("option", ["fillhcut", "fillvcut", "fillhcut,fillvcut"])
+def test_fill_on_the_terminal_layer_is_refused(option):
+    first = option.split(",")[0]
+    with pytest.raises(RouteError, match=f"net a: route option {first} fills vias, but a route on metal1, "
+                                         f"the terminals' own layer, drops none"):
+        _bars().add_connectivity_route("met1", r"^a$", "-", option)
 
 
 def test_straight_with_three_terminals_raises():

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from contextlib import contextmanager
+
 from ..geometry import Rect, half_growth
 from ..tech import TechError, routing_layer, rule
 
@@ -72,4 +74,16 @@ def crowded_by(cell, net: str, layer: str, rect: Rect) -> tuple[str, Rect] | Non
             return other_net, other
     return None
 
+
+@contextmanager
+def undone_on_error(cell):
+    """Put back the shapes, labels and routed list that a route call touches when the call raises."""
+    saved = [(items, list(items)) for items in (cell.shapes, cell.labels, cell.routed)]
+    try:
+        yield
+    except BaseException:
+        # restore in place, so that any holder of the lists sees them as they were
+        for items, copy in saved:
+            items[:] = copy
+        raise
 

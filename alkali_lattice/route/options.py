@@ -39,6 +39,9 @@ OPTION_SHAPES = {
     "offsethighend": {"left", "right"}, "offsetlowend": {"left", "right"},
 }
 
+# fill options and the orientation of the access rectangles that each one fills
+FILLS = {"fillhcut": "horizontal 2x1", "fillvcut": "vertical 1x2"}
+
 
 @dataclass(frozen=True)
 class Options:
@@ -59,6 +62,10 @@ class Options:
     def chosen(self) -> set[str]:
         names = {name for name, value in self.__dict__.items() if value is True}
         return names | ({"track"} if self.track else set())
+
+    def fills(self) -> list[str]:
+        """The fill options chosen, in a fixed order."""
+        return [name for name in FILLS if getattr(self, name)]
 
 
 def parse_options(text: str) -> Options:

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from ..geometry import Rect, middle, snap_down, snap_up
 from .common import (METALS, SPACING, WIDTH, RouteError, crowded_by, half_width, metal_index,
-                     require_two_cuts, routing_metal, wire_rect)
-from .options import ROUTE_TYPES, Options, check_shape_options, parse_options
+                     require_two_cuts, routing_metal, undone_on_error, wire_rect)
+from .options import FILLS, ROUTE_TYPES, Options, check_shape_options, parse_options
 from .vias import VIA_LEVELS, Trial, fill_points, fit_via, footprint, is_vertical, via_stack
 
 
@@ -23,6 +23,14 @@ class RouteResult:
     note: str = ""
 
 
+class RouteResults(list):
+    """The RouteResult of every net that one route call joined, in the order they were drawn."""
+
+    @property
+    def nets(self) -> list[str]:
+        return [result.net for result in self]
+
+
 class Route:
     """One net's route, collected first and drawn into the placed cell only after its checks."""
 
@@ -33,12 +41,17 @@ class Route:
         self.wires: list[tuple[str, Rect]] = []
         self.vias = 0
         self.note = ""
+        # fill options that filled at least one access rectangle
+        self.filled: set[str] = set()
         access_layers = {terminal.layer for terminal in terminals}
         if len(access_layers) != 1:
             raise RouteError(f"net {net}: terminals lie on several layers ({', '.join(sorted(access_layers))})")
         self.access = access_layers.pop()
         if metal_index(layer) < metal_index(self.access):
             raise RouteError(f"net {net}: cannot route on {layer}, below the terminals' {self.access}")
+        if layer == self.access and options.fills():
+            raise RouteError(f"net {net}: route option {options.fills()[0]} fills vias, but a route on {layer}, "
+                             f"the terminals' own layer, drops none")
 
     def add_rect(self, layer: str, rect: Rect, part: str = "") -> None:
         self.pending.append((layer, rect, part))
@@ -59,6 +72,7 @@ class Route:
             return x, y
 
         # fill the access rectangle and join the vias on every layer above
+        self.filled.add(fill)
         points = fill_points(terminal, self.access, vertical)
         pads: dict[str, Rect] = {}
         for point in points:
@@ -89,7 +103,11 @@ class Route:
         self.wires.append((layer, rect))
 
     def check(self) -> None:
-        """Refuse any new metal that touches another net's metal or comes within the layer's spacing."""
+        """Refuse a fill option that filled nothing, and any new metal too close to another net's metal."""
+        for name in self.options.fills():
+            if name not in self.filled:
+                raise RouteError(f"net {self.net}: route option {name} fills nothing, because no access "
+                                 f"rectangle of the net takes {FILLS[name]} vias")
         for layer, rect, _ in self.pending:
             crowd = crowded_by(self.cell, self.net, layer, rect)
             if crowd:
@@ -330,10 +348,11 @@ SHAPES = {
 
 
 def connectivity_route(cell, layer: str, regex: str, route_type: str, options: str = "", cuts: int = 2,
-                       exclude_instances: str = "", include_instances: str = "") -> list[RouteResult]:
+                       exclude_instances: str = "", include_instances: str = "") -> RouteResults:
     """Route each net of a placed cell that the regex finds, in one shape on one layer.
 
     Every via is two cuts, 1x2 on a vertical access rectangle and 2x1 on a horizontal one.
+    A call that raises leaves the cell's shapes, labels and routed list as they were.
     """
     if route_type not in ROUTE_TYPES:
         raise RouteError(f"unknown route type {route_type!r}; the types are {', '.join(ROUTE_TYPES)}")
@@ -343,9 +362,10 @@ def connectivity_route(cell, layer: str, regex: str, route_type: str, options: s
     require_two_cuts(cuts)
     metal = routing_metal(layer)
 
-    results = []
-    for net, terminals in cell.match(regex, exclude_instances, include_instances).items():
-        route = Route(cell, net, terminals, metal, shape, chosen)
-        (_strap if chosen.strap else SHAPES[shape])(route)
-        results.append(route.finish())
+    results = RouteResults()
+    with undone_on_error(cell):
+        for net, terminals in cell.match(regex, exclude_instances, include_instances).items():
+            route = Route(cell, net, terminals, metal, shape, chosen)
+            (_strap if chosen.strap else SHAPES[shape])(route)
+            results.append(route.finish())
     return results

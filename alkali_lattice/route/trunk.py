@@ -3,9 +3,10 @@
 from __future__ import annotations
 
 from ..geometry import Rect, snap_down, snap_up
-from .common import METALS, SPACING, WIDTH, RouteError, crowded_by, require_two_cuts, routing_metal
+from .common import (METALS, SPACING, WIDTH, RouteError, crowded_by, require_two_cuts, routing_metal,
+                     undone_on_error)
 from .options import parse_options
-from .shapes import Route, RouteResult, clear_point
+from .shapes import Route, RouteResults, clear_point
 from .vias import Trial, via_stack
 
 
@@ -64,7 +65,7 @@ def _trunk_and_branch(route: Route, vertical: str, outline: Rect, side: str | No
 
 def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: str, options: str = "",
                      cuts: int = 2, exclude_instances: str = "", include_instances: str = "",
-                     access_layer: str | None = None, side: str | None = None) -> list[RouteResult]:
+                     access_layer: str | None = None, side: str | None = None) -> RouteResults:
     """Join each matching net by a vertical trunk on a free track and a horizontal branch to each terminal.
 
     Each terminal gets a via stack up to the horizontal layer, and each branch a 1x2 trunk cut where it
@@ -72,7 +73,8 @@ def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: st
     another net lies within its layer's spacing of the trunk or of a trunk cut's pads. Tracks are tried
     outward from the terminals' stacks, right then left, one track pitch at a time, within the cell's
     outline (the placement's outline where it sets one, else the drawn one); side ("left" or "right")
-    keeps the search to one side.
+    keeps the search to one side. A call that raises leaves the cell's shapes, labels and routed list
+    as they were.
     """
     chosen = parse_options(options)
     if chosen.chosen() - {"nolabel"}:
@@ -87,12 +89,13 @@ def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: st
         raise RouteError(f"side must be left or right, not {side!r}")
     outline = getattr(cell, "outline", None) or cell.bbox()
 
-    results = []
-    for net, terminals in cell.match(regex, exclude_instances, include_instances).items():
-        on_access = [terminal for terminal in terminals if terminal.layer == access]
-        if len(on_access) < 2:
-            raise RouteError(f"net {net}: fewer than two terminals on the access layer {access}")
-        route = Route(cell, net, on_access, horizontal, "trunk_branch", chosen)
-        _trunk_and_branch(route, vertical, outline, side)
-        results.append(route.finish())
+    results = RouteResults()
+    with undone_on_error(cell):
+        for net, terminals in cell.match(regex, exclude_instances, include_instances).items():
+            on_access = [terminal for terminal in terminals if terminal.layer == access]
+            if len(on_access) < 2:
+                raise RouteError(f"net {net}: fewer than two terminals on the access layer {access}")
+            route = Route(cell, net, on_access, horizontal, "trunk_branch", chosen)
+            _trunk_and_branch(route, vertical, outline, side)
+            results.append(route.finish())
     return results
