@@ -147,6 +147,7 @@ def test_trunk_with_no_free_track_raises_and_names_the_net():
     (("met2", "met2", r"^a$"), "two layers"),
     (("met2", "met3", r"^a$", "", 3), "two cuts"),
     (("met2", "met3", r"^a$"), "access layer metal2"),
+    (("met2", "met1", r"^a$", "", 2, "", "", "met1"), "need a layer above the access layer metal1, not metal1"),
 ])
 def test_bad_trunk_and_branch_request_raises(arguments, message):
     with pytest.raises(RouteError, match=message):

@@ -3,8 +3,8 @@
 from __future__ import annotations
 
 from ..geometry import Rect, snap_down, snap_up
-from .common import (METALS, SPACING, WIDTH, RouteError, crowded_by, require_two_cuts, routing_metal,
-                     undone_on_error)
+from .common import (METALS, SPACING, WIDTH, RouteError, crowded_by, metal_index, require_two_cuts,
+                     routing_metal, undone_on_error)
 from .options import parse_options
 from .shapes import Route, RouteResults, clear_point
 from .vias import Trial, via_stack
@@ -85,6 +85,9 @@ def orthogonal_route(cell, vertical_layer: str, horizontal_layer: str, regex: st
     access = routing_metal(access_layer) if access_layer else vertical
     if vertical == horizontal:
         raise RouteError(f"the trunk and the branches need two layers, not {vertical} for both")
+    if metal_index(horizontal) <= metal_index(access):
+        raise RouteError(f"the branches run over the devices, so they need a layer above the access layer "
+                         f"{access}, not {horizontal}")
     if side not in (None, "left", "right"):
         raise RouteError(f"side must be left or right, not {side!r}")
     outline = getattr(cell, "outline", None) or cell.bbox()
