@@ -2,11 +2,9 @@
 
 from __future__ import annotations
 
-import re
-from dataclasses import dataclass, field
-
 from .geometry import GeometryError, Rect, Transform, check_grid, nm, rect_distance
 from .layout import LayoutCell
+from .placement import PlacedCell, Placement, PlacementError, Terminal
 from .primitives.mos import TERMINAL_LAYER, MosStack
 from .spice import Instance, Subcircuit
 from .tech import rule
@@ -22,31 +20,6 @@ DEVICE_PINS = ("D", "G", "S", "B")
 
 # parameters that a device line may give
 DEVICE_PARAMETERS = {"W", "L", "nf"}
-
-
-class PlacementError(ValueError):
-    """A subcircuit that cannot be placed."""
-
-
-@dataclass(frozen=True)
-class Terminal:
-    """One pin of a placed instance with its met1 rectangles."""
-
-    instance: str
-    pin: str
-    layer: str
-    rects: tuple[Rect, ...]
-    access_index: int | None = None
-
-    @property
-    def access(self) -> Rect:
-        """Where routes land: the rectangle at access_index, or else the largest, the first of equal ones."""
-        if self.access_index is not None:
-            return self.rects[self.access_index]
-        return max(self.rects, key=lambda rect: rect.area)
-
-    def __str__(self):
-        return f"{self.instance}:{self.pin}"
 
 
 def _microns(instance: Instance, name: str, text: str) -> int:
@@ -91,66 +64,6 @@ def device_stack(instance: Instance) -> MosStack:
                         _microns(instance, "L", instance.params["L"]), fingers, tap=True)
     except ValueError as error:
         raise PlacementError(f"{instance.where}: {instance.name}: {error}") from None
-
-
-@dataclass
-class PlacedCell(LayoutCell):
-    """A cell built from a subcircuit, with each net mapped to the terminals of its placed instances."""
-
-    nets: dict[str, list[Terminal]] = field(default_factory=dict)
-    routed: list[tuple[str, str, Rect]] = field(default_factory=list)
-    outline: Rect | None = None
-    # terminals already joined to another of their net, which routes leave out
-    joined: set[tuple[str, str]] = field(default_factory=set)
-
-    def net_shapes(self, layer: str):
-        """Yield (net, rect) for every terminal rectangle and routed shape on a layer."""
-        for net, terminals in self.nets.items():
-            for terminal in terminals:
-                if terminal.layer == layer:
-                    for rect in terminal.rects:
-                        yield net, rect
-        for net, routed_layer, rect in self.routed:
-            if routed_layer == layer:
-                yield net, rect
-
-    def match(self, regex: str, exclude_instances: str = "", include_instances: str = "") -> dict[str, list[Terminal]]:
-        """The nets whose names the regex finds, with their terminals after the instance filters."""
-        try:
-            pattern = re.compile(regex)
-            exclude = re.compile(exclude_instances) if exclude_instances else None
-            include = re.compile(include_instances) if include_instances else None
-        except re.error as error:
-            raise PlacementError(f"{self.name}: bad regular expression: {error}") from None
-        found = {}
-        for net, terminals in self.nets.items():
-            if not pattern.search(net):
-                continue
-            kept = [terminal for terminal in terminals
-                    if (terminal.instance, terminal.pin) not in self.joined
-                    and (exclude is None or not exclude.search(terminal.instance))
-                    and (include is None or include.search(terminal.instance))]
-            if kept:
-                found[net] = kept
-        if not found:
-            raise PlacementError(f"{self.name}: no net matches {regex!r} "
-                                 f"(nets: {', '.join(self.nets)})")
-        return found
-
-    def add_connectivity_route(self, layer: str, regex: str, route_type: str, options: str = "", cuts: int = 2,
-                               exclude_instances: str = "", include_instances: str = ""):
-        """Route every matching net in one shape on one layer (see alkali_lattice.route)."""
-        from .route import connectivity_route
-        return connectivity_route(self, layer, regex, route_type, options, cuts, exclude_instances, include_instances)
-
-    def add_orthogonal_connectivity_route(self, vertical_layer: str, horizontal_layer: str, regex: str,
-                                          options: str = "", cuts: int = 2, exclude_instances: str = "",
-                                          include_instances: str = "", access_layer: str | None = None,
-                                          side: str | None = None):
-        """Join every matching net by a trunk and branches (see alkali_lattice.route)."""
-        from .route import orthogonal_route
-        return orthogonal_route(self, vertical_layer, horizontal_layer, regex, options, cuts,
-                                exclude_instances, include_instances, access_layer, side)
 
 
 def _check_spacing(cell: str, name: str, value) -> None:

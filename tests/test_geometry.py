@@ -2,7 +2,8 @@
 
 import pytest
 
-from alkali_lattice.geometry import ORIENTATIONS, GeometryError, Point, Rect, Transform, nm
+from alkali_lattice.geometry import (ORIENTATIONS, GeometryError, Point, Rect, Transform, half_growth, middle, nm,
+                                     rect_distance, snap_down, snap_up)
 
 # Rect(100, 200, 300, 250) under each orientation, worked by hand
 HAND_MAPPED = {
@@ -70,3 +71,29 @@ def test_point_transform():
 def test_unknown_orientation_raises():
     with pytest.raises(GeometryError, match="unknown orientation"):
         Transform("R45")
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (Rect(0, 0, 100, 100), Rect(250, 0, 300, 100), 150),
+    (Rect(250, 0, 300, 100), Rect(0, 0, 100, 100), 150),
+    (Rect(0, 0, 100, 100), Rect(130, 140, 200, 200), 50),
+    (Rect(0, 0, 100, 100), Rect(100, 0, 200, 100), 0),
+    (Rect(0, 0, 100, 100), Rect(50, 50, 200, 200), 0),
+])
+def test_rect_distance_is_edge_to_edge(first, second, expected):
+    assert rect_distance(first, second) == expected
+
+
+@pytest.mark.parametrize("value, down, up", [(12, 10, 15), (-12, -15, -10), (15, 15, 15), (0, 0, 0)])
+def test_snap_rounds_onto_the_grid(value, down, up):
+    assert (snap_down(value), snap_up(value)) == (down, up)
+
+
+@pytest.mark.parametrize("low, high, expected", [(0, 25, 10), (-25, 0, -15), (10, 30, 20)])
+def test_middle_rounds_down(low, high, expected):
+    assert middle(low, high) == expected
+
+
+@pytest.mark.parametrize("total, each", [(0, 0), (1, 5), (10, 5), (11, 10), (-20, -10)])
+def test_half_growth_adds_at_least_the_total(total, each):
+    assert half_growth(total) == each

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from contextlib import contextmanager
 
-from ..geometry import Rect, half_growth
+from ..geometry import Rect, half_growth, rect_distance
 from ..tech import TechError, routing_layer, rule
 
 # metals bottom up; a via joins each one to the next
@@ -55,13 +55,6 @@ def wire_rect(layer: str, x1: int, y1: int, x2: int, y2: int) -> Rect:
     raise RouteError(f"a wire from ({x1}, {y1}) to ({x2}, {y2}) is not straight")
 
 
-def distance(a: Rect, b: Rect) -> float:
-    """Edge-to-edge distance of two rectangles; zero where they touch or overlap."""
-    dx = max(0, b.x1 - a.x2, a.x1 - b.x2)
-    dy = max(0, b.y1 - a.y2, a.y1 - b.y2)
-    return (dx * dx + dy * dy) ** 0.5
-
-
 def crowded_by(cell, net: str, layer: str, rect: Rect) -> tuple[str, Rect] | None:
     """The first metal of another net that touches rect or lies within the layer's spacing of it, or None.
 
@@ -70,7 +63,7 @@ def crowded_by(cell, net: str, layer: str, rect: Rect) -> tuple[str, Rect] | Non
     if layer not in SPACING:
         return None
     for other_net, other in cell.net_shapes(layer):
-        if other_net != net and distance(rect, other) < SPACING[layer]:
+        if other_net != net and rect_distance(rect, other) < SPACING[layer]:
             return other_net, other
     return None
 
