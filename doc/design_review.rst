@@ -39,10 +39,11 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        and the ``pulldown_narrow`` fault entry.
      - handled: the sizing sweep (``make sizing`` on 2026-12-25) ran the
        ratio-1 cells beside the chosen one on the schematic. In
-       ``signoff run`` on 2026-12-25 the extracted ratio-1 cell gave 137,
-       157 and 108 mV at tt, ss and ff, which passes the 50 mV row and
-       fails ``read_snm_design`` (215 mV, from the sized cell's 247 mV less
-       a 30 mV guard), and the faults check caught ``pulldown_narrow``.
+       ``signoff run`` on 2026-12-25 the extracted ratio-1 cell passed the
+       50 mV row and failed ``read_snm_design`` at tt, ss and ff, and the
+       faults check caught ``pulldown_narrow``. The figures and the
+       derivation of the design row's limit are in the bitcell guide,
+       section The design's own read-stability floor.
    * - DR-2
      - CI time budget does not fit
      - The first estimate came to 200 to 270 CPU minutes against 60
@@ -57,10 +58,10 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        two-core ``taskset``, and the wall time CI prints for every run.
      - bitcell part handled: one deck prints every bitcell figure, the
        ``[spice] init`` lines carry the kit's settings and one thread, and
-       the deck runs with KLU. In ``.ci/run`` on a clean clone under
-       ``taskset -c 0,1`` on 2026-12-25 the 120 bitcell runs and the 240
-       sense-amplifier runs took 506 s, the three faults 536 s and the
-       whole job 19 minutes, with 26 cells in the layout checks. The
+       the deck runs with KLU. The wall times of the 120 bitcell runs and
+       the 240 sense-amplifier runs, of the three faults and of the whole
+       job in the clean-clone run of ``.ci/run`` under ``taskset -c 0,1``
+       are in the sign-off guide, section Run times. The
        offset bench was shortened before that run (the enable fires at
        0.2 ns and is read 1 ns later), which cut its share from about
        960 s. The pattern test's timing is open, for the column step.
@@ -147,8 +148,8 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        fault entry.
      - covered: ``tests/cases/sense_amplifier_ring.toml`` holds the counts
        worked out by hand from the ring's footprint in the GDS and the cut
-       pitches (25 licons and 24 mcons on the bottom and top sides, 13 and
-       12 on the left and right). ``make ring`` checks them in CI, the
+       pitches, which the sense amplifier guide lists in its section
+       Guard-ring check. ``make ring`` checks them in CI, the
        check's tests fail a gap, a missing met1, a missing cut and a
        missing or unreadable GDS, and the ``guard_ring_deleted`` fault,
        which returns before the ring is drawn, is caught by the count
@@ -165,9 +166,10 @@ R2-1 and R2-2 are also named in the reasons of their rows in
      - The ``offset`` bench on the extracted sense amplifier.
      - covered: two 1.0/0.3 fingers a side, drawn as two mirrored A B
        halves with shorted dummies, in a p tap guard ring. In ``signoff run``
-       on 2026-12-25 the extracted cell's mean minus 3 sigma of 40 runs lay
-       between -30.0 mV and -32.9 mV for both signs at all six corners,
-       within the 45 mV budget, which the project's own offset rows hold.
+       on 2026-12-25 the extracted cell's mean minus 3 sigma of 40 runs
+       stayed within the 45 mV budget for both signs at all six corners,
+       which the project's own offset rows hold. The figures are in the
+       sense amplifier guide, section Offset.
    * - DR-10
      - Liberty comparison covers clock-to-out only
      - If the command's models checks cannot serve the macro, setup, hold,

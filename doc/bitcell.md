@@ -1,5 +1,7 @@
 # Bitcell guide
 
+![bitcell_6t layout](bitcell_6t.png)
+
 `bitcell_6t` is the 6T cell of `sram16x16`. Its sizes come from two ratios in `sram/sizing.py`, and one ngspice deck, `benches/bitcell.sp`, measures every figure of the cell in each run, so that one Monte Carlo sample is one ngspice start. The sign-off reads the deck's figures on the extracted layout at tt, ss and ff, 1.62 V, with 40 mismatch samples at each corner.
 
 ## Sizes
@@ -14,11 +16,27 @@ The access device is the smallest that the kit's `nfet_01v8` model accepts (0.42
 
 The layout grows a longer pull-up gate down toward its storage-node contact, where the cell has room up to 0.275 um before licon.11 binds, so the pitch stays 5.100 um by 1.565 um (7.98 um2). A narrower pull-down does not shrink the cell, because the vss tap and its via must stay clear of the bitline on one side and of the pull-up's implant on the other. The generator then keeps the source contact on the narrow diffusion and runs li1 along the tap row to the via. As the generator computes it, every cell ratio from 1 to 1.75 gives a pitch of 7.974 um2, against 7.981 um2 at a ratio of 2. These pairs of cell ratio and pull-up ratio were drawn and passed DRC and LVS through `signoff run --only drc,lvs`: 1, 1.25, 1.5 and 1.75 at 0.6, and 1 at 1.25, 1.25 at 1.25, 1.5 at 1, 2 at 0.8, 2 at 0.6 and 2 at 1.
 
+## Layout
+
+`bitcell_6t` is a conventional 6T cell drawn under the kit's ordinary logic rules, without the SRAM core-area marker or any relaxed rule. The word line runs across the bottom in poly and met2, the bitlines run up on met1, and vdd runs up on met1 in the middle. The cross-coupling uses li1 for one storage node and met2 for the other. The picture above is drawn by `make png`.
+
+| Port | Layer | Function |
+|---|---|---|
+| bl | met1 | bitline |
+| blb | met1 | complement bitline |
+| wl | met2 | word line |
+| vdd | met1 | supply |
+| vss | met2 | ground |
+
+The cell taps its own wells, so it passes DRC and LVS on its own. The p and n taps and the vss rail sit on the top edge of the pitch and the bitline contacts on the bottom edge, so a row mirrored about either edge lays the same tap or contact over this one and shares it. The word-line poly contact sits on the right edge and is shared in the same way by the mirrored column. `make` prints the abutment pitch of section Sizes when it writes the cell.
+
+The area that `signoff run signoff/sram16x16.toml` measured on 2026-12-25 (`bitcell_6t.area_um2`) is 11.204 um2. That figure is the bounding box of everything drawn, including the halves of the shared taps and contacts that reach past the pitch. The tiled array is signed off as a whole, as the bitcell array guide describes.
+
 ## How the sizes were chosen
 
-`make sizing` runs every pair of the cell ratios 1, 1.25, 1.5, 1.75, 2, 2.25 and 2.5 and the pull-up ratios 1.25, 1, 0.8 and 0.6 through the bitcell bench on a netlist of the schematic, with 40 samples at each of the three corners. The area budget is the pitch of the starting cell that the architecture gives (section Bitcell: 0.42/0.84/0.42 at 0.15 um), and a pair whose pitch exceeds it is not run. Of the pairs that fit, the sweep takes the one whose smaller margin over the two rows is largest, each margin being the worst corner's mean minus 3 sigma less the row's limit (50 mV for read_snm, 150 mV for write_trip). Among pairs of equal margin the smaller pitch wins. The sweep writes its choice into `sram/bitcell_choice.json` and the sizes into `xschem/bitcell_6t.sch`, and it writes nothing when any pair within the budget gave no figures. A unit test fails if the schematic's W and L differ from `chosen_sizes()`, and the layout generator takes its sizes from the same function.
+`make sizing` runs every pair of the cell ratios 1, 1.25, 1.5, 1.75, 2, 2.25 and 2.5 and the pull-up ratios 1.25, 1, 0.8 and 0.6 through the bitcell bench on a netlist of the schematic, with 40 samples at each of the three corners. The area budget is the pitch of the starting cell that the architecture gives (section Bitcell: 0.42/0.84/0.42 at 0.15 um), and a pair whose pitch exceeds it is not run, which leaves 15 of the 28 pairs. Of the pairs that fit, the sweep takes the one whose smaller margin over the two rows is largest, each margin being the worst corner's mean minus 3 sigma less the row's limit (50 mV for read_snm, 150 mV for write_trip). Among pairs of equal margin the smaller pitch wins. The sweep writes its choice into `sram/bitcell_choice.json` and the sizes into `xschem/bitcell_6t.sch`, and it writes nothing when any pair within the budget gave no figures. A unit test fails if the schematic's W and L differ from `chosen_sizes()`, and the layout generator takes its sizes from the same function.
 
-The table of the sweep is `doc/bitcell_sweep.md`, which the sweep writes. At equal area the cell ratio buys read stability and costs writability, and a longer pull-up buys writability and lowers the retention voltage at a small cost in read stability, and it leaks far less (the architecture, section Standby leakage). The chosen pair, a cell ratio of 2 with a pull-up ratio of 0.6, has a margin of 220 mV, bound by read at ff, with 232 mV on write at ss. Every other pair within the budget has less.
+The sweep writes its figures for every pair into the sizing sweep table. At equal area the cell ratio buys read stability and costs writability, and a longer pull-up buys writability and lowers the retention voltage at a small cost in read stability, and it leaks far less (the architecture, section Standby leakage). The chosen pair, a cell ratio of 2 with a pull-up ratio of 0.6, has a margin of 220 mV, bound by read at ff, with 232 mV on write at ss. Every other pair within the budget has less.
 
 ## Figures
 

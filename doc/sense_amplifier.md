@@ -1,4 +1,4 @@
-# Sense amplifier
+# Sense amplifier guide
 
 ![sense_amplifier layout](sense_amplifier.png)
 
@@ -22,13 +22,24 @@ The schematic is `xschem/sense_amplifier.sch`, typed out from its device table b
 
 ## Layout
 
-The cell spans two bitcell columns, 10.2 um, and the drawn shapes keep 0.67 um inside that width on each side. From the bottom, the rows are the footer, the input pair in its p tap guard ring, the latch loads and the isolation devices, and the loads and isolation devices share one nwell. The drawn shapes are 8.86 um by 17.47 um, as `make` prints them; the vss bar under the footer reaches 0.6 um below the rows.
+The cell spans two bitcell columns, 10.2 um, and the drawn shapes keep 0.67 um inside that width on each side. From the bottom, the rows are the footer, the input pair in its p tap guard ring, the latch loads and the isolation devices, and the loads and isolation devices share one nwell. The drawn shapes are 8.86 um by 17.47 um, as `make` prints them; the vss bar under the footer reaches 0.6 um below the rows. The area that `signoff run` reported on 2026-12-25 (`sense_amplifier.area_um2`) is 159.1 um2.
 
 Each amplifier is two columns wide and serves one column, so the sixteen amplifiers stand in two tiers of eight, each tier as wide as the array. The lower tier serves the even columns and the upper tier the odd ones, and the bitlines of the upper tier's columns pass over the lower tier on metal that the amplifiers leave free. The column periphery that will carry them is not built yet.
 
 The input pair is two mirrored halves, A B and B A, each a matched pair with one finger of each device and a shorted dummy at each end. An A B B A row on one diffusion strip would give dout two drain regions and both end dummies, and doutb one drain region. In this kind of amplifier the latch nodes first fall together from the supply and the difference in their capacitance decides the race. In a one-off ngspice run on 2026-12-25 with the junction areas of such a row estimated by hand, the offset without mismatch lay beyond the 100 mV of the search, and the split halves, whose nodes carry the same regions, brought it to 0.2 mV. The same holds for the loads.
 
 The routes are chosen for the same balance. Each latch node runs on met2 branches to a met3 trunk, dout on the left and doutb on the right, so that each node has one outer and one inner terminal in each half and the two trunks mirror each other about the centre. The enable rises on met3 exactly up the centre line to a bar over the isolation devices, so that it couples to both latch nodes alike. In an earlier layout that routed the enable down one side, the extracted cell coupled 1.27 fF from en to doutb and 0.23 fF to dout, and `signoff sim` without mismatch at ss gave 51.7 mV of offset; with the enable on the centre line the couplings are 0.63 fF each and the same run gave -3.0 mV (-2.5 mV with the bench's present timing). The tail and the supplies run on met4, and the sources and dummies are tied to their taps and to the guard ring on met1.
+
+## Guard-ring check
+
+The input pair's guard ring is a closed ring of p tap with licon, li1, mcon and met1 all round. `make ring`, which is part of `make test`, runs `scripts/check_guard_ring.py` on the GDS. It fails unless the ring is closed on all four sides in tap with its implant, li1 and met1, and each side carries the cut counts of `tests/cases/sense_amplifier_ring.toml`. Those counts are worked out by hand in that file from the ring's footprint in the GDS and the cut pitches, so a generator that drops the ring cannot drop the expected counts with it.
+
+| Side | licon | mcon |
+|---|---|---|
+| bottom, top | 25 | 24 |
+| left, right | 13 | 12 |
+
+The planted fault `guard_ring_deleted` stops the ring from being drawn and is caught by that count (`found 0 licon`).
 
 ## Offset
 
@@ -55,7 +66,6 @@ The time from the enable's midpoint until the losing output falls through half t
 
 ```
 make build/gds/sense_amplifier.gds build/netlist/sense_amplifier.spice
+make ring
 signoff sim signoff/sram16x16.toml offset --corner ss_125C_1v62 --samples 40
 ```
-
-The guard ring is checked by `make ring`, which runs `scripts/check_guard_ring.py` against the counts in `tests/cases/sense_amplifier_ring.toml`, worked out there by hand from the ring's footprint and the rule pitches.
