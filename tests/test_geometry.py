@@ -2,7 +2,8 @@
 
 import pytest
 
-from alkali_lattice.geometry import ORIENTATIONS, GeometryError, Point, Rect, Transform, nm
+from alkali_lattice.geometry import (ORIENTATIONS, GeometryError, Point, Rect, Transform, half_growth, middle, nm,
+                                     snap_down, snap_up)
 
 # Rect(100, 200, 300, 250) under each orientation, worked by hand
 HAND_MAPPED = {
@@ -70,3 +71,19 @@ def test_point_transform():
 def test_unknown_orientation_raises():
     with pytest.raises(GeometryError, match="unknown orientation"):
         Transform("R45")
+
+
+@pytest.mark.parametrize("value, down, up", [(10, 10, 10), (11, 10, 15), (14, 10, 15), (-1, -5, 0), (-5, -5, -5)])
+def test_snap_rounds_onto_the_grid(value, down, up):
+    assert (snap_down(value), snap_up(value)) == (down, up)
+
+
+def test_middle_rounds_down():
+    assert middle(0, 20) == 10
+    assert middle(0, 25) == 10
+    assert middle(-25, 0) == -15
+
+
+@pytest.mark.parametrize("total, each_side", [(0, 0), (1, 5), (10, 5), (11, 10), (20, 10)])
+def test_half_growth_adds_at_least_the_total(total, each_side):
+    assert half_growth(total) == each_side

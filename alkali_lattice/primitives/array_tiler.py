@@ -6,19 +6,13 @@ from dataclasses import dataclass
 
 from ..geometry import GRID_NM, Transform
 from ..layout import LayoutCell
+from .device_row import check_count, check_flag
 
 
-def _whole(value, name: str, floor: int) -> int:
-    if not isinstance(value, int) or isinstance(value, bool) or value < floor:
-        raise ValueError(f"{name} must be a whole number of at least {floor}, not {value!r}")
-    return value
-
-
-def _pitch(value, name: str) -> int:
-    _whole(value, name, 1)
+def _check_pitch(value, name: str) -> None:
+    check_count(value, name, 1)
     if value % GRID_NM:
         raise ValueError(f"{name} {value} nm is off the {GRID_NM} nm grid")
-    return value
 
 
 @dataclass(frozen=True)
@@ -43,19 +37,18 @@ class ArrayTiler:
     strip_after: tuple[int, ...] = ()
 
     def __post_init__(self):
-        _whole(self.rows, "rows", 1)
-        _whole(self.columns, "columns", 1)
-        _pitch(self.pitch_x, "pitch_x")
-        _pitch(self.pitch_y, "pitch_y")
-        for name in ("mirror_rows", "mirror_columns"):
-            if not isinstance(getattr(self, name), bool):
-                raise ValueError(f"{name} must be True or False, not {getattr(self, name)!r}")
+        check_count(self.rows, "rows", 1)
+        check_count(self.columns, "columns", 1)
+        _check_pitch(self.pitch_x, "pitch_x")
+        _check_pitch(self.pitch_y, "pitch_y")
+        check_flag(self.mirror_rows, "mirror_rows")
+        check_flag(self.mirror_columns, "mirror_columns")
         boundaries = tuple(self.strip_after)
         if self.strip is None:
             if boundaries or self.strip_width:
                 raise ValueError("strip_after and strip_width need a strip cell")
             return
-        _pitch(self.strip_width, "strip_width")
+        _check_pitch(self.strip_width, "strip_width")
         if not boundaries:
             raise ValueError("a strip cell needs at least one boundary in strip_after")
         for boundary in boundaries:

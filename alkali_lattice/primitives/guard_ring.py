@@ -5,16 +5,10 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..contacts import licon, mcon
-from ..geometry import Rect, Transform
+from ..geometry import Rect, Transform, snap_down
 from ..layout import LayoutCell
-from ..tech import rule
-from .mos import _check_size, _snap_down, _spread
-
-# Magic layers of the tap and its contact for each kind of ring
-KINDS = {"p": ("psubdiff", "psubdiffcont"), "n": ("nsubdiff", "nsubdiffcont")}
-
-# layer of every terminal rectangle
-TERMINAL_LAYER = "metal1"
+from ..tech import DIFFUSION_LAYERS, TAP_LAYERS, rule
+from .device_row import DEVICES, TAP_GAP, TERMINAL_LAYER, check_size, check_tap_kind, spread
 
 # size, pitch and end margin of the cut rows along a side
 LICON_ROW = (rule("licon.1"), rule("licon.1") + rule("licon.2"), rule("licon.2"))
@@ -27,11 +21,11 @@ MIN_WIDTH = max(rule("licon.1") + 2 * rule("licon.5a"), rule("ct.1") + 2 * rule(
 MIN_INNER = max(size + 2 * margin for size, _, margin in (LICON_ROW, MCON_ROW))
 
 # diffusion layers of an enclosed cell, all kept at the diffusion spacing
-_DIFFUSION_LAYERS = ("ndiff", "pdiff", "nfet", "pfet", "psubdiff", "nsubdiff",
-                     "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont")
+_DIFFUSION_LAYERS = (*DEVICES, *DIFFUSION_LAYERS["nfet"], *DIFFUSION_LAYERS["pfet"],
+                     *TAP_LAYERS["p"], *TAP_LAYERS["n"])
 
 # layers that an n ring's nwell would wrongly cover
-_REFUSED_IN_N_RING = ("ndiff", "nfet", "ndiffc", "psubdiff", "psubdiffcont")
+_REFUSED_IN_N_RING = ("nfet", *DIFFUSION_LAYERS["nfet"], *TAP_LAYERS["p"])
 
 
 @dataclass(frozen=True)
@@ -58,8 +52,7 @@ class GuardRing:
     width: int | None = None
 
     def __post_init__(self):
-        if self.kind not in KINDS:
-            raise ValueError(f"unknown guard ring kind {self.kind!r}, expected p or n")
+        check_tap_kind(self.kind, "guard ring")
         if not isinstance(self.inner, Rect):
             raise ValueError(f"inner must be a Rect, not {self.inner!r}")
         if min(self.inner.width, self.inner.height) < MIN_INNER:
@@ -68,7 +61,7 @@ class GuardRing:
                 f"each side must be at least {MIN_INNER} nm, the length a side needs for one licon "
                 f"and one mcon at their spacing from its ends")
         if self.width is not None:
-            _check_size(self.width, "ring width", MIN_WIDTH, "licon.1 + 2 x licon.5a")
+            check_size(self.width, "ring width", MIN_WIDTH, "licon.1 + 2 x licon.5a")
 
     @property
     def side_width(self) -> int:
@@ -95,15 +88,15 @@ class GuardRing:
     def _cut_centres(self, side: Rect, horizontal: bool, row: tuple[int, int, int]) -> list[tuple[int, int]]:
         """Centres of one row of cuts on the centre line of a side."""
         size, pitch, margin = row
-        across = _snap_down((self.side_width - size) // 2) + size // 2
+        across = snap_down((self.side_width - size) // 2) + size // 2
         if horizontal:
-            return [(x, side.y1 + across) for x in _spread(side.x1 + margin, side.x2 - margin, size, pitch)]
-        return [(side.x1 + across, y) for y in _spread(side.y1 + margin, side.y2 - margin, size, pitch)]
+            return [(x, side.y1 + across) for x in spread(side.x1 + margin, side.x2 - margin, size, pitch)]
+        return [(side.x1 + across, y) for y in spread(side.y1 + margin, side.y2 - margin, size, pitch)]
 
     def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
         """Draw the ring; return the cell and its met1 sides (bottom, top, left, right) as the terminal ring."""
         cell = LayoutCell(name or self.cell_name)
-        tap_layer, contact_layer = KINDS[self.kind]
+        tap_layer, contact_layer = TAP_LAYERS[self.kind]
         sides = self.sides()
 
         # draw each side on tap, li1 and met1
@@ -128,9 +121,7 @@ class GuardRing:
 
 def _clearances(kind: str) -> dict[str, int]:
     """Spacing from the ring's inner edge to each layer of an enclosed cell."""
-    # Keep the tap's implant clear of a diffusion's, which Magic grows from each side.
-    diffusion = max(rule("difftap.3"), 2 * rule("psdm.5a"))
-    clear = {layer: diffusion for layer in _DIFFUSION_LAYERS}
+    clear = {layer: TAP_GAP for layer in _DIFFUSION_LAYERS}
     clear["poly"] = rule("poly.5")
     # Magic counts a p tap as p diffusion in the poly contact spacing, so a p ring needs the wider rule.
     clear["polycont"] = rule("licon.9+psdm.5a") if kind == "p" else rule("licon.14")
@@ -150,8 +141,7 @@ def surround(cell: LayoutCell, kind: str, width: int | None = None,
     which its nwell would cover. The new cell has the ring's outer lower left corner at
     the origin. Return the new cell and the ring's terminals.
     """
-    if kind not in KINDS:
-        raise ValueError(f"unknown guard ring kind {kind!r}, expected p or n")
+    check_tap_kind(kind, "guard ring")
 
     # find the clear area around the cell's shapes
     clear = _clearances(kind)

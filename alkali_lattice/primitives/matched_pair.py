@@ -4,11 +4,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..contacts import VIA1_DRAWN, VIA1_PAIR_LENGTH, licon, mcon
-from ..geometry import GRID_NM, Rect
+from ..contacts import VIA1_PAIR_LENGTH, licon, mcon
+from ..geometry import Rect, half_growth, snap_down, snap_up
 from ..layout import LayoutCell
-from ..tech import rule
-from .mos import DEVICES, _DIFFUSION, _TAP, _check_flag, _min_area_strip, _snap_down, _spread, check_device
+from ..tech import BODY_TAP, DIFFUSION_LAYERS, TAP_LAYERS, rule
+from .device_row import (BAR_END, BAR_WIDTH, COLUMN_OFFSET, CONTACTED_SPACE, CUT, DEVICES, DIFFUSION_END, LI_END,
+                         MCON, POLY_PAD_END, POLY_PAD_HALF, TAP_GAP, TAP_HALF_WIDTH, ContactRows, check_count,
+                         check_device, check_flag, gate_centre, min_area_strip, pfet_well, poly_contact_space,
+                         spread)
 
 # name of a dummy gate in order()
 DUMMY = "dummy"
@@ -44,14 +47,9 @@ def _shared(gates: list[Gate]) -> int:
 def _router_bar(bar: Rect, span: tuple[int, int]) -> Rect:
     """Run a horizontal met1 bar over the whole span, and at least a via1 pair's length and the met1 area."""
     bar = Rect(min(bar.x1, span[0]), bar.y1, max(bar.x2, span[1]), bar.y2)
-    bar = _min_area_strip(bar, rule("m1.6"), horizontal=True)
+    bar = min_area_strip(bar, rule("m1.6"), horizontal=True)
     short = VIA1_PAIR_LENGTH - bar.width
-    return bar.grown(_even_grow(short), 0) if short > 0 else bar
-
-
-def _even_grow(short: int) -> int:
-    """Growth on each side, on the grid, that adds at least short in all."""
-    return -(-short // (2 * GRID_NM)) * GRID_NM
+    return bar.grown(half_growth(short), 0) if short > 0 else bar
 
 
 @dataclass(frozen=True)
@@ -82,12 +80,11 @@ class MatchedPair:
 
     def __post_init__(self):
         check_device(self.device, self.width, self.length, self.fingers)
-        _check_flag(self.common_centroid, "common_centroid")
+        check_flag(self.common_centroid, "common_centroid")
         if self.common_centroid and self.fingers % 2:
             raise ValueError(f"common_centroid needs an even number of fingers for A B B A, not {self.fingers}")
-        if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 0:
-            raise ValueError(f"dummies must be a whole number of at least 0, not {self.dummies!r}")
-        _check_flag(self.tap, "tap")
+        check_count(self.dummies, "dummies", 0)
+        check_flag(self.tap, "tap")
 
     @property
     def model(self) -> str:
@@ -146,71 +143,49 @@ class MatchedPair:
         outside, makes A's gate bar the longer, and puts both end dummies on D_A.
         """
         cell = LayoutCell(name or self.cell_name)
-        diffusion_layer, contact_layer = _DIFFUSION[self.device]
-        cut = rule("licon.1")
-        half = cut // 2
-        # Make every met1 bar wide and long enough to carry a router via1 pair.
-        strip = max(rule("ct.1") + 2 * rule("m1.4"), VIA1_DRAWN)
-        strip_half = strip // 2
-        strip_end = rule("ct.1") // 2 + rule("m1.5")
-        li_end = half + rule("li.5")
-        poly_pad_half = half + rule("licon.8")
-        poly_pad_end = half + rule("licon.8a")
+        diffusion_layer, contact_layer = DIFFUSION_LAYERS[self.device]
+        half = CUT // 2
+        bar_half = BAR_WIDTH // 2
 
         # place gates and regions
-        end = max(rule("poly.7"), rule("licon.11") + cut + rule("licon.5a"))
-        between = 2 * rule("licon.11") + cut
         gate_x: list[tuple[int, Gate]] = []
         regions: list[tuple[int, str]] = []
         diffusions: list[Rect] = []
         x = 0
         for gates in self.strips():
             strip_x1 = x
-            regions.append((x + end - rule("licon.11") - half, gates[0].left))
-            x += end
+            regions.append((x + DIFFUSION_END - COLUMN_OFFSET, gates[0].left))
+            x += DIFFUSION_END
             for gate in gates:
                 gate_x.append((x, gate))
-                regions.append((x + self.length + rule("licon.11") + half, gate.right))
-                x += self.length + between
-            x += end - between
+                regions.append((x + self.length + COLUMN_OFFSET, gate.right))
+                x += self.length + CONTACTED_SPACE
+            x += DIFFUSION_END - CONTACTED_SPACE
             diffusions.append(Rect(strip_x1, 0, x, self.width))
             x += rule("difftap.3")
         diffusion_x2 = diffusions[-1].x2
 
         # place the contact rows
-        enclosure = rule("licon.5c")
-        contact_y = _spread(enclosure, self.width - enclosure, cut, cut + rule("licon.2"))
-        li_y1 = contact_y[0] - half - rule("li.5")
-        li_y2 = contact_y[-1] + half + rule("li.5")
-        mcon_y = _spread(li_y1, li_y2, rule("ct.1"), rule("ct.1") + rule("ct.2"))
-        column_y1 = mcon_y[0] - rule("ct.1") // 2 - rule("m1.5")
-        column_y2 = mcon_y[-1] + rule("ct.1") // 2 + rule("m1.5")
+        rows = ContactRows.across(self.width)
 
         # place the ring columns
-        tap_gap = max(rule("difftap.3"), 2 * rule("psdm.5a"))
-        tap_half = rule("licon.7") + half
-        ring_x = (-tap_gap - tap_half, diffusion_x2 + tap_gap + tap_half)
+        ring_x = (-TAP_GAP - TAP_HALF_WIDTH, diffusion_x2 + TAP_GAP + TAP_HALF_WIDTH)
 
         # Run every bar between the ring columns, a met1 space clear of them, so that a router
         # via can sit anywhere along it.
-        span = (ring_x[0] + strip_half + rule("m1.2"), ring_x[1] - strip_half - rule("m1.2"))
-        span = (span[0] + -span[0] % GRID_NM, span[1] - span[1] % GRID_NM)
+        span = (snap_up(ring_x[0] + bar_half + rule("m1.2")), snap_down(ring_x[1] - bar_half - rule("m1.2")))
 
         # place the dummy contacts
         # Give each end's dummies one shared poly pad above and one below: separate pads, wider
         # than a short gate, came closer than poly.2.
-        if self.device == "nfet":
-            contact_space = rule("licon.14")
-        else:
-            contact_space = rule("licon.9+psdm.5a")
-        dummy_contact = contact_space + half
-        dummy_pad = dummy_contact + half + rule("licon.8a")
+        dummy_contact = poly_contact_space(self.device) + half
+        dummy_pad = dummy_contact + POLY_PAD_END
         dummy_ends = []
         if self.dummies:
             for group, outer_x in ((gate_x[:self.dummies], ring_x[0]), (gate_x[-self.dummies:], ring_x[1])):
-                centres = [x + _snap_down(self.length // 2) for x, _ in group]
-                pad = (min(group[0][0], centres[0] - poly_pad_half),
-                       max(group[-1][0] + self.length, centres[-1] + poly_pad_half))
+                centres = [gate_centre(x, self.length) for x, _ in group]
+                pad = (min(group[0][0], centres[0] - POLY_PAD_HALF),
+                       max(group[-1][0] + self.length, centres[-1] + POLY_PAD_HALF))
                 dummy_ends.append(([x for x, _ in group], centres, pad, outer_x))
 
         # place the gate bars
@@ -228,16 +203,16 @@ class MatchedPair:
                     drains = [rx for rx, net in regions if net == own[0][1].left and rx < first][-1:]
                 else:
                     drains = [rx for rx, net in regions if net == own[-1][1].right and rx > last][:1]
-            bars[device] = (min(first, drains[0] - poly_pad_end), max(last, drains[-1] + poly_pad_end), drains)
+            bars[device] = (min(first, drains[0] - POLY_PAD_END), max(last, drains[-1] + POLY_PAD_END), drains)
 
         # stack the bands outward
         # Each band is placed by its centre's distance from the diffusion edge, the same above
         # and below: drain bar, gate bar, source bar, then the ring.
-        reach = max(column_y2 - self.width, -column_y1)
-        drain_bar = reach + rule("m1.2") + strip_half
-        gate_bar = max(drain_bar + strip + rule("m1.2"),
-                       rule("poly.8") + rule("poly.2") + poly_pad_half,
-                       dummy_contact + cut + rule("li.3"))
+        reach = max(rows.metal_high - self.width, -rows.metal_low)
+        drain_bar = reach + rule("m1.2") + bar_half
+        gate_bar = max(drain_bar + BAR_WIDTH + rule("m1.2"),
+                       rule("poly.8") + rule("poly.2") + POLY_PAD_HALF,
+                       dummy_contact + CUT + rule("li.3"))
 
         # clear the dummy pads
         # Raise the gate bars above the dummy pads where the two come within poly.2 along x,
@@ -245,11 +220,11 @@ class MatchedPair:
         space = rule("poly.2")
         if any(x1 < pad_x2 + space and pad_x1 < x2 + space
                for x1, x2, _ in bars.values() for _, _, (pad_x1, pad_x2), _ in dummy_ends):
-            gate_bar = max(gate_bar, dummy_pad + space + poly_pad_half)
+            gate_bar = max(gate_bar, dummy_pad + space + POLY_PAD_HALF)
 
         # stack the source bar and ring
-        source_bar = gate_bar + max(strip + rule("m1.2"), cut + rule("li.3"))
-        ring_bar = source_bar + strip + rule("m1.2")
+        source_bar = gate_bar + max(BAR_WIDTH + rule("m1.2"), CUT + rule("li.3"))
+        ring_bar = source_bar + BAR_WIDTH + rule("m1.2")
 
         # turn band centres into y
         def band(centre: int, half_height: int, top: bool) -> tuple[int, int]:
@@ -262,8 +237,8 @@ class MatchedPair:
             cell.add_rect(diffusion_layer, rect)
 
         # draw gates to their bars
-        top_bar = band(gate_bar, poly_pad_half, True)
-        bottom_bar = band(gate_bar, poly_pad_half, False)
+        top_bar = band(gate_bar, POLY_PAD_HALF, True)
+        bottom_bar = band(gate_bar, POLY_PAD_HALF, False)
         cap = rule("poly.8")
         for x, gate in gate_x:
             if gate.kind == "A":
@@ -275,23 +250,22 @@ class MatchedPair:
         terminals: dict[str, list[Rect]] = {}
         for device, top in (("A", True), ("B", False)):
             x1, x2, drains = bars[device]
-            y1, y2 = band(gate_bar, poly_pad_half, top)
+            y1, y2 = band(gate_bar, POLY_PAD_HALF, top)
             centre = (y1 + y2) // 2
             cell.add_rect("poly", Rect(x1, y1, x2, y2))
             for rx in drains:
                 licon(cell, "polycont", rx, centre)
-                cell.add_rect("locali", Rect(rx - li_end, centre - half, rx + li_end, centre + half))
+                cell.add_rect("locali", Rect(rx - LI_END, centre - half, rx + LI_END, centre + half))
                 mcon(cell, rx, centre)
-            bar = Rect(min(x1, drains[0] - strip_end), centre - strip_half,
-                       max(x2, drains[-1] + strip_end), centre + strip_half)
+            bar = Rect(min(x1, drains[0] - BAR_END), centre - bar_half,
+                       max(x2, drains[-1] + BAR_END), centre + bar_half)
             bar = _router_bar(bar, span)
             cell.add_rect("metal1", bar)
             terminals[f"G_{device}"] = [bar]
 
         # contact every region
         for rx, _ in regions:
-            for y in contact_y:
-                licon(cell, contact_layer, rx, y)
+            rows.draw_licons(cell, contact_layer, rx)
 
         # join the sources on li1
         sources = [rx for rx, net in regions if net == "S"]
@@ -307,10 +281,10 @@ class MatchedPair:
         # one below joins the one above only through the li1 columns, so only the one above is
         # the terminal.
         for top in (True, False):
-            y1, y2 = band(source_bar, strip_half, top)
+            y1, y2 = band(source_bar, bar_half, top)
             for rx in sources:
                 mcon(cell, rx, (y1 + y2) // 2)
-            bar = Rect(sources[0] - strip_end, y1, sources[-1] + strip_end, y2)
+            bar = Rect(sources[0] - BAR_END, y1, sources[-1] + BAR_END, y2)
             bar = _router_bar(bar, span)
             cell.add_rect("metal1", bar)
             if top:
@@ -319,15 +293,13 @@ class MatchedPair:
         # join the drains on met1
         for device, top in (("A", True), ("B", False)):
             net = f"D_{device}"
-            y1, y2 = band(drain_bar, strip_half, top)
+            y1, y2 = band(drain_bar, bar_half, top)
             columns = []
             for rx, region_net in regions:
                 if region_net != net:
                     continue
-                cell.add_rect("locali", Rect(rx - half, li_y1, rx + half, li_y2))
-                for y in mcon_y:
-                    mcon(cell, rx, y)
-                column = Rect(rx - strip_half, min(y1, column_y1), rx + strip_half, max(y2, column_y2))
+                rows.draw_li_column(cell, rx)
+                column = Rect(rx - bar_half, min(y1, rows.metal_low), rx + bar_half, max(y2, rows.metal_high))
                 cell.add_rect("metal1", column)
                 columns.append(column)
             bar = Rect(columns[0].x1, y1, columns[-1].x2, y2)
@@ -344,31 +316,30 @@ class MatchedPair:
                 cell.add_rect("poly", Rect(pad_x1, y1 - rule("licon.8a"), pad_x2, y2 + rule("licon.8a")))
                 for centre in centres:
                     licon(cell, "polycont", centre, y1 + half)
-                cell.add_rect("locali", Rect(min(outer_x, centres[0] - li_end), y1,
-                                             max(outer_x, centres[-1] + li_end), y2))
+                cell.add_rect("locali", Rect(min(outer_x, centres[0] - LI_END), y1,
+                                             max(outer_x, centres[-1] + LI_END), y2))
 
         # draw the taps and ring
         body = diffusions[0].union(diffusions[-1])
         if self.dummies or self.tap:
-            top_ring = band(ring_bar, strip_half, True)
-            bottom_ring = band(ring_bar, strip_half, False)
+            top_ring = band(ring_bar, bar_half, True)
+            bottom_ring = band(ring_bar, bar_half, False)
             if self.dummies:
                 li_bottom, li_top = -dummy_contact - half, self.width + dummy_contact + half
             else:
-                li_bottom, li_top = li_y1, li_y2
+                li_bottom, li_top = rows.li_low, rows.li_high
             columns = []
             for tx in ring_x:
                 if self.tap:
-                    tap_layer, tap_contact_layer = _TAP[self.device]
-                    tap = Rect(tx - tap_half, 0, tx + tap_half, self.width)
+                    tap_layer, tap_contact_layer = TAP_LAYERS[BODY_TAP[self.device]]
+                    tap = Rect(tx - TAP_HALF_WIDTH, 0, tx + TAP_HALF_WIDTH, self.width)
                     cell.add_rect(tap_layer, tap)
-                    for y in contact_y:
-                        licon(cell, tap_contact_layer, tx, y)
+                    rows.draw_licons(cell, tap_contact_layer, tx)
                     body = body.union(tap)
                 cell.add_rect("locali", Rect(tx - half, li_bottom, tx + half, li_top))
-                for y in _spread(li_bottom, li_top, rule("ct.1"), rule("ct.1") + rule("ct.2")):
+                for y in spread(li_bottom, li_top, MCON, MCON + rule("ct.2")):
                     mcon(cell, tx, y)
-                column = Rect(tx - strip_half, bottom_ring[0], tx + strip_half, top_ring[1])
+                column = Rect(tx - bar_half, bottom_ring[0], tx + bar_half, top_ring[1])
                 cell.add_rect("metal1", column)
                 columns.append(column)
             ring = [Rect(columns[0].x1, y1, columns[-1].x2, y2) for y1, y2 in (top_ring, bottom_ring)]
@@ -381,9 +352,6 @@ class MatchedPair:
 
         # draw a pfet's nwell
         if self.device == "pfet":
-            well = body.grown(max(rule("difftap.8"), rule("difftap.10")))
-            short_x = max(0, rule("nwell.1") - well.width)
-            short_y = max(0, rule("nwell.1") - well.height)
-            cell.add_rect("nwell", well.grown(_even_grow(short_x), _even_grow(short_y)))
+            cell.add_rect("nwell", pfet_well(body))
 
         return cell, terminals

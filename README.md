@@ -111,6 +111,7 @@ The guard ring is checked by `scripts/check_guard_ring.py` (`make ring`, part of
 | `alkali_lattice/route.py` | route shapes, their options and the two-cut vias |
 | `scripts/check_cuts.py` | the cut-shape check of a routed GDS |
 | `scripts/check_guard_ring.py` | the guard-ring check of the sense amplifier's GDS |
+| `alkali_lattice/primitives/device_row.py` | what the primitives share: contact rows across a diffusion strip, met1 bars wide enough for a via1, a pfet's nwell, the checks of sizes and flags, and the terminal layer met1 |
 | `alkali_lattice/primitives/mos.py` | a MOS device or stack of parallel or series fingers with diffusion contacts, gate access up to met1 and an optional body tap |
 | `alkali_lattice/primitives/matched_pair.py` | two devices with a common source, interleaved or in the common-centroid order A B B A, with dummies at each end and an optional tap at both ends |
 | `alkali_lattice/primitives/tap_strip.py` | a row or column of substrate or well taps with licon, li1, mcon and met1 along it |
