@@ -219,6 +219,7 @@ def build_bitcell(sizes: BitcellSizes | None = None) -> tuple[LayoutCell, Bitcel
         strip = Rect(x - strip_half_width, bitline_strip_y1, x + strip_half_width, height)
         cell.add_rect("metal1", strip)
         cell.add_port(name, "metal1", Rect(strip.x1, label_y - label_half, strip.x2, label_y + label_half))
+        cell.add_pin(name, "metal1", [strip])
     mcon(cell, well_tap_x, tap_y)
     vdd_strip = Rect(well_tap_x - strip_half_width, 0, well_tap_x + strip_half_width, tap_y + half_cut + rule("m1.5"))
     cell.add_rect("metal1", vdd_strip)
@@ -240,12 +241,15 @@ def build_bitcell(sizes: BitcellSizes | None = None) -> tuple[LayoutCell, Bitcel
     vss_rail = Rect(0, tap_y - RAIL_WIDTH // 2, width, tap_y + RAIL_WIDTH // 2)
     cell.add_rect("metal2", vss_rail)
 
-    # label the ports
+    # label the ports and record their pins
     label_x = middle(0, width)
     cell.add_port("wl", "metal2", Rect(label_x - label_half, word_line_rail.y1,
                                        label_x + label_half, word_line_rail.y2))
+    cell.add_pin("wl", "metal2", [word_line_rail])
     cell.add_port("vdd", "metal1", Rect(vdd_strip.x1, label_y - label_half, vdd_strip.x2, label_y + label_half))
+    cell.add_pin("vdd", "metal1", [vdd_strip])
     cell.add_port("vss", "metal2", Rect(label_x - label_half, vss_rail.y1, label_x + label_half, vss_rail.y2))
+    cell.add_pin("vss", "metal2", [vss_rail])
     return cell, BitcellFrame(width, height)
 
 

@@ -88,3 +88,16 @@ def test_bitline_contacts_sit_on_the_bottom_edge():
     cell, _ = build_bitcell()
     contacts = [s.rect for s in cell.shapes if s.layer == "ndiffc" and s.rect.y1 < 0 < s.rect.y2]
     assert len(contacts) == 2
+
+
+def test_pins_hold_the_port_labels():
+    cell, _ = build_bitcell()
+    assert list(cell.pins) == cell.ports
+    layers = {"bl": "metal1", "blb": "metal1", "vdd": "metal1", "wl": "metal2", "vss": "metal2"}
+    drawn = {(shape.layer, shape.rect) for shape in cell.shapes}
+    for name, layer in layers.items():
+        pin = cell.pin(name)
+        (rect,) = pin.rects
+        assert pin.layer == layer and (layer, rect) in drawn
+        labels = [label for label in cell.labels if label.text == name]
+        assert labels and all(label.layer == layer and rect.contains(label.rect) for label in labels)

@@ -109,3 +109,20 @@ def test_n_ring_has_nwell_under_all_its_tap():
     assert len(taps) == 4
     assert all(any(well.contains(tap.grown(180)) for well in wells) for tap in taps)
     assert not _rects(GuardRing("p", Rect(0, 0, 1000, 800)).build()[0], "nwell")
+
+
+def test_pin_is_the_terminal():
+    cell, terminals = GuardRing("n", Rect(0, 0, 1000, 800)).build()
+    assert list(cell.pins) == ["ring"]
+    assert cell.pin("ring").layer == "metal1"
+    assert list(cell.pin("ring").rects) == terminals["ring"]
+
+
+def test_surround_carries_the_enclosed_pins():
+    device, device_terminals = MosStack("nfet", 840, 150, 2).build()
+    cell, terminals = surround(device, "p")
+    assert list(cell.pins) == ["ring", "G", "S", "D"]
+    assert list(cell.pin("ring").rects) == terminals["ring"]
+    shift = cell.instance("enclosed").transform
+    for net, rects in device_terminals.items():
+        assert list(cell.pin(net).rects) == [shift.rect(rect) for rect in rects]

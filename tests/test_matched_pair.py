@@ -76,3 +76,12 @@ def test_committed_schematics_are_the_script_output():
         committed = (folder / f"{name}.sch").read_text()
         expected = script.schematic(name, table["title"], table["pins"], table["devices"])
         assert committed == expected, f"rerun xschem/typed_schematics.py for {name}"
+
+
+@pytest.mark.parametrize("common_centroid", [False, True])
+def test_pins_are_the_terminals(common_centroid):
+    cell, terminals = MatchedPair("pfet", 420, 150, 2, common_centroid=common_centroid, tap=True).build()
+    assert list(cell.pins) == list(terminals)
+    for net, rects in terminals.items():
+        assert cell.pin(net).layer == "metal1"
+        assert list(cell.pin(net).rects) == rects

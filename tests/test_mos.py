@@ -2,7 +2,8 @@
 
 import pytest
 
-from alkali_lattice.geometry import Rect
+from alkali_lattice.geometry import Rect, Transform
+from alkali_lattice.layout import LayoutCell
 from alkali_lattice.primitives.guard_ring import GuardRing
 from alkali_lattice.primitives.matched_pair import MatchedPair
 from alkali_lattice.primitives.mos import MosStack
@@ -112,3 +113,21 @@ def test_primitives_draw_no_router_layer(build):
     # the cut-shape check counts every via1 and higher cut of a routed cell as the router's
     cell, _ = build()
     assert not {shape.layer for shape in cell.shapes} & {"via1", "metal2", "via2", "metal3", "via3", "metal4"}
+
+
+def test_pins_are_the_terminals():
+    cell, terminals = MosStack("pfet", 420, 150, 3, tap=True, series=True).build()
+    assert list(cell.pins) == list(terminals)
+    for net, rects in terminals.items():
+        assert cell.pin(net).layer == "metal1"
+        assert list(cell.pin(net).rects) == rects
+
+
+def test_placed_pin_is_mirrored_and_moved():
+    cell, _ = MosStack("nfet", 840, 150, 2, tap=True).build()
+    parent = LayoutCell("parent")
+    placed = parent.place(cell, Transform("MX", 1200, -700))
+    # the drain bar (425, 885, 685, 1145) and column (425, 95, 685, 1145) turned over
+    # the x axis, then moved by (1200, -700)
+    assert placed.pin("D").rects == (Rect(1625, -1845, 1885, -1585), Rect(1625, -1845, 1885, -795))
+    assert placed.pin("D").layer == "metal1"

@@ -60,3 +60,11 @@ def test_bad_strip_raises(arguments, message):
 def test_shortest_strip_holds_one_contact():
     cell, _ = TapStrip("p", 410).build()
     assert len(_layer(cell, "psubdiffcont")) == 1
+
+
+@pytest.mark.parametrize("vertical", [False, True])
+def test_pin_is_the_terminal(vertical):
+    cell, terminals = TapStrip("n", 1500, vertical=vertical).build()
+    assert list(cell.pins) == ["tap"]
+    assert cell.pin("tap").layer == "metal1"
+    assert list(cell.pin("tap").rects) == terminals["tap"]

@@ -123,6 +123,13 @@ class ContactRows:
         self.draw_li_column(cell, x)
 
 
+def with_pins(cell: LayoutCell, terminals: dict[str, list[Rect]]) -> tuple[LayoutCell, dict[str, list[Rect]]]:
+    """Record each terminal as a met1 pin of the cell, its rectangles in order; return both."""
+    for name, rects in terminals.items():
+        cell.add_pin(name, TERMINAL_LAYER, rects)
+    return cell, terminals
+
+
 def check_size(value, name: str, floor: int, floor_rule: str) -> None:
     """Refuse a size in nm that is not an integer, lies below floor or is off the grid."""
     if not isinstance(value, int) or isinstance(value, bool):

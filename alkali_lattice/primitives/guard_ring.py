@@ -8,7 +8,7 @@ from ..contacts import licon, mcon
 from ..geometry import Rect, Transform, snap_down
 from ..layout import LayoutCell
 from ..tech import DIFFUSION_LAYERS, TAP_LAYERS, rule
-from .device_row import DEVICES, TAP_GAP, TERMINAL_LAYER, check_size, check_tap_kind, spread
+from .device_row import DEVICES, TAP_GAP, TERMINAL_LAYER, check_size, check_tap_kind, spread, with_pins
 
 # size, pitch and end margin of the cut rows along a side
 LICON_ROW = (rule("licon.1"), rule("licon.1") + rule("licon.2"), rule("licon.2"))
@@ -94,7 +94,10 @@ class GuardRing:
         return [(side.x1 + across, y) for y in spread(side.y1 + margin, side.y2 - margin, size, pitch)]
 
     def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-        """Draw the ring; return the cell and its met1 sides (bottom, top, left, right) as the terminal ring."""
+        """Draw the ring; return the cell and its met1 sides (bottom, top, left, right) as the terminal ring.
+
+        The terminal is also the cell's pin ring.
+        """
         cell = LayoutCell(name or self.cell_name)
         tap_layer, contact_layer = TAP_LAYERS[self.kind]
         sides = self.sides()
@@ -116,7 +119,7 @@ class GuardRing:
         if self.kind == "n":
             cell.add_rect("nwell", self.outer.grown(rule("difftap.10")))
 
-        return cell, {"ring": list(sides.values())}
+        return with_pins(cell, {"ring": list(sides.values())})
 
 
 def _clearances(kind: str) -> dict[str, int]:
@@ -139,7 +142,8 @@ def surround(cell: LayoutCell, kind: str, width: int | None = None,
     The ring clears the cell's diffusion, tap, poly, li1 and met1, and a p ring its nwell;
     it draws nothing above met1. An n ring refuses a cell with n diffusion or a p tap,
     which its nwell would cover. The new cell has the ring's outer lower left corner at
-    the origin. Return the new cell and the ring's terminals.
+    the origin, and it carries the ring's pin and every pin of the enclosed cell under
+    its own name. Return the new cell and the ring's terminals.
     """
     check_tap_kind(kind, "guard ring")
 
@@ -159,5 +163,6 @@ def surround(cell: LayoutCell, kind: str, width: int | None = None,
     side_width = GuardRing(kind, inner, width).side_width
     shift = Transform("R0", side_width - inner.x1, side_width - inner.y1)
     ring, terminals = GuardRing(kind, shift.rect(inner), width).build(name or f"{cell.name}_ring_{kind}")
-    ring.place(cell, shift, name="enclosed")
+    enclosed = ring.place(cell, shift, name="enclosed")
+    ring.add_pins_of(enclosed)
     return ring, terminals

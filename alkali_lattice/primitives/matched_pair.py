@@ -11,7 +11,7 @@ from ..tech import BODY_TAP, DIFFUSION_LAYERS, TAP_LAYERS, rule
 from .device_row import (BAR_END, BAR_WIDTH, COLUMN_OFFSET, CONTACTED_SPACE, CUT, DEVICES, DIFFUSION_END, LI_END,
                          MCON, POLY_PAD_END, POLY_PAD_HALF, TAP_GAP, TAP_HALF_WIDTH, ContactRows, check_count,
                          check_device, check_flag, gate_centre, min_area_strip, pfet_well, poly_contact_space,
-                         spread)
+                         spread, with_pins)
 
 # name of a dummy gate in order()
 DUMMY = "dummy"
@@ -135,7 +135,8 @@ class MatchedPair:
     def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
         """Draw the pair; return the cell and its met1 terminals by net, each net's joining bar first.
 
-        The terminals are D_A, D_B, S, G_A, G_B, DUMMY when there are dummies, and B with a tap.
+        The terminals are D_A, D_B, S, G_A, G_B, DUMMY when there are dummies, and B with a tap,
+        and each is also a pin of the cell under the same name.
         A's gate and drain are wired above the diffusion and B's below, each the mirror of the
         other: the interleaved pair turned by 180 degrees is itself with A and B exchanged.
         S has a met1 bar on each side, joined through li1 columns; the one above is its terminal.
@@ -354,4 +355,4 @@ class MatchedPair:
         if self.device == "pfet":
             cell.add_rect("nwell", pfet_well(body))
 
-        return cell, terminals
+        return with_pins(cell, terminals)

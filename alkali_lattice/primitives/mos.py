@@ -10,7 +10,8 @@ from ..layout import LayoutCell
 from ..tech import BODY_TAP, DIFFUSION_LAYERS, TAP_LAYERS, rule
 from .device_row import (BAR_END, BAR_WIDTH, COLUMN_OFFSET, CONTACTED_SPACE, CUT, DEVICES, DIFFUSION_END, LI_END,
                          POLY_PAD_END, POLY_PAD_HALF, TAP_GAP, TAP_HALF_WIDTH, TERMINAL_LAYER, ContactRows,
-                         check_device, check_flag, gate_centre, min_area_strip, pfet_well, poly_contact_space)
+                         check_device, check_flag, gate_centre, min_area_strip, pfet_well, poly_contact_space,
+                         with_pins)
 
 # The net graph and the sram generators import TERMINAL_LAYER from here.
 __all__ = ["DEVICES", "TERMINAL_LAYER", "MosStack", "check_device"]
@@ -56,7 +57,8 @@ class MosStack:
     def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
         """Draw the stack; return the cell and its met1 terminals by net (G, S, D and B).
 
-        Each net's list holds its joining bar first, then its columns left to right.
+        Each net's list holds its joining bar first, then its columns left to right. Each
+        terminal is also a pin of the cell under its net's name.
         """
         cell = LayoutCell(name or self.cell_name)
         diffusion_layer, contact_layer = DIFFUSION_LAYERS[self.device]
@@ -146,4 +148,4 @@ class MosStack:
         if self.device == "pfet":
             cell.add_rect("nwell", pfet_well(body))
 
-        return cell, terminals
+        return with_pins(cell, terminals)

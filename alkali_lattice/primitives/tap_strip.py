@@ -8,7 +8,7 @@ from ..geometry import Rect, half_growth
 from ..layout import LayoutCell
 from ..tech import TAP_LAYERS, rule
 from .device_row import (CUT, MCON, TERMINAL_LAYER, ContactRows, check_flag, check_size, check_tap_kind,
-                         min_area_strip)
+                         min_area_strip, with_pins)
 
 
 @dataclass(frozen=True)
@@ -39,7 +39,7 @@ class TapStrip:
         return CUT + 2 * rule("licon.5a")
 
     def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-        """Draw the strip; return the cell and its met1 terminal as {"tap": [rect]}."""
+        """Draw the strip; return the cell and its met1 terminal as {"tap": [rect]}, also its pin tap."""
         cell = LayoutCell(name or f"tap_{self.kind}_l{self.length}" + ("_v" if self.vertical else ""))
         tap_layer, contact_layer = TAP_LAYERS[self.kind]
         half = CUT // 2
@@ -75,4 +75,4 @@ class TapStrip:
                 rect = Rect(rect.y1, rect.x1, rect.y2, rect.x2)
             cell.add_rect(layer, rect)
         terminal = Rect(metal.y1, metal.x1, metal.y2, metal.x2) if self.vertical else metal
-        return cell, {"tap": [terminal]}
+        return with_pins(cell, {"tap": [terminal]})

@@ -134,6 +134,8 @@ The primitives draw with poly, li1 and met1 only, and leave via1 and the metals 
 
 ![demo_matched_pair_abba layout](doc/demo_matched_pair_abba.png)
 
+A primitive's `build()` returns its cell and its met1 terminals by name, each net's joining bar first, and records every terminal as a pin of the cell as well. From a placed instance you get a pin in the parent's coordinates, as `instance.pin("D")` gives the drain of a MOS stack. The cell that `surround()` makes carries the ring's pin `ring` and every pin of the enclosed cell under its own name. The bitcell records its five ports as pins in the same way, on the met1 strips of `bl`, `blb` and `vdd` and on the met2 rails of `wl` and `vss`.
+
 In the matched pair the gates of A rise to a poly bar above the diffusion and those of B drop to one below, with each drain's met1 bar on its own side. The common source runs on li1 columns to an li1 and met1 bar on each side, so that both halves see the same wiring around their gates. A dummy's gate is on the body and both of its regions carry the net of the region it shares with its neighbour, so it holds no current. In the interleaved order B then A cannot share a region, so the diffusion breaks after each A B couple. In the order A B B A both end dummies sit on the drain of A, which therefore carries more junction capacitance than the drain of B. Without a tap, the level above must tap the pair within the kit's 15 um.
 
 The guard ring's bottom and top sides run the full outer width, and its left and right sides run between them. Each side carries one row of licon and one row of mcon on its centre line, centred along the side, with a margin of the cut's spacing from each end. A side of length L then holds (L - 510 nm) // 340 nm + 1 licons and (L - 550 nm) // 360 nm + 1 mcons. An n ring lies in one nwell that covers everything it encloses, so it can surround pfets only.
