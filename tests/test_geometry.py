@@ -84,16 +84,16 @@ def test_rect_distance_is_edge_to_edge(first, second, expected):
     assert rect_distance(first, second) == expected
 
 
-@pytest.mark.parametrize("value, down, up", [(12, 10, 15), (-12, -15, -10), (15, 15, 15), (0, 0, 0)])
+@pytest.mark.parametrize("value, down, up", [(12, 10, 15), (-12, -15, -10), (15, 15, 15), (0, 0, 0), (11, 10, 15), (-1, -5, 0)])
 def test_snap_rounds_onto_the_grid(value, down, up):
     assert (snap_down(value), snap_up(value)) == (down, up)
 
 
-@pytest.mark.parametrize("low, high, expected", [(0, 25, 10), (-25, 0, -15), (10, 30, 20)])
+@pytest.mark.parametrize("low, high, expected", [(0, 20, 10), (0, 25, 10), (-25, 0, -15), (10, 30, 20)])
 def test_middle_rounds_down(low, high, expected):
     assert middle(low, high) == expected
 
 
-@pytest.mark.parametrize("total, each", [(0, 0), (1, 5), (10, 5), (11, 10), (-20, -10)])
+@pytest.mark.parametrize("total, each", [(0, 0), (1, 5), (10, 5), (11, 10), (20, 10), (-20, -10)])
 def test_half_growth_adds_at_least_the_total(total, each):
     assert half_growth(total) == each
