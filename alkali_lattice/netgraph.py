@@ -98,9 +98,9 @@ def place(subcircuit: Subcircuit, columns: list[list[str]] | None = None,
                              f"(missing {', '.join(missing) or 'none'})")
 
     # draw each distinct device once
-    cell = PlacedCell(subcircuit.name)
+    placement = Placement(subcircuit.name)
     instances = {instance.name: instance for instance in subcircuit.instances}
-    drawn: dict[MosStack, tuple[LayoutCell, dict[str, list[Rect]]]] = {}
+    drawn: dict[MosStack, LayoutCell] = {}
     for instance in subcircuit.instances:
         if instance.kind != "M" and instance.cell not in DEVICE_MODELS:
             raise PlacementError(f"{instance.where}: {instance.name} is an instance of {instance.cell}; "
@@ -116,13 +116,9 @@ def place(subcircuit: Subcircuit, columns: list[list[str]] | None = None,
         widest = 0
         for name in column:
             instance = instances[name]
-            device, pins = drawn[device_stack(instance)]
+            device = drawn[device_stack(instance)]
             box = device.bbox()
-            transform = Transform("R0", x - box.x1, y - box.y1)
-            cell.place(device, transform, name)
-            for pin, net in zip(DEVICE_PINS, instance.nets):
-                rects = tuple(transform.rect(rect) for rect in pins[pin])
-                cell.nets.setdefault(net, []).append(Terminal(name, pin, TERMINAL_LAYER, rects))
+            placement.add(name, device, dict(zip(DEVICE_PINS, instance.nets)), Transform("R0", x - box.x1, y - box.y1))
             y += box.height + gap_y
             widest = max(widest, box.width)
         if pitch_x is None:
@@ -131,6 +127,7 @@ def place(subcircuit: Subcircuit, columns: list[list[str]] | None = None,
             raise PlacementError(f"{subcircuit.name}: a column {widest} nm wide does not fit a pitch of {pitch_x} nm")
         else:
             x += pitch_x
+    cell = placement.cell
     _check_clearance(cell)
     return cell
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass, field
 
-from .geometry import Rect, Transform, snap_down
+from .geometry import Rect, Transform
 from .layout import Instance, Label, LayoutCell, Pin
 
 
@@ -146,6 +146,6 @@ class Placement:
 
 
 def lower_left(cell: LayoutCell, x: int, y: int, orientation: str = "R0") -> Transform:
-    """The transform that puts a cell's outline, turned, with its lower left corner on (x, y), snapped down."""
+    """The transform that puts a cell's outline, turned, with its lower left corner on (x, y)."""
     box = Transform(orientation).rect(cell.bbox())
-    return Transform(orientation, snap_down(x) - box.x1, snap_down(y) - box.y1)
+    return Transform(orientation, x - box.x1, y - box.y1)

@@ -2,9 +2,7 @@
 
 from __future__ import annotations
 
-import argparse
 from dataclasses import dataclass
-from pathlib import Path
 
 from alkali_lattice.contacts import VIA1_DRAWN, li_to_met2, licon, mcon
 from alkali_lattice.geometry import GeometryError, Rect, middle, snap_up
@@ -251,22 +249,3 @@ def build_bitcell(sizes: BitcellSizes | None = None) -> tuple[LayoutCell, Bitcel
     cell.add_port("vss", "metal2", Rect(label_x - label_half, vss_rail.y1, label_x + label_half, vss_rail.y2))
     cell.add_pin("vss", "metal2", [vss_rail])
     return cell, BitcellFrame(width, height)
-
-
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Write the bitcell's Magic Tcl.")
-    parser.add_argument("--tcl", required=True, type=Path)
-    parser.add_argument("--gds", required=True, type=Path)
-    parser.add_argument("--mag-dir", type=Path)
-    args = parser.parse_args(argv)
-    cell, frame = build_bitcell()
-    args.tcl.parent.mkdir(parents=True, exist_ok=True)
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
-    args.tcl.write_text(cell.magic_tcl(gds_path=str(args.gds.resolve()),
-                                       mag_dir=str(args.mag_dir.resolve()) if args.mag_dir else None))
-    print(f"bitcell_6t: pitch {frame.width / 1000:.3f} x {frame.height / 1000:.3f} um, Tcl in {args.tcl}")
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

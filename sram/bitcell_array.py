@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from alkali_lattice.contacts import VIA1_DRAWN, via1
-from alkali_lattice.geometry import Rect
+from alkali_lattice.geometry import Rect, middle
 from alkali_lattice.layout import LayoutCell
 from alkali_lattice.primitives.array_tiler import ArrayTiler
 from alkali_lattice.primitives.tap_strip import TapStrip
@@ -35,15 +35,6 @@ ARRAYS = {
 }
 
 
-def _label(cell: LayoutCell, text: str) -> Rect:
-    return next(label.rect for label in cell.labels if label.text == text)
-
-
-def _shape_under(cell: LayoutCell, layer: str, rect: Rect) -> Rect:
-    """The drawn rectangle of a layer that holds a label."""
-    return next(shape.rect for shape in cell.shapes if shape.layer == layer and shape.rect.contains(rect))
-
-
 def strip_width() -> int:
     """Tap diffusion with the poly-to-tap space on each side, for the word-line poly ends on the cell edge."""
     width = TapStrip.tap_width() + 2 * rule("poly.5")
@@ -57,7 +48,7 @@ def build_strip(bitcell: LayoutCell, height: int) -> LayoutCell:
     strip = LayoutCell(STRIP_NAME)
 
     # place the taps along the full row pitch
-    taps, _ = TapStrip("p", height, vertical=True).build(f"tap_p_{height}_v")
+    taps = TapStrip("p", height, vertical=True).build(f"tap_p_{height}_v")
     for shape in taps.shapes:
         strip.add_rect(shape.layer, shape.rect.moved(centre, 0))
 
@@ -67,7 +58,7 @@ def build_strip(bitcell: LayoutCell, height: int) -> LayoutCell:
 
     # carry the vss rail and the word line across on met2
     strip.add_rect("metal2", Rect(0, height - RAIL_WIDTH // 2, width, height + RAIL_WIDTH // 2))
-    word_line = _shape_under(bitcell, "metal2", _label(bitcell, "wl"))
+    word_line = bitcell.pin("wl").rects[0]
     strip.add_rect("metal2", Rect(0, word_line.y1, width, word_line.y2))
     return strip
 
@@ -91,7 +82,7 @@ def build_array(name: str) -> LayoutCell:
     top_metal2 = max(shape.rect.y2 for shape in array.flat_shapes() if shape.layer == "metal2")
     strap = Rect(0, top_metal2 + rule("m2.2"), tiler.width, top_metal2 + rule("m2.2") + RAIL_WIDTH)
     strap_y = (strap.y1 + strap.y2) // 2
-    vdd = _shape_under(bitcell, "metal1", _label(bitcell, "vdd"))
+    vdd = bitcell.pin("vdd").rects[0]
     for column in range(plan.columns):
         column_vdd = tiler.transform(plan.rows - 1, column).rect(vdd)
         array.add_rect("metal1", Rect(column_vdd.x1, top - rule("m1.1"), column_vdd.x2, strap_y))
@@ -100,14 +91,14 @@ def build_array(name: str) -> LayoutCell:
 
     # label the bitlines on the bottom edge
     for port in ("bl", "blb"):
-        line = _label(bitcell, port)
+        line = bitcell.pin(port).rects[0]
         for column in range(plan.columns):
             edge = tiler.transform(0, column).rect(Rect(line.x1, -LABEL_SIZE, line.x2, 0))
             array.add_rect("metal1", edge)
             array.add_port(f"{port}{column}", "metal1", edge)
 
     # label the word lines on the west edge
-    word_line = _shape_under(bitcell, "metal2", _label(bitcell, "wl"))
+    word_line = bitcell.pin("wl").rects[0]
     for row in range(plan.rows):
         edge = tiler.transform(row, 0).rect(Rect(0, word_line.y1, LABEL_SIZE, word_line.y2))
         array.add_rect("metal2", edge)
@@ -117,7 +108,7 @@ def build_array(name: str) -> LayoutCell:
     vdd_label = Rect(strap.x1, strap.y1, strap.x1 + LABEL_SIZE, strap.y2)
     array.add_port("vdd", "metal2", vdd_label)
     strip_centre = tiler.strip_x(plan.strip_after[0]) + strip_width() // 2
-    label_y = frame.height // 2 - frame.height // 2 % 5
+    label_y = middle(0, frame.height)
     vss_label = Rect.centred(strip_centre, label_y, LABEL_SIZE, LABEL_SIZE)
     array.add_rect("metal1", vss_label)
     array.add_port("vss", "metal1", vss_label)

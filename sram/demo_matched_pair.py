@@ -9,16 +9,16 @@ from alkali_lattice.primitives.mos import TERMINAL_LAYER
 # port order, the same as in xschem/demo_matched_pair.sch and demo_matched_pair_abba.sch
 MATCHED_PAIR_DEMO_PORTS = ["ga", "gb", "da", "db", "s", "vss"]
 
-# nets of the pair's terminals in port order; the body ring carries both B and DUMMY
+# the pair's pins in port order; the body ring carries both B and DUMMY
 MATCHED_PAIR_DEMO_NETS = ["G_A", "G_B", "D_A", "D_B", "S", "B"]
 
 
 def _labelled(pair: MatchedPair, name: str) -> LayoutCell:
-    cell, terminals = pair.build(name)
+    cell = pair.build(name)
 
     # label the ports on the joining met1
     for port, net in zip(MATCHED_PAIR_DEMO_PORTS, MATCHED_PAIR_DEMO_NETS):
-        cell.add_port(port, TERMINAL_LAYER, terminals[net][0])
+        cell.add_port(port, TERMINAL_LAYER, cell.pin(net).rects[0])
     return cell
 
 

@@ -13,6 +13,7 @@ from alkali_lattice.layout import LayoutCell
 from alkali_lattice.magic import run_magic
 from alkali_lattice.primitives.guard_ring import surround
 from alkali_lattice.primitives.mos import MosStack
+from conftest import pin_rects
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "check_guard_ring.py"
@@ -42,8 +43,9 @@ DEVICES = {"p": "nfet", "n": "pfet"}
 
 def build_gds(folder, kind="p", edit=None):
     """Write through Magic a ring around a MosStack, placed inside the top cell; return the GDS."""
-    device, _ = MosStack(DEVICES[kind], 840, 150, 3).build()
-    ring, terminals = surround(device, kind)
+    device = MosStack(DEVICES[kind], 840, 150, 3).build()
+    ring = surround(device, kind)
+    terminals = pin_rects(ring)
 
     # pin the ring's size
     assert ring.bbox(["metal1"]) == OUTER_NM

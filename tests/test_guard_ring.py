@@ -5,6 +5,7 @@ import pytest
 from alkali_lattice.geometry import Rect
 from alkali_lattice.primitives.guard_ring import GuardRing, surround
 from alkali_lattice.primitives.mos import MosStack
+from conftest import pin_rects
 
 TAP = {"p": ("psubdiff", "psubdiffcont"), "n": ("nsubdiff", "nsubdiffcont")}
 
@@ -30,7 +31,7 @@ def _touch(a, b):
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_sides_close_the_ring_on_every_layer(kind):
     ring = GuardRing(kind, Rect(0, 0, 1000, 800))
-    cell, _ = ring.build()
+    cell = ring.build()
     outer, width = ring.outer, ring.side_width
     corners = [Rect(x, y, x + width, y + width)
                for x in (outer.x1, outer.x2 - width) for y in (outer.y1, outer.y2 - width)]
@@ -58,7 +59,7 @@ def test_sides_close_the_ring_on_every_layer(kind):
     (GuardRing("n", Rect(-500, 200, 760, 2180), width=300), (4, 5), (4, 4)),
 ])
 def test_cut_count_per_side_follows_the_formula(ring, licons, mcons):
-    cell, _ = ring.build()
+    cell = ring.build()
     for layer, (horizontal, vertical) in ((TAP[ring.kind][1], licons), ("viali", mcons)):
         counts = {"bottom": 0, "top": 0, "left": 0, "right": 0}
         for r in _rects(cell, layer):
@@ -69,13 +70,14 @@ def test_cut_count_per_side_follows_the_formula(ring, licons, mcons):
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_ring_leaves_its_inner_rect_clear(kind):
     ring = GuardRing(kind, Rect(0, 0, 1000, 800))
-    cell, _ = ring.build()
+    cell = ring.build()
     assert not any(s.rect.overlaps(ring.inner) for s in cell.shapes if s.layer != "nwell")
 
 
 def test_surround_keeps_the_diffusion_spacing():
-    device, _ = MosStack("nfet", 840, 150, 2).build()
-    cell, terminals = surround(device, "p")
+    device = MosStack("nfet", 840, 150, 2).build()
+    cell = surround(device, "p")
+    terminals = pin_rects(cell)
     diffusion = cell.instances[0].transform.rect(device.bbox(["ndiff"]))
     taps = _rects(cell, "psubdiff")
     assert len(terminals["ring"]) == 4
@@ -95,7 +97,7 @@ def test_invalid_ring_raises(arguments, message):
 
 
 def test_surround_refuses_what_an_n_ring_cannot_hold():
-    device, _ = MosStack("nfet", 840, 150).build()
+    device = MosStack("nfet", 840, 150).build()
     with pytest.raises(ValueError, match="nwell"):
         surround(device, "n")
     with pytest.raises(ValueError, match="kind"):
@@ -103,26 +105,26 @@ def test_surround_refuses_what_an_n_ring_cannot_hold():
 
 
 def test_n_ring_has_nwell_under_all_its_tap():
-    cell, _ = GuardRing("n", Rect(0, 0, 1000, 800)).build()
+    cell = GuardRing("n", Rect(0, 0, 1000, 800)).build()
     wells = _rects(cell, "nwell")
     taps = _rects(cell, "nsubdiff")
     assert len(taps) == 4
     assert all(any(well.contains(tap.grown(180)) for well in wells) for tap in taps)
-    assert not _rects(GuardRing("p", Rect(0, 0, 1000, 800)).build()[0], "nwell")
+    assert not _rects(GuardRing("p", Rect(0, 0, 1000, 800)).build(), "nwell")
 
 
-def test_pin_is_the_terminal():
-    cell, terminals = GuardRing("n", Rect(0, 0, 1000, 800)).build()
+def test_pin_is_the_four_sides():
+    ring = GuardRing("n", Rect(0, 0, 1000, 800))
+    cell = ring.build()
     assert list(cell.pins) == ["ring"]
     assert cell.pin("ring").layer == "metal1"
-    assert list(cell.pin("ring").rects) == terminals["ring"]
+    assert list(cell.pin("ring").rects) == list(ring.sides().values())
 
 
 def test_surround_carries_the_enclosed_pins():
-    device, device_terminals = MosStack("nfet", 840, 150, 2).build()
-    cell, terminals = surround(device, "p")
+    device = MosStack("nfet", 840, 150, 2).build()
+    cell = surround(device, "p")
     assert list(cell.pins) == ["ring", "G", "S", "D"]
-    assert list(cell.pin("ring").rects) == terminals["ring"]
     shift = cell.instance("enclosed").transform
-    for net, rects in device_terminals.items():
-        assert list(cell.pin(net).rects) == [shift.rect(rect) for rect in rects]
+    for net, pin in device.pins.items():
+        assert cell.pin(net).rects == tuple(shift.rect(rect) for rect in pin.rects)

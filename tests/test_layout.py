@@ -88,3 +88,67 @@ def test_bus_label_is_quoted():
     cell.add_rect("metal1", Rect(0, 0, 1000, 200))
     cell.add_port("addr[0]", "metal1", Rect(0, 0, 200, 200))
     assert "label {addr[0]} c metal1" in cell.magic_tcl()
+
+
+def _child_with_pin():
+    child = LayoutCell("pinned")
+    child.add_rect("metal1", Rect(0, 0, 1000, 200))
+    child.add_rect("metal1", Rect(0, 0, 200, 600))
+    child.add_pin("a", "metal1", [Rect(0, 0, 1000, 200), Rect(0, 0, 200, 600)])
+    return child
+
+
+def test_placed_pin_comes_back_transformed():
+    parent = LayoutCell("parent")
+    instance = parent.place(_child_with_pin(), Transform("MY", 3000, -500), "placed")
+    pin = instance.pin("a")
+    assert pin.layer == "metal1"
+    assert pin.rects == (Rect(2000, -500, 3000, -300), Rect(2800, -500, 3000, 100))
+
+
+@pytest.mark.parametrize("layer, rects, error, message", [
+    ("poly", [Rect(0, 0, 200, 200)], TechError, "must sit on metal"),
+    ("metal1", [], GeometryError, "needs one or more Rects"),
+    ("metal1", [(0, 0, 200, 200)], GeometryError, "needs one or more Rects"),
+])
+def test_bad_pin_raises(layer, rects, error, message):
+    with pytest.raises(error, match=message):
+        LayoutCell("bad").add_pin("a", layer, rects)
+
+
+def test_pin_defined_twice_raises():
+    cell = _child_with_pin()
+    with pytest.raises(GeometryError, match="defined twice"):
+        cell.add_pin("a", "metal1", [Rect(0, 0, 200, 200)])
+
+
+def test_missing_pin_and_instance_are_named():
+    parent = LayoutCell("parent")
+    parent.place(_child_with_pin(), name="placed")
+    with pytest.raises(GeometryError, match=r"pinned has no pin b \(pins: a\)"):
+        parent.instance("placed").pin("b")
+    with pytest.raises(GeometryError, match="parent has no instance other"):
+        parent.instance("other")
+
+
+def test_pins_of_an_instance_are_copied_with_a_prefix():
+    parent = LayoutCell("parent")
+    parent.add_pins_of(parent.place(_child_with_pin(), Transform("R0", 500, 0), "left"), "left.")
+    assert list(parent.pins) == ["left.a"]
+    assert parent.pin("left.a").rects[0] == Rect(500, 0, 1500, 200)
+
+
+@pytest.mark.parametrize("index, expected", [(None, Rect(500, 0, 1500, 200)), (1, Rect(500, 0, 700, 600))])
+def test_exported_pin_copies_its_metal_under_the_port(index, expected):
+    parent = LayoutCell("parent")
+    instance = parent.place(_child_with_pin(), Transform("R0", 500, 0), "placed")
+    label = parent.export_pin(instance, "a", "out", index=index)
+    assert label.rect == expected and label.text == "out"
+    assert parent.ports == ["out"]
+    assert parent.shapes[-1].rect == expected and parent.shapes[-1].layer == "metal1"
+
+
+def test_largest_rectangle_is_the_first_of_equal_ones():
+    cell = LayoutCell("equal")
+    pin = cell.add_pin("a", "metal1", [Rect(0, 0, 100, 400), Rect(0, 0, 400, 100), Rect(0, 0, 50, 50)])
+    assert pin.largest() == Rect(0, 0, 100, 400)

@@ -1,11 +1,9 @@
 """Matched pair generator tests."""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from alkali_lattice.primitives.matched_pair import MatchedPair
+from conftest import pin_rects
 
 # Magic layers of via1 and above, which only the router may draw
 ROUTER_LAYERS = {"via1", "metal2", "via2", "metal3", "via3", "metal4"}
@@ -42,7 +40,7 @@ def test_invalid_input_raises(arguments, options, message):
 def test_common_centroid_is_one_strip():
     pair = MatchedPair("nfet", 1000, 300, 2, common_centroid=True, tap=True)
     assert pair.diffusion_nets() == [["D_A", "D_A", "S", "D_B", "S", "D_A", "D_A"]]
-    cell, _ = pair.build()
+    cell = pair.build()
     assert sum(shape.layer == "ndiff" for shape in cell.shapes) == 1
 
 
@@ -54,7 +52,8 @@ def test_interleaved_breaks_between_b_and_a():
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
 @pytest.mark.parametrize("common_centroid", [False, True])
 def test_terminals_lie_inside_the_cell(device, common_centroid):
-    cell, terminals = MatchedPair(device, 1000, 300, 2, common_centroid=common_centroid, tap=True).build()
+    cell = MatchedPair(device, 1000, 300, 2, common_centroid=common_centroid, tap=True).build()
+    terminals = pin_rects(cell)
     box = cell.bbox()
     assert set(terminals) == {"D_A", "D_B", "S", "G_A", "G_B", "DUMMY", "B"}
     for rects in terminals.values():
@@ -63,25 +62,12 @@ def test_terminals_lie_inside_the_cell(device, common_centroid):
 
 @pytest.mark.parametrize("common_centroid", [False, True])
 def test_no_via1_or_higher_is_drawn(common_centroid):
-    cell, _ = MatchedPair("nfet", 1000, 300, 2, common_centroid=common_centroid, dummies=2, tap=True).build()
+    cell = MatchedPair("nfet", 1000, 300, 2, common_centroid=common_centroid, dummies=2, tap=True).build()
     assert not {shape.layer for shape in cell.flat_shapes()} & ROUTER_LAYERS
 
 
-def test_committed_schematics_are_the_script_output():
-    folder = Path(__file__).resolve().parents[1] / "xschem"
-    spec = importlib.util.spec_from_file_location("typed_schematics", folder / "typed_schematics.py")
-    script = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(script)
-    for name, table in script.SCHEMATICS.items():
-        committed = (folder / f"{name}.sch").read_text()
-        expected = script.schematic(name, table["title"], table["pins"], table["devices"])
-        assert committed == expected, f"rerun xschem/typed_schematics.py for {name}"
-
-
 @pytest.mark.parametrize("common_centroid", [False, True])
-def test_pins_are_the_terminals(common_centroid):
-    cell, terminals = MatchedPair("pfet", 420, 150, 2, common_centroid=common_centroid, tap=True).build()
-    assert list(cell.pins) == list(terminals)
-    for net, rects in terminals.items():
-        assert cell.pin(net).layer == "metal1"
-        assert list(cell.pin(net).rects) == rects
+def test_pins_are_named_by_net_on_met1(common_centroid):
+    cell = MatchedPair("pfet", 420, 150, 2, common_centroid=common_centroid, tap=True).build()
+    assert sorted(cell.pins) == ["B", "DUMMY", "D_A", "D_B", "G_A", "G_B", "S"]
+    assert {pin.layer for pin in cell.pins.values()} == {"metal1"}

@@ -8,6 +8,7 @@ from alkali_lattice.primitives.guard_ring import GuardRing
 from alkali_lattice.primitives.matched_pair import MatchedPair
 from alkali_lattice.primitives.mos import MosStack
 from alkali_lattice.primitives.tap_strip import TapStrip
+from conftest import pin_rects
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -24,7 +25,8 @@ def test_invalid_input_raises(arguments, message):
 
 
 def test_three_fingers_alternate_source_and_drain():
-    cell, terminals = MosStack("nfet", 840, 150, 3).build()
+    cell = MosStack("nfet", 840, 150, 3).build()
+    terminals = pin_rects(cell)
     diffusion = sorted([(rect.x1, net) for net in ("S", "D") for rect in terminals[net][1:]])
     assert [net for _, net in diffusion] == ["S", "D", "S", "D"]
     assert len(terminals["G"]) == 1 + 3
@@ -33,7 +35,8 @@ def test_three_fingers_alternate_source_and_drain():
 
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
 def test_terminals_lie_inside_the_cell(device):
-    cell, terminals = MosStack(device, 420, 150, 3, tap=True).build()
+    cell = MosStack(device, 420, 150, 3, tap=True).build()
+    terminals = pin_rects(cell)
     box = cell.bbox()
     assert set(terminals) == {"G", "S", "D", "B"}
     for rects in terminals.values():
@@ -51,7 +54,8 @@ def _diffusion_contacts(cell):
 @pytest.mark.parametrize("tap", [False, True])
 def test_series_terminals_are_the_two_ends_and_the_gate(tap):
     stack = MosStack("pfet", 420, 150, 3, tap=tap, series=True)
-    cell, terminals = stack.build()
+    cell = stack.build()
+    terminals = pin_rects(cell)
     expected = {"G", "S", "D", "B"} if tap else {"G", "S", "D"}
     assert set(terminals) == expected
     assert len(terminals["S"]) == len(terminals["D"]) == 1 + 1
@@ -61,18 +65,18 @@ def test_series_terminals_are_the_two_ends_and_the_gate(tap):
 
 
 def test_series_contacts_only_the_end_regions():
-    cell, _ = MosStack("nfet", 420, 150, 3, series=True).build()
+    cell = MosStack("nfet", 420, 150, 3, series=True).build()
     gates = _gate_edges(cell)
     contacts = _diffusion_contacts(cell)
     assert len(contacts) == 2
     assert contacts[0].x2 <= gates[0]
     assert contacts[1].x1 >= gates[-1] + 150
-    assert len(_diffusion_contacts(MosStack("nfet", 420, 150, 3).build()[0])) == 4
+    assert len(_diffusion_contacts(MosStack("nfet", 420, 150, 3).build())) == 4
 
 
 def test_series_gates_sit_closer_than_parallel_ones():
-    series = _gate_edges(MosStack("nfet", 420, 150, 3, series=True).build()[0])
-    parallel = _gate_edges(MosStack("nfet", 420, 150, 3).build()[0])
+    series = _gate_edges(MosStack("nfet", 420, 150, 3, series=True).build())
+    parallel = _gate_edges(MosStack("nfet", 420, 150, 3).build())
     assert series[1] - series[0] < parallel[1] - parallel[0]
     assert series[1] - series[0] == 150 + 210
 
@@ -86,7 +90,8 @@ def test_series_cell_name_differs():
 
 
 def test_parallel_stack_geometry_is_unchanged():
-    cell, terminals = MosStack("nfet", 840, 150, 2, tap=True).build()
+    cell = MosStack("nfet", 840, 150, 2, tap=True).build()
+    terminals = pin_rects(cell)
     corners = {net: [(rect.x1, rect.y1, rect.x2, rect.y2) for rect in rects]
                for net, rects in terminals.items()}
     # bars and columns are 260 nm wide, the width of a drawn via1
@@ -111,20 +116,19 @@ def test_parallel_stack_geometry_is_unchanged():
 ])
 def test_primitives_draw_no_router_layer(build):
     # the cut-shape check counts every via1 and higher cut of a routed cell as the router's
-    cell, _ = build()
+    cell = build()
     assert not {shape.layer for shape in cell.shapes} & {"via1", "metal2", "via2", "metal3", "via3", "metal4"}
 
 
-def test_pins_are_the_terminals():
-    cell, terminals = MosStack("pfet", 420, 150, 3, tap=True, series=True).build()
-    assert list(cell.pins) == list(terminals)
-    for net, rects in terminals.items():
-        assert cell.pin(net).layer == "metal1"
-        assert list(cell.pin(net).rects) == rects
+def test_pins_are_the_four_terminals_on_met1():
+    cell = MosStack("pfet", 420, 150, 3, tap=True, series=True).build()
+    assert sorted(cell.pins) == ["B", "D", "G", "S"]
+    assert {pin.layer for pin in cell.pins.values()} == {"metal1"}
+    assert sorted(MosStack("nfet", 420, 150, 2).build().pins) == ["D", "G", "S"]
 
 
 def test_placed_pin_is_mirrored_and_moved():
-    cell, _ = MosStack("nfet", 840, 150, 2, tap=True).build()
+    cell = MosStack("nfet", 840, 150, 2, tap=True).build()
     parent = LayoutCell("parent")
     placed = parent.place(cell, Transform("MX", 1200, -700))
     # the drain bar (425, 885, 685, 1145) and column (425, 95, 685, 1145) turned over

@@ -48,8 +48,9 @@ def test_net_graph_maps_each_net_to_its_terminals():
 
     # the terminal rectangles follow their instance
     instance = cell.instances[1]
-    _, pins = instance.cell, MosStack("nfet", 840, 150, 1, tap=True).build()[1]
-    assert cell.nets["d2"][0].rects == tuple(instance.transform.rect(rect) for rect in pins["D"])
+    drain = MosStack("nfet", 840, 150, 1, tap=True).build().pin("D")
+    assert cell.nets["d2"][0].rects == tuple(instance.transform.rect(rect) for rect in drain.rects)
+    assert cell.nets["d2"][0].rects == instance.pin("D").rects
 
 
 def test_access_is_the_largest_rectangle():

@@ -4,6 +4,7 @@ import pytest
 
 from alkali_lattice.geometry import Rect
 from alkali_lattice.primitives.tap_strip import TapStrip
+from conftest import pin_rects
 
 
 def _layer(cell, layer):
@@ -13,7 +14,7 @@ def _layer(cell, layer):
 def test_contacts_fill_the_strip_at_their_pitch():
     # 2000 nm less 120 nm of licon.7 at each end leaves 1760 nm; cuts of 170 nm at a
     # 340 nm pitch fit (1760 - 170) // 340 + 1 = 5 times
-    cell, _ = TapStrip("p", 2000).build()
+    cell = TapStrip("p", 2000).build()
     contacts = sorted(_layer(cell, "psubdiffcont"), key=lambda rect: rect.x1)
     assert len(contacts) == 5
     assert [b.x1 - a.x1 for a, b in zip(contacts, contacts[1:])] == [340] * 4
@@ -21,7 +22,8 @@ def test_contacts_fill_the_strip_at_their_pitch():
 
 
 def test_mcons_sit_on_li_and_met1_covers_them():
-    cell, terminals = TapStrip("p", 2000).build()
+    cell = TapStrip("p", 2000).build()
+    terminals = pin_rects(cell)
     (li,) = _layer(cell, "locali")
     (metal,) = terminals["tap"]
     for cut in _layer(cell, "viali"):
@@ -29,17 +31,18 @@ def test_mcons_sit_on_li_and_met1_covers_them():
 
 
 def test_n_strip_sits_in_a_wide_enough_well():
-    cell, _ = TapStrip("n", 1000).build()
+    cell = TapStrip("n", 1000).build()
     (tap,) = _layer(cell, "nsubdiff")
     (well,) = _layer(cell, "nwell")
     assert well.contains(tap.grown(180))
     assert min(well.width, well.height) >= 840
-    assert not _layer(TapStrip("p", 1000).build()[0], "nwell")
+    assert not _layer(TapStrip("p", 1000).build(), "nwell")
 
 
 def test_vertical_strip_is_the_horizontal_one_turned():
-    flat, _ = TapStrip("n", 1500).build()
-    turned, terminals = TapStrip("n", 1500, vertical=True).build()
+    flat = TapStrip("n", 1500).build()
+    turned = TapStrip("n", 1500, vertical=True).build()
+    terminals = pin_rects(turned)
     swapped = {(s.layer, Rect(s.rect.y1, s.rect.x1, s.rect.y2, s.rect.x2)) for s in flat.shapes}
     assert {(s.layer, s.rect) for s in turned.shapes} == swapped
     assert terminals["tap"][0].height > terminals["tap"][0].width
@@ -58,13 +61,13 @@ def test_bad_strip_raises(arguments, message):
 
 
 def test_shortest_strip_holds_one_contact():
-    cell, _ = TapStrip("p", 410).build()
+    cell = TapStrip("p", 410).build()
     assert len(_layer(cell, "psubdiffcont")) == 1
 
 
 @pytest.mark.parametrize("vertical", [False, True])
-def test_pin_is_the_terminal(vertical):
-    cell, terminals = TapStrip("n", 1500, vertical=vertical).build()
+def test_pin_is_the_strip_metal(vertical):
+    cell = TapStrip("n", 1500, vertical=vertical).build()
     assert list(cell.pins) == ["tap"]
     assert cell.pin("tap").layer == "metal1"
-    assert list(cell.pin("tap").rects) == terminals["tap"]
+    assert list(cell.pin("tap").rects) == [shape.rect for shape in cell.shapes if shape.layer == "metal1"]

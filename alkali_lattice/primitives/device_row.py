@@ -123,11 +123,11 @@ class ContactRows:
         self.draw_li_column(cell, x)
 
 
-def with_pins(cell: LayoutCell, terminals: dict[str, list[Rect]]) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-    """Record each terminal as a met1 pin of the cell, its rectangles in order; return both."""
+def with_pins(cell: LayoutCell, terminals: dict[str, list[Rect]]) -> LayoutCell:
+    """Record each terminal as a met1 pin of the cell, its rectangles in order; return the cell."""
     for name, rects in terminals.items():
         cell.add_pin(name, TERMINAL_LAYER, rects)
-    return cell, terminals
+    return cell
 
 
 def check_size(value, name: str, floor: int, floor_rule: str) -> None:

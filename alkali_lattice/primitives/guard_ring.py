@@ -93,11 +93,8 @@ class GuardRing:
             return [(x, side.y1 + across) for x in spread(side.x1 + margin, side.x2 - margin, size, pitch)]
         return [(side.x1 + across, y) for y in spread(side.y1 + margin, side.y2 - margin, size, pitch)]
 
-    def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-        """Draw the ring; return the cell and its met1 sides (bottom, top, left, right) as the terminal ring.
-
-        The terminal is also the cell's pin ring.
-        """
+    def build(self, name: str | None = None) -> LayoutCell:
+        """Draw the ring, with its met1 sides (bottom, top, left, right) as the pin ring."""
         cell = LayoutCell(name or self.cell_name)
         tap_layer, contact_layer = TAP_LAYERS[self.kind]
         sides = self.sides()
@@ -136,14 +133,14 @@ def _clearances(kind: str) -> dict[str, int]:
 
 
 def surround(cell: LayoutCell, kind: str, width: int | None = None,
-             name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
+             name: str | None = None) -> LayoutCell:
     """Place cell as an instance inside a guard ring at the kit's spacing from its shapes.
 
     The ring clears the cell's diffusion, tap, poly, li1 and met1, and a p ring its nwell;
     it draws nothing above met1. An n ring refuses a cell with n diffusion or a p tap,
     which its nwell would cover. The new cell has the ring's outer lower left corner at
     the origin, and it carries the ring's pin and every pin of the enclosed cell under
-    its own name. Return the new cell and the ring's terminals.
+    its own name.
     """
     check_tap_kind(kind, "guard ring")
 
@@ -162,7 +159,6 @@ def surround(cell: LayoutCell, kind: str, width: int | None = None,
     # draw the ring with its outer corner on the origin
     side_width = GuardRing(kind, inner, width).side_width
     shift = Transform("R0", side_width - inner.x1, side_width - inner.y1)
-    ring, terminals = GuardRing(kind, shift.rect(inner), width).build(name or f"{cell.name}_ring_{kind}")
-    enclosed = ring.place(cell, shift, name="enclosed")
-    ring.add_pins_of(enclosed)
-    return ring, terminals
+    ring = GuardRing(kind, shift.rect(inner), width).build(name or f"{cell.name}_ring_{kind}")
+    ring.add_pins_of(ring.place(cell, shift, name="enclosed"))
+    return ring

@@ -132,11 +132,10 @@ class MatchedPair:
         """Net of each diffusion region, left to right, one list per strip."""
         return [[strip[0].left] + [gate.right for gate in strip] for strip in self.strips()]
 
-    def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-        """Draw the pair; return the cell and its met1 terminals by net, each net's joining bar first.
+    def build(self, name: str | None = None) -> LayoutCell:
+        """Draw the pair, with a met1 pin for each net, each pin's joining bar first.
 
-        The terminals are D_A, D_B, S, G_A, G_B, DUMMY when there are dummies, and B with a tap,
-        and each is also a pin of the cell under the same name.
+        The pins are D_A, D_B, S, G_A, G_B, DUMMY when there are dummies, and B with a tap.
         A's gate and drain are wired above the diffusion and B's below, each the mirror of the
         other: the interleaved pair turned by 180 degrees is itself with A and B exchanged.
         S has a met1 bar on each side, joined through li1 columns; the one above is its terminal.

@@ -54,11 +54,10 @@ class MosStack:
             return ["S"] + [None] * (self.fingers - 1) + ["D"]
         return ["S" if index % 2 == 0 else "D" for index in range(self.fingers + 1)]
 
-    def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-        """Draw the stack; return the cell and its met1 terminals by net (G, S, D and B).
+    def build(self, name: str | None = None) -> LayoutCell:
+        """Draw the stack, with a met1 pin for each of G, S, D and B (with a tap).
 
-        Each net's list holds its joining bar first, then its columns left to right. Each
-        terminal is also a pin of the cell under its net's name.
+        Each pin holds its joining bar first, then its columns left to right.
         """
         cell = LayoutCell(name or self.cell_name)
         diffusion_layer, contact_layer = DIFFUSION_LAYERS[self.device]

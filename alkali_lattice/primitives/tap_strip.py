@@ -38,8 +38,8 @@ class TapStrip:
         """Width of the tap diffusion across the strip."""
         return CUT + 2 * rule("licon.5a")
 
-    def build(self, name: str | None = None) -> tuple[LayoutCell, dict[str, list[Rect]]]:
-        """Draw the strip; return the cell and its met1 terminal as {"tap": [rect]}, also its pin tap."""
+    def build(self, name: str | None = None) -> LayoutCell:
+        """Draw the strip, with its met1 as the pin tap."""
         cell = LayoutCell(name or f"tap_{self.kind}_l{self.length}" + ("_v" if self.vertical else ""))
         tap_layer, contact_layer = TAP_LAYERS[self.kind]
         half = CUT // 2
