@@ -113,10 +113,10 @@ R2-1 and R2-2 are also named in the reasons of their rows in
        carries its own taps, tap strip or guard ring.
      - ``signoff run`` on the bitcell, the array and the demonstration
        cells, which judges their DRC and LVS.
-     - handled: the bitcell, ``bitcell_array_16x16`` and the seven
-       demonstration cells of the primitives pass both DRC decks and LVS
-       in ``signoff run``. The route demonstration cells will follow the
-       same rule.
+     - handled: the bitcell, ``bitcell_array_16x16``, the sense amplifier,
+       the seven demonstration cells of the primitives and the sixteen
+       route demonstration cells each carry their own taps and pass both
+       DRC decks and LVS in ``signoff run``.
    * - DR-7
      - ``trunk_cut_dropped`` passes LVS as first written
      - Every router via has two cuts. Dropping one leaves trunk and branch

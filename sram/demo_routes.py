@@ -56,11 +56,9 @@ def build_demo(name: str) -> PlacedCell:
             if result.note:
                 print(f"{name}: {result.note}")
 
-    # Copy each port's access rectangle into the top cell under its label, because
-    # Magic joins a label only to paint of its own cell.
+    # label each port where routes land on its first terminal
     for port in subcircuit.ports:
-        access = cell.nets[port][0].access
-        cell.add_rect("metal1", access)
-        cell.add_port(port, "metal1", access)
+        terminal = cell.nets[port][0]
+        cell.add_port_on_copy(port, terminal.layer, terminal.access)
     return cell
 

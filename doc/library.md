@@ -11,8 +11,9 @@ alkali-lattice draws SKY130 layout in Python and writes it out as Magic Tcl, whi
 | `alkali_lattice/magic.py` | runs Magic in batch on a Tcl file and fails with a clear message on any error |
 | `alkali_lattice/spice.py` | SPICE subcircuit parser (subcircuits, X and M instances, parameters, continuation lines, comments), which names the line of every error |
 | `alkali_lattice/netgraph.py` | draws and places the devices of a subcircuit and maps each net to its terminals |
-| `alkali_lattice/placement.py` | `Placement`, which places cells and enters each instance's pins under their nets, `PlacedCell` and `Terminal`, and a helper that bridges two met1 rectangles of one net |
-| `alkali_lattice/route.py` | route shapes, their options and the two-cut vias |
+| `alkali_lattice/placement.py` | `Placement`, which places cells and enters each instance's pins under their nets, `PlacedCell` and `Terminal`, and `lower_left` |
+| `alkali_lattice/route/` | the router: route shapes, their options, the two-cut vias and the trunk search, described in the router guide |
+| `alkali_lattice/primitives/device_row.py` | what the primitives share: contact rows across a diffusion strip, met1 bars wide enough for a via1, a pfet's nwell, the checks of sizes and flags, and the terminal layer met1 |
 | `alkali_lattice/primitives/mos.py` | a MOS device or stack of parallel or series fingers with diffusion contacts, gate access up to met1 and an optional body tap |
 | `alkali_lattice/primitives/matched_pair.py` | two devices with a common source, interleaved or in the common-centroid order A B B A, with dummies at each end and an optional tap at both ends |
 | `alkali_lattice/primitives/tap_strip.py` | a row or column of substrate or well taps with licon, li1, mcon and met1 along it |
@@ -48,9 +49,34 @@ A port is a label on metal that Magic and LVS see, and ports keep the order in w
 
 `export_pin` copies the metal under the label into the parent, because Magic joins a label only to paint of the label's own cell.
 
+Every primitive's `build()` returns its cell with a met1 pin for each of its nets, the joining bar first. From a placed instance you get a pin in the parent's coordinates, as `instance.pin("D")` gives the drain of a MOS stack. The cell that `surround()` makes carries the ring's pin `ring` and every pin of the enclosed cell under its own name. The bitcell records its five ports as pins in the same way, on the met1 strips of `bl`, `blb` and `vdd` and on the met2 rails of `wl` and `vss`.
+
 ## Placement
 
-`Placement` places cells into a `PlacedCell` and enters each instance's pins under their nets as `Terminal` entries, which the router then joins. Its helper that bridges two met1 rectangles of one net draws the bridge across the gap between them and enters it under that net, so that the routes of other nets keep clear of it.
+`Placement` places cells into a `PlacedCell` and enters each pin that carries a net as a `Terminal`, which the router then joins. This is how a cell built from other cells is put together.
+
+```python
+from alkali_lattice.placement import Placement, lower_left
+from alkali_lattice.primitives.mos import MosStack
+
+placement = Placement("inverter")
+pull_down = MosStack("nfet", 420, 150, tap=True).build()
+pull_up = MosStack("pfet", 840, 150, tap=True).build()
+placement.add("down", pull_down, {"D": "out", "G": "in", "S": "vss", "B": "vss"}, lower_left(pull_down, 0, 0))
+placement.add("up", pull_up, {"D": "out", "G": "in", "S": "vdd", "B": "vdd"}, lower_left(pull_up, 0, 3000))
+placement.cell.add_connectivity_route("met2", r"^out$", "-|")
+placement.export("out", "down", "D")
+```
+
+| Call | What it does |
+|---|---|
+| `add(name, cell, nets, transform, bars)` | places a cell and enters each named pin under its net; with `bars`, routes land on each pin's first rectangle instead of its largest |
+| `enter(name, pin, placed_pin, net, bars)` | enters a pin that is already in the cell's coordinates, such as a pin of a cell nested in an instance |
+| `tie(net, first, second)` | bridges two met1 rectangles of one net across the gap between them and enters the bridge under the net, so that the routes of other nets keep clear of it |
+| `export(port, instance, pin)` | makes a terminal a port of the cell, labelled where routes land on it |
+| `lower_left(cell, x, y, orientation)` | the transform that puts the cell's turned outline with its lower left corner on (x, y) |
+
+`place()` in `netgraph.py` uses `Placement` for the devices of a SPICE subcircuit, and refuses a device line of a kit device that does not give four nets (d g s b), a gap or pitch that is negative or off the grid (naming the argument), and a placement in which terminals of two nets on different devices come closer than the met1 spacing.
 
 ## Magic Tcl
 

@@ -16,7 +16,7 @@ results = cell.add_connectivity_route("met2", r"^d$", "-|--", "nolabel")
 print(results.nets)  # ['d']
 ```
 
-A device line gives W as the total width of its nf fingers, and L, in um (`XM1 d g s vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=2`). A terminal's access rectangle is the largest of its met1 rectangles, which is the joining bar of a wide stack or the single column of a two-finger drain. A placement can mark terminals that it has already joined to their net on met1, and routes then leave them out.
+A device line gives W as the total width of its nf fingers, and L, in um (`XM1 d g s vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=2`). A terminal's access rectangle is the largest of its met1 rectangles, which is the joining bar of a wide stack or the single column of a two-finger drain. A placement can mark terminals that it has already joined to their net on met1, and routes then leave them out. `place()` refuses a kit device line that does not give four nets, a gap or pitch that is negative or off the grid, and columns so close that terminals of two nets come within the met1 spacing, as the layout library guide describes in its section Placement.
 
 `add_connectivity_route(layer, regex, route_type, options, cuts, exclude_instances, include_instances)` routes every net that the expression finds, after the two instance filters.
 
