@@ -71,3 +71,10 @@ def test_pin_is_the_strip_metal(vertical):
     assert list(cell.pins) == ["tap"]
     assert cell.pin("tap").layer == "metal1"
     assert list(cell.pin("tap").rects) == [shape.rect for shape in cell.shapes if shape.layer == "metal1"]
+
+
+@pytest.mark.parametrize("length", [410, 475, 480, 1500])
+def test_n_strip_well_is_at_least_the_well_width_both_ways(length):
+    # a strip shorter than 480 nm has a well shorter than nwell.1 unless it is widened along the strip
+    well = _layer(TapStrip("n", length).build(), "nwell")[0]
+    assert well.width >= 840 and well.height >= 840

@@ -66,8 +66,9 @@ class TapStrip:
         # wrap an n strip in its well
         if self.kind == "n":
             well = tap.grown(rule("difftap.10"))
-            grow_y = max(0, rule("nwell.1") - well.height)
-            shapes.append(("nwell", well.grown(0, half_growth(grow_y))))
+            short_x = max(0, rule("nwell.1") - well.width)
+            short_y = max(0, rule("nwell.1") - well.height)
+            shapes.append(("nwell", well.grown(half_growth(short_x), half_growth(short_y))))
 
         # draw, turning a vertical strip
         for layer, rect in shapes:
