@@ -46,11 +46,12 @@ The figures of each block are in its guide: the bitcell's in the bitcell guide, 
 
 ## Run times
 
-In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs) and the sense amplifier's (6 corners of 40 runs), and the time on the `faults` line is that of the three faults, each a run of its own. The times below are from `.ci/run` on a clean clone held on 2 cores on 2026-12-25.
+In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs) and the sense amplifier's (6 corners of 40 runs), and the time on the `faults` line is that of the three faults, each a run of its own. The times below are from `.ci/run` on a clean clone of commit 39a75d3 held on 2 cores (`taskset -c 2,3` of 8), with an empty HOME, from 14:29 to 14:43 UTC on 2026-12-25. Two other runs of `make test` held two other cores each at the same time. That run set up its interpreter in `build/venv` and gave the same sign-off figures as the earlier runs that the block guides quote.
 
 | Part | Wall time |
 |---|---|
-| `spec` line, the bitcell and sense amplifier Monte Carlo | 506 s |
-| `faults` line, the three planted faults | 536 s |
-| layout checks, DRC, LVS and extraction of 26 cells | 46 s |
-| the whole job | 19 minutes |
+| `spec` line, the bitcell and sense amplifier Monte Carlo | 396 s |
+| `faults` line, the three planted faults | 414 s |
+| layout checks, DRC, LVS and extraction of 26 cells | 8 s, 17 s and 17 s |
+| unit tests, 553 at that commit | 29 s |
+| the whole job | 867 s (14.5 minutes) |
