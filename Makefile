@@ -59,7 +59,9 @@ $(CELLS_MK): sram/cells.py | interpreter
 	@mkdir -p build
 	$(PYTHON) -m sram.cells make > $@.new && mv $@.new $@
 
+# Refuse an empty cell list, so that a registry that lists nothing cannot pass as built.
 layouts: $(GDS)
+	@test -n "$(CELLS)" || { echo "error: the registry in sram/cells.py lists no cell"; exit 1; }
 netlists: $(NETLISTS)
 
 # generate the Magic Tcl of a cell
@@ -86,6 +88,7 @@ schematics: | interpreter
 
 # check that every via of the routed cells is a pair of cuts
 cuts: $(CUT_CELLS:%=build/gds/%.gds)
+	@test -n "$(CUT_CELLS)" || { echo "error: the registry lists no cell for the cut check"; exit 1; }
 	$(foreach cell,$(CUT_CELLS),$(PYTHON) scripts/check_cuts.py build/gds/$(cell).gds --min-vias $(VIAS_$(cell)) &&) true
 
 # check the sense amplifier's guard ring against the counts worked out by hand
