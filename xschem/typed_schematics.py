@@ -86,6 +86,85 @@ SCHEMATICS = {
             ("MFb", "nfet_01v8", 1, 0.15, "tail", "en", "vss", "vss"),
         ],
     },
+    "precharge": {
+        "title": "Bitline precharge and equaliser, on while precharge_b is low",
+        "pins": [("bl", "inout"), ("blb", "inout"), ("precharge_b", "in"), ("vdd", "inout")],
+        "devices": [
+            ("MP1", "pfet_01v8", 1, 0.15, "bl", "precharge_b", "vdd", "vdd"),
+            ("MP2", "pfet_01v8", 1, 0.15, "blb", "precharge_b", "vdd", "vdd"),
+            ("MPE", "pfet_01v8", 1, 0.15, "bl", "precharge_b", "blb", "vdd"),
+        ],
+    },
+    "write_driver": {
+        "title": "Write driver: two series nfets on each bitline, the data complement made inside",
+        "pins": [("bl", "inout"), ("blb", "inout"), ("din", "in"), ("write_pulse", "in"),
+                 ("vdd", "inout"), ("vss", "inout")],
+        "devices": [
+            # data complement
+            ("MNI", "nfet_01v8", 0.42, 0.15, "din_b", "din", "vss", "vss"),
+            ("MPI", "pfet_01v8", 0.84, 0.15, "din_b", "din", "vdd", "vdd"),
+            # bl falls when din is low, blb when din is high
+            ("MN1", "nfet_01v8", 2, 0.15, "bl", "write_pulse", "bl_stack", "vss"),
+            ("MN2", "nfet_01v8", 2, 0.15, "bl_stack", "din_b", "vss", "vss"),
+            ("MN3", "nfet_01v8", 2, 0.15, "blb", "write_pulse", "blb_stack", "vss"),
+            ("MN4", "nfet_01v8", 2, 0.15, "blb_stack", "din", "vss", "vss"),
+        ],
+    },
+    "data_latch": {
+        "title": "Transmission-gate latch, transparent while latch_enable_b is low",
+        "pins": [("d", "in"), ("latch_enable_b", "in"), ("q", "out"), ("vdd", "inout"), ("vss", "inout")],
+        "devices": [
+            # enable of the nfet side
+            ("MNE", "nfet_01v8", 0.42, 0.15, "latch_enable", "latch_enable_b", "vss", "vss"),
+            ("MPE", "pfet_01v8", 0.84, 0.15, "latch_enable", "latch_enable_b", "vdd", "vdd"),
+            # input gate
+            ("MNT", "nfet_01v8", 0.42, 0.15, "store", "latch_enable", "d", "vss"),
+            ("MPT", "pfet_01v8", 0.42, 0.15, "store", "latch_enable_b", "d", "vdd"),
+            # storage inverter
+            ("MNF", "nfet_01v8", 0.42, 0.15, "store_b", "store", "vss", "vss"),
+            ("MPF", "pfet_01v8", 0.84, 0.15, "store_b", "store", "vdd", "vdd"),
+            # keeper, a clocked inverter that drives store while the latch is closed
+            ("MPK1", "pfet_01v8", 0.42, 0.15, "keep_p", "store_b", "vdd", "vdd"),
+            ("MPK2", "pfet_01v8", 0.42, 0.15, "store", "latch_enable", "keep_p", "vdd"),
+            ("MNK2", "nfet_01v8", 0.42, 0.15, "store", "latch_enable_b", "keep_n", "vss"),
+            ("MNK1", "nfet_01v8", 0.42, 0.15, "keep_n", "store_b", "vss", "vss"),
+            # output
+            ("MNO", "nfet_01v8", 0.42, 0.15, "q", "store_b", "vss", "vss"),
+            ("MPO", "pfet_01v8", 0.84, 0.15, "q", "store_b", "vdd", "vdd"),
+        ],
+    },
+    "output_latch": {
+        "title": "Output latch: NAND set-reset latch set by sense_enable and not db, reset by sense_enable and not d",
+        "pins": [("d", "in"), ("db", "in"), ("sense_enable", "in"), ("q", "out"), ("vdd", "inout"), ("vss", "inout")],
+        "devices": [
+            # one gate input on each amplifier output
+            ("MN1", "nfet_01v8", 0.42, 0.15, "d_n", "d", "vss", "vss"),
+            ("MP1", "pfet_01v8", 0.84, 0.15, "d_n", "d", "vdd", "vdd"),
+            ("MN2", "nfet_01v8", 0.42, 0.15, "db_n", "db", "vss", "vss"),
+            ("MP2", "pfet_01v8", 0.84, 0.15, "db_n", "db", "vdd", "vdd"),
+            # set and reset, gated by the sense enable
+            ("MNS1", "nfet_01v8", 0.84, 0.15, "set_b", "sense_enable", "set_stack", "vss"),
+            ("MNS2", "nfet_01v8", 0.84, 0.15, "set_stack", "db_n", "vss", "vss"),
+            ("MPS1", "pfet_01v8", 0.84, 0.15, "set_b", "sense_enable", "vdd", "vdd"),
+            ("MPS2", "pfet_01v8", 0.84, 0.15, "set_b", "db_n", "vdd", "vdd"),
+            ("MNR1", "nfet_01v8", 0.84, 0.15, "reset_b", "sense_enable", "reset_stack", "vss"),
+            ("MNR2", "nfet_01v8", 0.84, 0.15, "reset_stack", "d_n", "vss", "vss"),
+            ("MPR1", "pfet_01v8", 0.84, 0.15, "reset_b", "sense_enable", "vdd", "vdd"),
+            ("MPR2", "pfet_01v8", 0.84, 0.15, "reset_b", "d_n", "vdd", "vdd"),
+            # cross-coupled NAND pair
+            ("MNL1", "nfet_01v8", 0.84, 0.15, "held", "set_b", "held_stack", "vss"),
+            ("MNL2", "nfet_01v8", 0.84, 0.15, "held_stack", "held_b", "vss", "vss"),
+            ("MPL1", "pfet_01v8", 0.84, 0.15, "held", "set_b", "vdd", "vdd"),
+            ("MPL2", "pfet_01v8", 0.84, 0.15, "held", "held_b", "vdd", "vdd"),
+            ("MNM1", "nfet_01v8", 0.84, 0.15, "held_b", "reset_b", "held_b_stack", "vss"),
+            ("MNM2", "nfet_01v8", 0.84, 0.15, "held_b_stack", "held", "vss", "vss"),
+            ("MPM1", "pfet_01v8", 0.84, 0.15, "held_b", "reset_b", "vdd", "vdd"),
+            ("MPM2", "pfet_01v8", 0.84, 0.15, "held_b", "held", "vdd", "vdd"),
+            # output driver for dout
+            ("MNQ", "nfet_01v8", 1, 0.15, "q", "held_b", "vss", "vss"),
+            ("MPQ", "pfet_01v8", 2, 0.15, "q", "held_b", "vdd", "vdd"),
+        ],
+    },
 }
 
 
