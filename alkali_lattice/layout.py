@@ -187,7 +187,11 @@ class LayoutCell:
 
     # Magic Tcl
     def _paint_tcl(self) -> list[str]:
-        lines = [f"load {_name(self.name)} -silent", "select top cell", "erase *"]
+        # Create the cell in memory before loading it, because load would otherwise read a kit
+        # cell of the same name from Magic's search path, whose GDS_FILE property makes "gds
+        # write" copy the kit's layout in place of this paint.
+        lines = [f"cellname create {_name(self.name)}", f"load {_name(self.name)} -silent", "select top cell",
+                 "erase *"]
         order = {layer: index for index, layer in enumerate(_PAINT_ORDER)}
         for shape in sorted(self.shapes, key=lambda s: order[s.layer]):
             lines.append(f"box {_box(shape.rect)}")

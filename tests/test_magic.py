@@ -111,6 +111,18 @@ def test_second_write_into_the_same_folder_replaces_the_cells(tmp_path):
     assert saved.count("use child_again") == 1
 
 
+def test_cell_named_like_a_kit_cell_keeps_its_own_paint(tmp_path):
+    # sky130_sram_macros on Magic's search path holds a write_driver of its own
+    cell = LayoutCell("write_driver")
+    cell.add_rect("metal1", Rect(0, 0, 1000, 300))
+    gds = tmp_path / "write_driver.gds"
+    script = tmp_path / "kit_name.tcl"
+    script.write_text(cell.magic_tcl(gds_path=str(gds), mag_dir=str(tmp_path)))
+    run_magic(script)
+    assert _gds_boxes(gds) == [(0, 0, 1000, 300)]
+    assert "GDS_FILE" not in (tmp_path / "write_driver.mag").read_text()
+
+
 def _gds_boxes(path):
     import klayout.db as db
     layout = db.Layout()
