@@ -66,7 +66,8 @@ def _load_script(path: str):
 
 
 def _registry() -> dict[str, Cell]:
-    from sram import bitcell, bitcell_array, demo_cells, demo_guard_ring, demo_matched_pair, demo_routes, sense_amplifier
+    from sram import (bitcell, bitcell_array, demo_cells, demo_guard_ring, demo_matched_pair, demo_routes, precharge,
+                      sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -79,6 +80,10 @@ def _registry() -> dict[str, Cell]:
              "sram/bitcell_array_16x16.spice", typed_by="sram/bitcell_array.py"),
         Cell("sense_amplifier", sense_amplifier.build, "xschem/sense_amplifier.sch", typed_by=TYPED_SCHEMATICS,
              vias=55, picture=True),
+        Cell("precharge", precharge.build, "xschem/precharge.sch", typed_by=TYPED_SCHEMATICS, vias=3,
+             picture=True),
+        Cell("write_driver", write_driver.build, "xschem/write_driver.sch", typed_by=TYPED_SCHEMATICS,
+             vias=9, picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
         Cell("demo_tap_strip", demo_cells.demo_tap_strip, "xschem/demo_tap_strip.sch", picture=True),

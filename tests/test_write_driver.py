@@ -1,0 +1,67 @@
+"""Write driver layout tests."""
+
+import pytest
+from conftest import crowding_strips, keep_in_intruders, typed_pins, well_intruders
+
+from alkali_lattice.geometry import Rect, rect_distance
+from sram.periphery import BITLINE_X, PITCH
+from sram.write_driver import CELL_NAME, PORTS, PULL_DOWN, build
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return build()
+
+
+def test_ports_follow_the_schematic(cell):
+    assert cell.ports == PORTS == typed_pins(CELL_NAME) == list(cell.pins)
+
+
+def test_outline_is_one_column_pitch(cell):
+    assert cell.outline.x1 == 0 and cell.outline.y1 == 0 and cell.outline.width == PITCH
+    assert cell.outline.height % 5 == 0
+    assert cell.outline.contains(cell.bbox())
+
+
+@pytest.mark.parametrize("net", ["write_pulse", "vdd", "vss"])
+def test_rails_run_the_full_width_on_met2(cell, net):
+    pin = cell.pin(net)
+    (rail,) = pin.rects
+    assert pin.layer == "metal2" and (rail.x1, rail.x2) == (0, PITCH) and rail.height >= 300
+    assert any(label.text == net and label.rect == rail for label in cell.labels)
+
+
+@pytest.mark.parametrize("net", ["bl", "blb"])
+def test_bitline_strips_run_the_full_height(cell, net):
+    pin = cell.pin(net)
+    strip = Rect(BITLINE_X[net][0], 0, BITLINE_X[net][1], cell.outline.y2)
+    assert pin.layer == "metal1" and pin.rects == (strip,)
+
+
+def test_din_pad_takes_a_via3_from_below(cell):
+    pin = cell.pin("din")
+    (pad,) = pin.rects
+    assert pin.layer == "metal3"
+    assert pad.x1 <= 2000 and pad.x2 >= 2300 and pad.width >= 400 and pad.height >= 400
+    assert pad.y2 <= cell.outline.height // 2
+    others = [shape.rect for shape in cell.flat_shapes() if shape.layer == "metal3" and not pad.contains(shape.rect)]
+    assert all(rect_distance(rect, pad) >= 300 for rect in others)
+
+
+def test_met3_stays_in_its_x_range_and_nothing_is_above_it(cell):
+    layers = {shape.layer for shape in cell.flat_shapes()}
+    assert layers.isdisjoint({"via3", "metal4"})
+    met3 = [shape.rect for shape in cell.flat_shapes() if shape.layer == "metal3"]
+    assert met3 and all(600 <= rect.x1 and rect.x2 <= 4500 for rect in met3)
+
+
+def test_shapes_keep_their_margins(cell):
+    exempt = {cell.pin(net).rects[0] for net in ("bl", "blb", "write_pulse", "vdd", "vss")}
+    assert keep_in_intruders(cell, 200, exempt) == []
+    assert well_intruders(cell, 650) == []
+    assert crowding_strips(cell, {net: cell.pin(net).rects[0] for net in ("bl", "blb")}) == []
+
+
+def test_stacks_keep_their_two_micron_width():
+    # the write must pull a 35 fF bitline below 100 mV at ss, 1.62 V, 125 C
+    assert PULL_DOWN.width == 2000 and PULL_DOWN.fingers == 1
