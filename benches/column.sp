@@ -1,0 +1,183 @@
+column_pair bench: writes and reads of the far and near rows, then standby
+* Eight 5 ns cycles start at 1 ns, each at t0 = 1 ns + 5 ns * k, and every source
+* edge takes 50 ps. The sources stand in for the macro's control logic:
+*   latch_enable_b rises at t0 and falls at t0 + 2.5 ns, din moves at t0 + 2.7 ns
+*   precharge_b rises at t0 + 0.2 ns and falls at t0 + 2.2 ns
+*   the word line rises at t0 + 0.6 ns and falls at t0 + 1.6 ns
+*   a write holds write_pulse high from t0 + 0.3 ns to t0 + 1.7 ns
+*   a read raises sense_enable sense_delay after the word line and drops it at t0 + 2.0 ns
+* The cycles, as (column 0, column 1), each write the opposite of the dout before it:
+*   0 W row15 (0,1)  1 R row15  2 W row0 (1,0)  3 R row0
+*   4 W row0 (0,1)   5 R row0   6 W row15 (1,0) 7 R row15
+* At 41 ns the clock stops with the latches closed and the precharge on, and
+* the standby current is averaged from 46 ns to 56 ns. sram/column_figures.py
+* holds the same schedule and turns the lines below into the figures.
+
+xdut wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15
++ bl0 blb0 bl1 blb1 din0 din1 dout0 dout1
++ precharge_b write_pulse sense_enable latch_enable_b vdd vss column_pair
+
+* word line to sense enable, between the 50% points
+.param sense_delay=100p
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* input latches, closed from t0 until t0 + 2.5 ns, then closed for good at 41 ns
+Vlatch latch_enable_b 0 PWL(0 0
++ 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0
++ 6n 0 6.05n {vdd} 8.5n {vdd} 8.55n 0
++ 11n 0 11.05n {vdd} 13.5n {vdd} 13.55n 0
++ 16n 0 16.05n {vdd} 18.5n {vdd} 18.55n 0
++ 21n 0 21.05n {vdd} 23.5n {vdd} 23.55n 0
++ 26n 0 26.05n {vdd} 28.5n {vdd} 28.55n 0
++ 31n 0 31.05n {vdd} 33.5n {vdd} 33.55n 0
++ 36n 0 36.05n {vdd} 38.5n {vdd} 38.55n 0
++ 41n 0 41.05n {vdd})
+
+* data, moved at t0 + 2.7 ns of cycles 0, 2 and 4 to the next write's values, so
+* that every read runs with the opposite value on din
+Vdin0 din0 0 PWL(0 0
++ 3.7n 0 3.75n {vdd}
++ 13.7n {vdd} 13.75n 0
++ 23.7n 0 23.75n {vdd})
+Vdin1 din1 0 PWL(0 {vdd}
++ 3.7n {vdd} 3.75n 0
++ 13.7n 0 13.75n {vdd}
++ 23.7n {vdd} 23.75n 0)
+
+* precharge, off from t0 + 0.2 ns to t0 + 2.2 ns of every cycle
+Vprecharge precharge_b 0 PWL(0 0
++ 1.2n 0 1.25n {vdd} 3.2n {vdd} 3.25n 0
++ 6.2n 0 6.25n {vdd} 8.2n {vdd} 8.25n 0
++ 11.2n 0 11.25n {vdd} 13.2n {vdd} 13.25n 0
++ 16.2n 0 16.25n {vdd} 18.2n {vdd} 18.25n 0
++ 21.2n 0 21.25n {vdd} 23.2n {vdd} 23.25n 0
++ 26.2n 0 26.25n {vdd} 28.2n {vdd} 28.25n 0
++ 31.2n 0 31.25n {vdd} 33.2n {vdd} 33.25n 0
++ 36.2n 0 36.25n {vdd} 38.2n {vdd} 38.25n 0)
+
+* word lines: row 15 in cycles 0, 1, 6 and 7, row 0 in cycles 2 to 5
+Vwl15 wl15 0 PWL(0 0
++ 1.6n 0 1.65n {vdd} 2.6n {vdd} 2.65n 0
++ 6.6n 0 6.65n {vdd} 7.6n {vdd} 7.65n 0
++ 31.6n 0 31.65n {vdd} 32.6n {vdd} 32.65n 0
++ 36.6n 0 36.65n {vdd} 37.6n {vdd} 37.65n 0)
+Vwl0 wl0 0 PWL(0 0
++ 11.6n 0 11.65n {vdd} 12.6n {vdd} 12.65n 0
++ 16.6n 0 16.65n {vdd} 17.6n {vdd} 17.65n 0
++ 21.6n 0 21.65n {vdd} 22.6n {vdd} 22.65n 0
++ 26.6n 0 26.65n {vdd} 27.6n {vdd} 27.65n 0)
+
+* write pulse in the even cycles
+Vwrite write_pulse 0 PWL(0 0
++ 1.3n 0 1.35n {vdd} 2.7n {vdd} 2.75n 0
++ 11.3n 0 11.35n {vdd} 12.7n {vdd} 12.75n 0
++ 21.3n 0 21.35n {vdd} 22.7n {vdd} 22.75n 0
++ 31.3n 0 31.35n {vdd} 32.7n {vdd} 32.75n 0)
+
+* sense enable in the odd cycles
+Vsense sense_enable 0 PWL(0 0
++ {6.6n+sense_delay} 0 {6.65n+sense_delay} {vdd} 8n {vdd} 8.05n 0
++ {16.6n+sense_delay} 0 {16.65n+sense_delay} {vdd} 18n {vdd} 18.05n 0
++ {26.6n+sense_delay} 0 {26.65n+sense_delay} {vdd} 28n {vdd} 28.05n 0
++ {36.6n+sense_delay} 0 {36.65n+sense_delay} {vdd} 38n {vdd} 38.05n 0)
+
+* Start every cell in a checkerboard, q = 1 where row + column is odd, and the
+* output latches at dout = (1, 0). Without it the operating point leaves each
+* symmetric latch at its metastable point. Rows 15 and 0 then hold the opposite
+* of their first writes, so that both writes flip the cells.
+.ic
++ v(xdut.xr0_c0.q)=0 v(xdut.xr0_c0.qb)={vdd} v(xdut.xr0_c1.q)={vdd} v(xdut.xr0_c1.qb)=0
++ v(xdut.xr1_c0.q)={vdd} v(xdut.xr1_c0.qb)=0 v(xdut.xr1_c1.q)=0 v(xdut.xr1_c1.qb)={vdd}
++ v(xdut.xr2_c0.q)=0 v(xdut.xr2_c0.qb)={vdd} v(xdut.xr2_c1.q)={vdd} v(xdut.xr2_c1.qb)=0
++ v(xdut.xr3_c0.q)={vdd} v(xdut.xr3_c0.qb)=0 v(xdut.xr3_c1.q)=0 v(xdut.xr3_c1.qb)={vdd}
++ v(xdut.xr4_c0.q)=0 v(xdut.xr4_c0.qb)={vdd} v(xdut.xr4_c1.q)={vdd} v(xdut.xr4_c1.qb)=0
++ v(xdut.xr5_c0.q)={vdd} v(xdut.xr5_c0.qb)=0 v(xdut.xr5_c1.q)=0 v(xdut.xr5_c1.qb)={vdd}
++ v(xdut.xr6_c0.q)=0 v(xdut.xr6_c0.qb)={vdd} v(xdut.xr6_c1.q)={vdd} v(xdut.xr6_c1.qb)=0
++ v(xdut.xr7_c0.q)={vdd} v(xdut.xr7_c0.qb)=0 v(xdut.xr7_c1.q)=0 v(xdut.xr7_c1.qb)={vdd}
++ v(xdut.xr8_c0.q)=0 v(xdut.xr8_c0.qb)={vdd} v(xdut.xr8_c1.q)={vdd} v(xdut.xr8_c1.qb)=0
++ v(xdut.xr9_c0.q)={vdd} v(xdut.xr9_c0.qb)=0 v(xdut.xr9_c1.q)=0 v(xdut.xr9_c1.qb)={vdd}
++ v(xdut.xr10_c0.q)=0 v(xdut.xr10_c0.qb)={vdd} v(xdut.xr10_c1.q)={vdd} v(xdut.xr10_c1.qb)=0
++ v(xdut.xr11_c0.q)={vdd} v(xdut.xr11_c0.qb)=0 v(xdut.xr11_c1.q)=0 v(xdut.xr11_c1.qb)={vdd}
++ v(xdut.xr12_c0.q)=0 v(xdut.xr12_c0.qb)={vdd} v(xdut.xr12_c1.q)={vdd} v(xdut.xr12_c1.qb)=0
++ v(xdut.xr13_c0.q)={vdd} v(xdut.xr13_c0.qb)=0 v(xdut.xr13_c1.q)=0 v(xdut.xr13_c1.qb)={vdd}
++ v(xdut.xr14_c0.q)=0 v(xdut.xr14_c0.qb)={vdd} v(xdut.xr14_c1.q)={vdd} v(xdut.xr14_c1.qb)=0
++ v(xdut.xr15_c0.q)={vdd} v(xdut.xr15_c0.qb)=0 v(xdut.xr15_c1.q)=0 v(xdut.xr15_c1.qb)={vdd}
++ v(xdut.xoutput0.held)={vdd} v(xdut.xoutput0.held_b)=0
++ v(xdut.xoutput1.held)=0 v(xdut.xoutput1.held_b)={vdd}
+
+.control
+setplot const
+let supply = @vdd[dc]
+let half = const.supply / 2
+echo "column_supply $&const.supply"
+
+tran 10p 56n 0 10p
+
+* sample dout 0.5 ns before every cycle and before the standby
+let sample = 0
+while sample le 8
+  let at = 0.5e-9 + 5e-9 * sample
+  meas tran dout0_s$&sample find v(dout0) at=$&at
+  meas tran dout1_s$&sample find v(dout1) at=$&at
+  let sample = sample + 1
+end
+
+* bitlines at the sense enable's midpoint in the reads of row 15
+meas tran sense_r1 when v(sense_enable)=$&const.half rise=1 td=6n
+meas tran bl0_r1 find v(bl0) at=$&sense_r1
+meas tran blb0_r1 find v(blb0) at=$&sense_r1
+meas tran bl1_r1 find v(bl1) at=$&sense_r1
+meas tran blb1_r1 find v(blb1) at=$&sense_r1
+meas tran sense_r7 when v(sense_enable)=$&const.half rise=1 td=36n
+meas tran bl0_r7 find v(bl0) at=$&sense_r7
+meas tran blb0_r7 find v(blb0) at=$&sense_r7
+meas tran bl1_r7 find v(bl1) at=$&sense_r7
+meas tran blb1_r7 find v(blb1) at=$&sense_r7
+
+* word line midpoint and cell flip in the writes of row 15, and the low bitline at the flip
+meas tran wordline_w0 when v(wl15)=$&const.half rise=1 td=1n
+meas tran flip_w0_c0 when v(xdut.xr15_c0.q)=v(xdut.xr15_c0.qb) cross=1 td=1n
+meas tran flip_w0_c1 when v(xdut.xr15_c1.q)=v(xdut.xr15_c1.qb) cross=1 td=1n
+meas tran low_bitline_w0_c0 find v(bl0) at=$&flip_w0_c0
+meas tran low_bitline_w0_c1 find v(blb1) at=$&flip_w0_c1
+meas tran wordline_w6 when v(wl15)=$&const.half rise=1 td=31n
+meas tran flip_w6_c0 when v(xdut.xr15_c0.q)=v(xdut.xr15_c0.qb) cross=1 td=31n
+meas tran flip_w6_c1 when v(xdut.xr15_c1.q)=v(xdut.xr15_c1.qb) cross=1 td=31n
+meas tran low_bitline_w6_c0 find v(blb0) at=$&flip_w6_c0
+meas tran low_bitline_w6_c1 find v(bl1) at=$&flip_w6_c1
+
+* standby supply current
+meas tran standby_supply_a avg i(vdd) from=46n to=56n
+
+* Echo the lowest and highest level of every latch node over the standby window.
+* The offset of 10 V pushes the points outside the window past any real level.
+let outside = 1 - ((time ge 46n) and (time le 56n))
+echo "column_window 46n 56n"
+foreach node
++ xdut.xr0_c0.q xdut.xr0_c0.qb xdut.xr0_c1.q xdut.xr0_c1.qb
++ xdut.xr1_c0.q xdut.xr1_c0.qb xdut.xr1_c1.q xdut.xr1_c1.qb
++ xdut.xr2_c0.q xdut.xr2_c0.qb xdut.xr2_c1.q xdut.xr2_c1.qb
++ xdut.xr3_c0.q xdut.xr3_c0.qb xdut.xr3_c1.q xdut.xr3_c1.qb
++ xdut.xr4_c0.q xdut.xr4_c0.qb xdut.xr4_c1.q xdut.xr4_c1.qb
++ xdut.xr5_c0.q xdut.xr5_c0.qb xdut.xr5_c1.q xdut.xr5_c1.qb
++ xdut.xr6_c0.q xdut.xr6_c0.qb xdut.xr6_c1.q xdut.xr6_c1.qb
++ xdut.xr7_c0.q xdut.xr7_c0.qb xdut.xr7_c1.q xdut.xr7_c1.qb
++ xdut.xr8_c0.q xdut.xr8_c0.qb xdut.xr8_c1.q xdut.xr8_c1.qb
++ xdut.xr9_c0.q xdut.xr9_c0.qb xdut.xr9_c1.q xdut.xr9_c1.qb
++ xdut.xr10_c0.q xdut.xr10_c0.qb xdut.xr10_c1.q xdut.xr10_c1.qb
++ xdut.xr11_c0.q xdut.xr11_c0.qb xdut.xr11_c1.q xdut.xr11_c1.qb
++ xdut.xr12_c0.q xdut.xr12_c0.qb xdut.xr12_c1.q xdut.xr12_c1.qb
++ xdut.xr13_c0.q xdut.xr13_c0.qb xdut.xr13_c1.q xdut.xr13_c1.qb
++ xdut.xr14_c0.q xdut.xr14_c0.qb xdut.xr14_c1.q xdut.xr14_c1.qb
++ xdut.xr15_c0.q xdut.xr15_c0.qb xdut.xr15_c1.q xdut.xr15_c1.qb
++ xdut.xoutput0.held xdut.xoutput0.held_b xdut.xoutput1.held xdut.xoutput1.held_b
+  let low = vecmin(v($node) + 10 * outside)
+  let high = vecmax(v($node) - 10 * outside)
+  echo "column_state $node $&low $&high"
+end
+.endc
+
+.end
