@@ -30,7 +30,10 @@ endif
 
 SOURCES = $(wildcard alkali_lattice/*.py alkali_lattice/*/*.py sram/*.py) sram/bitcell_choice.json $(ROUTES_SPICE)
 GDS = $(CELLS:%=build/gds/%.gds)
-NETLISTS = $(NETLISTED:%=build/netlist/%.spice)
+# The column bench runs the column pair on its schematic, which needs these leaf
+# netlists before the leaves are registered with their layouts.
+COLUMN_LEAVES = precharge write_driver data_latch output_latch
+NETLISTS = $(sort $(NETLISTED:%=build/netlist/%.spice) $(COLUMN_LEAVES:%=build/netlist/%.spice))
 
 .SECONDARY:
 .PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots clean

@@ -1,17 +1,10 @@
 column_pair bench: writes and reads of the far and near rows, then standby
-* Eight 5 ns cycles start at 1 ns, each at t0 = 1 ns + 5 ns * k, and every source
-* edge takes 50 ps. The sources stand in for the macro's control logic:
-*   latch_enable_b rises at t0 and falls at t0 + 2.5 ns, din moves at t0 + 2.7 ns
-*   precharge_b rises at t0 + 0.2 ns and falls at t0 + 2.2 ns
-*   the word line rises at t0 + 0.6 ns and falls at t0 + 1.6 ns
-*   a write holds write_pulse high from t0 + 0.3 ns to t0 + 1.7 ns
-*   a read raises sense_enable sense_delay after the word line and drops it at t0 + 2.0 ns
-* The cycles, as (column 0, column 1), each write the opposite of the dout before it:
+* The sources stand in for the macro's control logic. Cycle k starts at
+* t0 = 1 ns + 5 ns * k, and the data (column 0, column 1) of each write is the
+* opposite of dout before it, so that a write leaking onto dout changes it:
 *   0 W row15 (0,1)  1 R row15  2 W row0 (1,0)  3 R row0
 *   4 W row0 (0,1)   5 R row0   6 W row15 (1,0) 7 R row15
-* At 41 ns the clock stops with the latches closed and the precharge on, and
-* the standby current is averaged from 46 ns to 56 ns. sram/column_figures.py
-* holds the same schedule and turns the lines below into the figures.
+* sram/column_figures.py holds the same schedule.
 
 xdut wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15
 + bl0 blb0 bl1 blb1 din0 din1 dout0 dout1
@@ -24,7 +17,7 @@ xdut wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* input latches, closed from t0 until t0 + 2.5 ns, then closed for good at 41 ns
+* input latches, closed from t0 until t0 + 2.5 ns, then for good when the clock stops at 41 ns
 Vlatch latch_enable_b 0 PWL(0 0
 + 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0
 + 6n 0 6.05n {vdd} 8.5n {vdd} 8.55n 0
@@ -58,7 +51,7 @@ Vprecharge precharge_b 0 PWL(0 0
 + 31.2n 0 31.25n {vdd} 33.2n {vdd} 33.25n 0
 + 36.2n 0 36.25n {vdd} 38.2n {vdd} 38.25n 0)
 
-* word lines: row 15 in cycles 0, 1, 6 and 7, row 0 in cycles 2 to 5
+* word lines from t0 + 0.6 ns to t0 + 1.6 ns: row 15 in cycles 0, 1, 6 and 7, row 0 in cycles 2 to 5
 Vwl15 wl15 0 PWL(0 0
 + 1.6n 0 1.65n {vdd} 2.6n {vdd} 2.65n 0
 + 6.6n 0 6.65n {vdd} 7.6n {vdd} 7.65n 0
@@ -70,14 +63,14 @@ Vwl0 wl0 0 PWL(0 0
 + 21.6n 0 21.65n {vdd} 22.6n {vdd} 22.65n 0
 + 26.6n 0 26.65n {vdd} 27.6n {vdd} 27.65n 0)
 
-* write pulse in the even cycles
+* write pulse from t0 + 0.3 ns to t0 + 1.7 ns in the even cycles
 Vwrite write_pulse 0 PWL(0 0
 + 1.3n 0 1.35n {vdd} 2.7n {vdd} 2.75n 0
 + 11.3n 0 11.35n {vdd} 12.7n {vdd} 12.75n 0
 + 21.3n 0 21.35n {vdd} 22.7n {vdd} 22.75n 0
 + 31.3n 0 31.35n {vdd} 32.7n {vdd} 32.75n 0)
 
-* sense enable in the odd cycles
+* sense enable from sense_delay after the word line to t0 + 2 ns in the odd cycles
 Vsense sense_enable 0 PWL(0 0
 + {6.6n+sense_delay} 0 {6.65n+sense_delay} {vdd} 8n {vdd} 8.05n 0
 + {16.6n+sense_delay} 0 {16.65n+sense_delay} {vdd} 18n {vdd} 18.05n 0
@@ -114,7 +107,11 @@ let supply = @vdd[dc]
 let half = const.supply / 2
 echo "column_supply $&const.supply"
 
-tran 10p 56n 0 10p
+* The supply current settles for a few hundred ns after the clock stops, as the
+* stack nodes of the latches and the amplifiers' tails leak to their levels, so
+* the standby window starts at 300 ns. A 50 ps step limit keeps the run short; the
+* flips and splits moved by under 2% against a 10 ps limit.
+tran 10p 500n 0 50p
 
 * sample dout 0.5 ns before every cycle and before the standby
 let sample = 0
@@ -150,12 +147,12 @@ meas tran low_bitline_w6_c0 find v(blb0) at=$&flip_w6_c0
 meas tran low_bitline_w6_c1 find v(bl1) at=$&flip_w6_c1
 
 * standby supply current
-meas tran standby_supply_a avg i(vdd) from=46n to=56n
+meas tran standby_supply_a avg i(vdd) from=300n to=500n
 
 * Echo the lowest and highest level of every latch node over the standby window.
 * The offset of 10 V pushes the points outside the window past any real level.
-let outside = 1 - ((time ge 46n) and (time le 56n))
-echo "column_window 46n 56n"
+let outside = 1 - ((time ge 300n) and (time le 500n))
+echo "column_window 300n 500n"
 foreach node
 + xdut.xr0_c0.q xdut.xr0_c0.qb xdut.xr0_c1.q xdut.xr0_c1.qb
 + xdut.xr1_c0.q xdut.xr1_c0.qb xdut.xr1_c1.q xdut.xr1_c1.qb

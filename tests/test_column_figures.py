@@ -366,3 +366,11 @@ def test_the_deck_sets_the_initial_state_and_checks_every_node():
     assert f"v(xdut.xoutput0.held)={held[0]}" in text and f"v(xdut.xoutput1.held)={held[1]}" in text
     listed = re.search(r"^foreach node\n((?:\+.*\n)+)", text, re.M).group(1).replace("+", " ").split()
     assert [name[5:].replace(".", "_") for name in listed] == state_nodes()
+
+
+def test_the_deck_averages_and_checks_over_one_window():
+    text = DECK.read_text()
+    average = re.search(r"^meas tran standby_supply_a avg i\(vdd\) from=(\S+) to=(\S+)$", text, re.M).groups()
+    checked = re.search(r"\(time ge (\S+)\) and \(time le (\S+)\)\)$", text, re.M).groups()
+    echoed = re.search(r'^echo "column_window (\S+) (\S+)"$', text, re.M).groups()
+    assert average == checked == echoed
