@@ -66,7 +66,8 @@ def _load_script(path: str):
 
 
 def _registry() -> dict[str, Cell]:
-    from sram import bitcell, bitcell_array, demo_cells, demo_guard_ring, demo_matched_pair, demo_routes, sense_amplifier
+    from sram import (bitcell, bitcell_array, data_latch, demo_cells, demo_guard_ring, demo_matched_pair, demo_routes,
+                      output_latch, sense_amplifier)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -79,6 +80,10 @@ def _registry() -> dict[str, Cell]:
              "sram/bitcell_array_16x16.spice", typed_by="sram/bitcell_array.py"),
         Cell("sense_amplifier", sense_amplifier.build, "xschem/sense_amplifier.sch", typed_by=TYPED_SCHEMATICS,
              vias=55, picture=True),
+        Cell("data_latch", data_latch.build, "xschem/data_latch.sch", typed_by=TYPED_SCHEMATICS, vias=19,
+             picture=True),
+        Cell("output_latch", output_latch.build, "xschem/output_latch.sch", typed_by=TYPED_SCHEMATICS, vias=32,
+             picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
         Cell("demo_tap_strip", demo_cells.demo_tap_strip, "xschem/demo_tap_strip.sch", picture=True),
