@@ -66,8 +66,8 @@ def _load_script(path: str):
 
 
 def _registry() -> dict[str, Cell]:
-    from sram import (bitcell, bitcell_array, demo_cells, demo_guard_ring, demo_matched_pair, demo_routes, precharge,
-                      sense_amplifier, write_driver)
+    from sram import (bitcell, bitcell_array, data_latch, demo_cells, demo_guard_ring, demo_matched_pair,
+                      demo_routes, output_latch, precharge, sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -84,6 +84,10 @@ def _registry() -> dict[str, Cell]:
              picture=True),
         Cell("write_driver", write_driver.build, "xschem/write_driver.sch", typed_by=TYPED_SCHEMATICS,
              vias=9, picture=True),
+        Cell("data_latch", data_latch.build, "xschem/data_latch.sch", typed_by=TYPED_SCHEMATICS, vias=19,
+             picture=True),
+        Cell("output_latch", output_latch.build, "xschem/output_latch.sch", typed_by=TYPED_SCHEMATICS, vias=32,
+             picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
         Cell("demo_tap_strip", demo_cells.demo_tap_strip, "xschem/demo_tap_strip.sch", picture=True),
