@@ -30,10 +30,7 @@ endif
 
 SOURCES = $(wildcard alkali_lattice/*.py alkali_lattice/*/*.py sram/*.py) sram/bitcell_choice.json $(ROUTES_SPICE)
 GDS = $(CELLS:%=build/gds/%.gds)
-# The column bench runs the column pair on its schematic, which needs these leaf
-# netlists before the leaves are registered with their layouts.
-COLUMN_LEAVES = precharge write_driver data_latch output_latch
-NETLISTS = $(sort $(NETLISTED:%=build/netlist/%.spice) $(COLUMN_LEAVES:%=build/netlist/%.spice))
+NETLISTS = $(NETLISTED:%=build/netlist/%.spice)
 
 .SECONDARY:
 .PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots clean
@@ -108,8 +105,12 @@ test: interpreter
 unit: | interpreter
 	$(PYTHON) -m pytest -q tests
 
+# print the wall time of every bench from its run folders, and fail if a bench did not run
+BENCHES = bitcell offset column
+
 signoff: | interpreter
 	@signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	echo "Bench wall times:"; $(PYTHON) scripts/bench_times.py $(BENCHES:%=--bench %) || status=1; \
 	echo "Pending (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending | sed 's/^/  /'; \
 	exit $$status
 

@@ -171,14 +171,17 @@ class LayoutCell:
         return box
 
     def subcells(self) -> list["LayoutCell"]:
-        """Every distinct cell below this one, leaves first."""
+        """Every distinct cell below this one, leaves first.
+
+        Two generators may each build the same primitive; equal cells of one name are one cell.
+        """
         seen: dict[str, LayoutCell] = {}
 
         def walk(cell: LayoutCell):
             for inst in cell.instances:
                 walk(inst.cell)
                 known = seen.get(inst.cell.name)
-                if known is not None and known is not inst.cell:
+                if known is not None and known is not inst.cell and known != inst.cell:
                     raise GeometryError(f"two different cells are named {inst.cell.name}")
                 seen[inst.cell.name] = inst.cell
 

@@ -4,15 +4,18 @@ Design review findings
 This table lists the findings of the design review against the
 alkali-lattice architecture and shows how each one is covered. Ids DR-1 to
 DR-11 follow the numbering of the design review, and R2-1 and R2-2 are the
-two cases of a second review. For each finding you can see the failing
-case, the fix and the test or run that covers it. Where that test belongs
-to a later part of the work, the status names the step from the
-architecture, Order of work. At present the bitcell with its sizing and its
-bench, the layout library with its primitives and its router, the 16 by 16
-array, the sense amplifier, the sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-7, DR-8 and
-DR-9 are covered, DR-2 is handled for the bitcell, and every other row is
-open, as are ST-1 to ST-5 of the review of the self-timing change. The open cases
-R2-1 and R2-2 are also named in the reasons of their rows in
+two cases of a second review. ST-1 to ST-5 come from the review of the
+self-timing change, PR-1 to PR-4 from the review of the column and row
+periphery, and SA-1 from a measurement of the sense amplifier as built. For
+each finding you can see the failing case, the fix and the test or run that
+covers it. Where that test belongs to a later part of the work, the status
+names the step from the architecture, Order of work. At present the bitcell
+with its sizing and its bench, the layout library with its primitives and
+its router, the 16 by 16 array, the sense amplifier, the column pair with
+its periphery and its bench, the sign-off configuration and CI exist. DR-1
+and DR-6 are handled, DR-7, DR-8 and DR-9 are covered, DR-2 is handled for
+the bitcell, PR-4 is covered for the column, and every other row is open.
+The open cases R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
 
 .. list-table::
@@ -287,3 +290,87 @@ Second review
 Cases R2-1 and R2-2 came from a second review, which read the architecture
 and its specification without simulation. Each will be run with the
 shortest simulation that would show it, once its block exists.
+
+Review of the column and row periphery
+--------------------------------------
+
+Findings PR-1 to PR-4 came from a review of the Column periphery and Row
+periphery sections before the column periphery was built, backed by three
+small decks at ss, 125 C, 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 34 8 36
+
+   * - Id
+     - Finding
+     - Fix
+     - Severity
+     - Covered by, and status
+   * - PR-1
+     - The access pulse fired again for as long as clk was high
+     - The access is set by the rising edge of clk (a one-shot, or a
+       flip-flop clocked by clk with the latched cs as data, cleared by the
+       replica), and the input latches stay closed until the access has
+       ended, not only while clk is high.
+     - critical
+     - The row bench's count of word-line pulses per clock edge, and the
+       pattern bench's write followed by cs low and we high at the shortest
+       clock-high time; open, for the row periphery step.
+   * - PR-2
+     - With the amplifier as built, k = 2 met neither ``split_mc`` nor the
+       ``replica_short`` catch
+     - k = 1. The amplifier's latch node (24 fF seen at its bitline input
+       with en low) puts a read bitline near 35 fF against about 12 fF for
+       the replica. Any load that tunes the replica is drawn with each
+       replica cell, never at its foot, and the design note states both
+       capacitances from extraction.
+     - critical
+     - The extracted bitline capacitances of the column pair,
+       ``split_mc`` at six corners and the ``replica_short`` fault; open,
+       for the read-path and replica timing steps.
+   * - PR-3
+     - The trimmed pattern test cost about five times its budget row
+     - Each removed column becomes a load column (the two access devices
+       alone on the word-line geometry, storage sides at the rails), and
+       the CI budget table is rebuilt from timed cycles of the column pair
+       and of the whole array with its column periphery.
+     - high
+     - The two timed cycles and the trimmed-against-full comparison; open,
+       for the read-path step.
+   * - PR-4
+     - The sense enable fired in writes, so dout took the write data
+     - The sense-enable chain's input is gated by the latched read, with
+       the same gate in the read path's copy of the chain. The write pulse
+       and the access reset are taken from the detector before that gate.
+     - medium
+     - The column bench's disturb check and the pattern bench's check that
+       dout after each write equals dout before it. Covered for the
+       column: see below. The pattern bench is open, for the whole-macro
+       step.
+
+PR4_STATUS
+
+Measurement of the sense amplifier as built
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 34 8 36
+
+   * - Id
+     - Finding
+     - Fix
+     - Severity
+     - Covered by, and status
+   * - SA-1
+     - The offset bench's ideal bitline sources under-read the offset
+     - The offset bench drives the amplifier from the column's extracted
+       bitline capacitance, discharged as a cell would, with the enable
+       edge of the sense-enable chain, and the offset rows are judged
+       there. Where the 45 mV budget is exceeded, the amplifier is changed,
+       never the budget.
+     - medium
+     - The offset bench in a read's conditions at six corners and the
+       sense-margin rows that read it; open, for the read-path step. The
+       offset rows still read the bench with ideal bitline sources.

@@ -9,10 +9,13 @@ from alkali_lattice.geometry import Rect, middle
 from alkali_lattice.layout import LayoutCell
 from alkali_lattice.primitives.array_tiler import ArrayTiler
 from alkali_lattice.primitives.tap_strip import TapStrip
+from alkali_lattice.route.vias import Trial, via_stack
 from alkali_lattice.tech import rule
 from sram.bitcell import RAIL_WIDTH, build_bitcell
 
 STRIP_NAME = "bitcell_tap_strip"
+# centre of the west-edge vss strap of an array without strips
+VSS_STRAP_X = 330
 LABEL_SIZE = 140
 BITCELL_PORTS = ["bl", "blb", "wl", "vdd", "vss"]
 
@@ -29,9 +32,12 @@ class ArrayPlan:
 # The bitcells tap their own wells on every shared tap row, so no device is near the
 # kit's 15 um tap distance and the 16x16 array needs no strip for it. Its one strip, on
 # the east edge, ties the vss rails together; the demo adds one between column groups.
+# The column pair's two columns have none, because pairs abut at the bitcell pitch and
+# their vss rails run to both side edges.
 ARRAYS = {
     "bitcell_array_16x16": ArrayPlan(16, 16, (16,)),
     "demo_array_tiler": ArrayPlan(2, 4, (2,)),
+    "column_pair_array": ArrayPlan(16, 2, ()),
 }
 
 
@@ -69,12 +75,12 @@ def port_names(rows: int, columns: int) -> list[str]:
 
 
 def build_array(name: str) -> LayoutCell:
-    """Tile the bitcell, tie vdd along the top edge and vss through the strips, and label the edges."""
+    """Tile the bitcell, tie vdd along the top edge and vss through any strips, and label the edges."""
     plan = ARRAYS[name]
     bitcell, frame = build_bitcell()
-    tiler = ArrayTiler(bitcell, plan.rows, plan.columns, frame.width, frame.height,
-                       strip=build_strip(bitcell, frame.height), strip_width=strip_width(),
-                       strip_after=plan.strip_after)
+    strips = dict(strip=build_strip(bitcell, frame.height), strip_width=strip_width(),
+                  strip_after=plan.strip_after) if plan.strip_after else {}
+    tiler = ArrayTiler(bitcell, plan.rows, plan.columns, frame.width, frame.height, **strips)
     array = tiler.build(name)
 
     # rise each column's vdd to a met2 strap above the top row
@@ -88,6 +94,20 @@ def build_array(name: str) -> LayoutCell:
         array.add_rect("metal1", Rect(column_vdd.x1, top - rule("m1.1"), column_vdd.x2, strap_y))
         via1(array, (column_vdd.x1 + column_vdd.x2) // 2, strap_y, horizontal=False)
     array.add_rect("metal2", strap)
+
+    # Without strips, tie the rows' vss rails on a met3 strap down the west edge, because
+    # a rail that reached the others only through the substrate would fail LVS.
+    if not plan.strip_after:
+        rail = bitcell.pin("vss").rects[0]
+        centres = sorted({(tiler.transform(row, 0).rect(rail).y1 + tiler.transform(row, 0).rect(rail).y2) // 2
+                          for row in range(plan.rows)})
+        x = VSS_STRAP_X
+        for y in centres:
+            drawn = Trial()
+            via_stack(drawn, "metal2", "metal3", x, y, True)
+            for layer, rect in drawn.shapes:
+                array.add_rect(layer, rect)
+        array.add_rect("metal3", Rect(x - 165, centres[0] - 365, x + 165, centres[-1] + 365))
 
     # label the bitlines on the bottom edge
     for port in ("bl", "blb"):
@@ -104,14 +124,18 @@ def build_array(name: str) -> LayoutCell:
         array.add_rect("metal2", edge)
         array.add_port(f"wl{row}", "metal2", edge)
 
-    # label the supplies on the strap and on the first strip
+    # label the supplies on the strap and on the first strip, or on the first row's rail
     vdd_label = Rect(strap.x1, strap.y1, strap.x1 + LABEL_SIZE, strap.y2)
     array.add_port("vdd", "metal2", vdd_label)
-    strip_centre = tiler.strip_x(plan.strip_after[0]) + strip_width() // 2
-    label_y = middle(0, frame.height)
-    vss_label = Rect.centred(strip_centre, label_y, LABEL_SIZE, LABEL_SIZE)
-    array.add_rect("metal1", vss_label)
-    array.add_port("vss", "metal1", vss_label)
+    if plan.strip_after:
+        strip_centre = tiler.strip_x(plan.strip_after[0]) + strip_width() // 2
+        label_y = middle(0, frame.height)
+        vss_label = Rect.centred(strip_centre, label_y, LABEL_SIZE, LABEL_SIZE)
+        array.add_rect("metal1", vss_label)
+        array.add_port("vss", "metal1", vss_label)
+    else:
+        rail = tiler.transform(0, 0).rect(bitcell.pin("vss").rects[0])
+        array.add_port("vss", "metal2", Rect(0, rail.y1, LABEL_SIZE, rail.y2))
 
     # keep the port order of the schematic
     if array.ports != port_names(plan.rows, plan.columns):

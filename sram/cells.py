@@ -55,6 +55,9 @@ class Cell:
         if self.typed_by == "sram/bitcell_array.py":
             from sram.bitcell_array import netlist
             return netlist(self.name)
+        if self.typed_by == "sram/column_pair.py":
+            from sram.column_pair import netlist
+            return netlist()
         raise ValueError(f"{self.name}: the schematic {self.schematic} is not typed out by a script")
 
 
@@ -66,7 +69,7 @@ def _load_script(path: str):
 
 
 def _registry() -> dict[str, Cell]:
-    from sram import (bitcell, bitcell_array, data_latch, demo_cells, demo_guard_ring, demo_matched_pair,
+    from sram import (bitcell, bitcell_array, column_pair, data_latch, demo_cells, demo_guard_ring, demo_matched_pair,
                       demo_routes, output_latch, precharge, sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
@@ -88,6 +91,7 @@ def _registry() -> dict[str, Cell]:
              picture=True),
         Cell("output_latch", output_latch.build, "xschem/output_latch.sch", typed_by=TYPED_SCHEMATICS, vias=32,
              picture=True),
+        Cell("column_pair", column_pair.build, "sram/column_pair.spice", typed_by="sram/column_pair.py", picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
         Cell("demo_tap_strip", demo_cells.demo_tap_strip, "xschem/demo_tap_strip.sch", picture=True),

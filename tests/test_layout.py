@@ -152,3 +152,23 @@ def test_largest_rectangle_is_the_first_of_equal_ones():
     cell = LayoutCell("equal")
     pin = cell.add_pin("a", "metal1", [Rect(0, 0, 100, 400), Rect(0, 0, 400, 100), Rect(0, 0, 50, 50)])
     assert pin.largest() == Rect(0, 0, 100, 400)
+
+
+def test_equal_cells_of_one_name_are_one_cell():
+    from alkali_lattice.layout import LayoutCell
+    from alkali_lattice.primitives.mos import MosStack
+
+    # build the same primitive twice, as two generators do
+    stack = MosStack("pfet", 840, 150)
+    top = LayoutCell("top")
+    top.place(stack.build(), name="first")
+    top.place(stack.build(), name="second")
+    print("subcells:", [cell.name for cell in top.subcells()])
+    assert [cell.name for cell in top.subcells()] == [stack.cell_name]
+
+    # refuse a changed copy under the same name
+    changed = stack.build()
+    changed.add_rect("metal1", Rect(0, 0, 500, 500))
+    top.place(changed, name="third")
+    with pytest.raises(GeometryError, match="two different cells"):
+        top.subcells()
