@@ -298,9 +298,9 @@ class PairBuilder:
             (x1, x2), (y1, y2) = AMPLIFIER_VSS
             self.rect("metal1", (0, x1), (tier_y + y1, tier_y + y2))
             self.rect("metal1", (x2, WIDTH), (tier_y + y1, tier_y + y2))
-            (x1, x2), (y1, y2) = AMPLIFIER_VDD
-            self.rect("metal1", (0, x1), (tier_y + y1, tier_y + y2))
-            self.rect("metal1", (x2, WIDTH), (tier_y + y1, tier_y + y2))
+            # the load rings' top bars, bridged across the centre where the amplifier leaves met1 free
+            _, (y1, y2) = AMPLIFIER_VDD
+            self.rect("metal1", (0, WIDTH), (tier_y + y1, tier_y + y2))
             y1, y2 = AMPLIFIER_ENABLE
             self.rect("metal2", (0, WIDTH), (tier_y + y1, tier_y + y2))
             self.via("metal2", "metal3", 4400, tier_y + (y1 + y2) // 2)

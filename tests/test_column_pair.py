@@ -28,7 +28,7 @@ def test_ports_follow_the_schematic(pair):
 
 def test_netlist_places_every_block_once_per_column():
     text = column_pair.netlist()
-    assert text.count(" bitcell_6t") == 32
+    assert text.count(" bitcell_6t\n") == 32
     for block in ("precharge", "write_driver", "data_latch", "sense_amplifier", "output_latch"):
         assert text.count(f" {block}\n") == 2, block
 
@@ -45,13 +45,27 @@ def test_word_lines_reach_the_west_edge(pair):
         assert found and found[0].rect.x1 == 0, row
 
 
+def spans_width(rects) -> bool:
+    """Whether rectangles that touch end to end cover the pair from x = 0 to its width."""
+    reach = 0
+    for rect in sorted(rects, key=lambda rect: rect.x1):
+        if rect.x1 > reach:
+            return False
+        reach = max(reach, rect.x2)
+    return reach >= WIDTH
+
+
 def test_controls_and_supplies_reach_both_side_edges(pair):
     for name in ("precharge_b", "write_pulse", "sense_enable", "latch_enable_b", "vdd", "vss"):
-        layers = {label.layer for label in labels(pair, name)}
-        pieces = [rect for layer in layers for rect in shapes(pair, layer)
-                  if any(rect.overlaps(label.rect) or rect.contains(label.rect) for label in labels(pair, name))]
-        assert any(rect.x1 <= 0 and rect.x2 >= WIDTH for rect in pieces) or \
-            (any(rect.x1 <= 0 for rect in pieces) and any(rect.x2 >= WIDTH for rect in pieces)), name
+        found = labels(pair, name)
+        assert found, name
+
+        # each labelled piece runs across the pair at the label's height
+        for label in found:
+            y = (label.rect.y1 + label.rect.y2) // 2
+            level = [rect for rect in shapes(pair, label.layer) if rect.y1 <= y <= rect.y2]
+            print(name, label.layer, y, "spans the pair:", spans_width(level))
+            assert spans_width(level), (name, label)
 
 
 def test_data_pins_sit_on_the_south_edge(pair):
