@@ -33,7 +33,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(NETLISTED:%=build/netlist/%.spice)
 
 .SECONDARY:
-.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots clean
+.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots column-methods clean
 
 all: layouts netlists
 	@echo "Views:"
@@ -128,6 +128,19 @@ sizing: | interpreter
 bitcell-plots: layouts netlists
 	signoff sim $(SIGNOFF_CONFIG) bitcell --samples 0 --out build/bitcell_nominal
 	$(PYTHON) scripts/plot_bitcell.py build/bitcell_nominal/spec/bitcell doc --label "(extracted, no mismatch)"
+
+# Run the column bench's second methods once on the extracted cells, through a
+# configuration in build/ that adds their two decks to the sign-off's. The held
+# bitline levels are the column bench's at the flip, from the column guide.
+METHODS_CONFIG = build/methods.toml
+column-methods: layouts netlists
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "methods"' '[[bench]]' 'name = "column_write_flip"' \
+	    'deck = "tests/cases/column_write_flip.sp"' '[[bench]]' 'name = "column_standby"' \
+	    'deck = "tests/cases/column_standby.sp"' > $(METHODS_CONFIG)
+	signoff sim $(METHODS_CONFIG) column_write_flip --corner ss_125C_1v62 --at bitline_low=0.112
+	signoff sim $(METHODS_CONFIG) column_write_flip --corner tt_025C_1v98 --at bitline_low=0.138
+	signoff sim $(METHODS_CONFIG) column_standby --corner ss_125C_1v62
+	signoff sim $(METHODS_CONFIG) column_standby --corner tt_025C_1v98
 
 # draw the layout pictures of the documents
 png: $(PICTURES:%=build/gds/%.gds)

@@ -10,6 +10,8 @@ from pathlib import Path
 import pya
 
 WIDTH = 800
+# a tall cell is drawn narrower so that its picture stays this tall
+MAX_HEIGHT = 3200
 MARGIN = 0.06
 BACKGROUND = "#000000"
 TEXT_COLOR = "#ffffff"
@@ -125,12 +127,13 @@ def main():
     # Fit the cell with a margin
     box = cell.dbbox()
     frame = box.enlarged(box.width() * MARGIN, box.height() * MARGIN)
-    height = round(WIDTH * frame.height() / frame.width())
+    width = min(WIDTH, round(MAX_HEIGHT * frame.width() / frame.height()))
+    height = round(width * frame.height() / frame.width())
     view.zoom_box(frame)
 
     # Write the image
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(png), WIDTH, height, 0, 2, 0, frame, False)
+    view.save_image_with_options(str(png), width, height, 0, 2, 0, frame, False)
     print(f"render_layout: wrote {png} ({png.stat().st_size} bytes)")
 
 
