@@ -17,6 +17,10 @@ xdut wl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
+* the macro's output load on each dout
+Cdout0 dout0 0 20f
+Cdout1 dout1 0 20f
+
 * input latches, closed from t0 until t0 + 2.5 ns, then for good when the clock stops at 41 ns
 Vlatch latch_enable_b 0 PWL(0 0
 + 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0
@@ -30,15 +34,25 @@ Vlatch latch_enable_b 0 PWL(0 0
 + 41n 0 41.05n {vdd})
 
 * data, moved at t0 + 2.7 ns of cycles 0, 2 and 4 to the next write's values, so
-* that every read runs with the opposite value on din
+* that every read runs with the opposite value on din. In every write din swings
+* to the opposite value from t0 + 0.4 ns to t0 + 1.4 ns, while the latch is closed,
+* so that a latch that does not hold writes the wrong data.
 Vdin0 din0 0 PWL(0 0
++ 1.4n 0 1.45n {vdd} 2.4n {vdd} 2.45n 0
 + 3.7n 0 3.75n {vdd}
++ 11.4n {vdd} 11.45n 0 12.4n 0 12.45n {vdd}
 + 13.7n {vdd} 13.75n 0
-+ 23.7n 0 23.75n {vdd})
++ 21.4n 0 21.45n {vdd} 22.4n {vdd} 22.45n 0
++ 23.7n 0 23.75n {vdd}
++ 31.4n {vdd} 31.45n 0 32.4n 0 32.45n {vdd})
 Vdin1 din1 0 PWL(0 {vdd}
++ 1.4n {vdd} 1.45n 0 2.4n 0 2.45n {vdd}
 + 3.7n {vdd} 3.75n 0
++ 11.4n 0 11.45n {vdd} 12.4n {vdd} 12.45n 0
 + 13.7n 0 13.75n {vdd}
-+ 23.7n {vdd} 23.75n 0)
++ 21.4n {vdd} 21.45n 0 22.4n 0 22.45n {vdd}
++ 23.7n {vdd} 23.75n 0
++ 31.4n 0 31.45n {vdd} 32.4n {vdd} 32.45n 0)
 
 * precharge, off from t0 + 0.2 ns to t0 + 2.2 ns of every cycle
 Vprecharge precharge_b 0 PWL(0 0
@@ -134,6 +148,12 @@ meas tran blb0_r7 find v(blb0) at=$&sense_r7
 meas tran bl1_r7 find v(bl1) at=$&sense_r7
 meas tran blb1_r7 find v(blb1) at=$&sense_r7
 
+* sense enable to dout in the same reads, where both columns' dout turn over
+meas tran dout0_r1 when v(dout0)=$&const.half cross=1 td=$&sense_r1
+meas tran dout1_r1 when v(dout1)=$&const.half cross=1 td=$&sense_r1
+meas tran dout0_r7 when v(dout0)=$&const.half cross=1 td=$&sense_r7
+meas tran dout1_r7 when v(dout1)=$&const.half cross=1 td=$&sense_r7
+
 * word line midpoint and cell flip in the writes of row 15, and the low bitline at the flip
 meas tran wordline_w0 when v(wl15)=$&const.half rise=1 td=1n
 meas tran flip_w0_c0 when v(xdut.xr15_c0.q)=v(xdut.xr15_c0.qb) cross=1 td=1n
@@ -145,6 +165,32 @@ meas tran flip_w6_c0 when v(xdut.xr15_c0.q)=v(xdut.xr15_c0.qb) cross=1 td=31n
 meas tran flip_w6_c1 when v(xdut.xr15_c1.q)=v(xdut.xr15_c1.qb) cross=1 td=31n
 meas tran low_bitline_w6_c0 find v(blb0) at=$&flip_w6_c0
 meas tran low_bitline_w6_c1 find v(bl1) at=$&flip_w6_c1
+
+* the written bitline 150 ps after the word line's midpoint in the writes of row 15
+let written_at = wordline_w0 + 150e-12
+meas tran written_w0_c0 find v(bl0) at=$&written_at
+meas tran written_w0_c1 find v(blb1) at=$&written_at
+let written_at = wordline_w6 + 150e-12
+meas tran written_w6_c0 find v(blb0) at=$&written_at
+meas tran written_w6_c1 find v(bl1) at=$&written_at
+
+* both bitlines of each column as the word line of the read after every write starts to rise
+meas tran bl0_p1 find v(bl0) at=6.6n
+meas tran blb0_p1 find v(blb0) at=6.6n
+meas tran bl1_p1 find v(bl1) at=6.6n
+meas tran blb1_p1 find v(blb1) at=6.6n
+meas tran bl0_p3 find v(bl0) at=16.6n
+meas tran blb0_p3 find v(blb0) at=16.6n
+meas tran bl1_p3 find v(bl1) at=16.6n
+meas tran blb1_p3 find v(blb1) at=16.6n
+meas tran bl0_p5 find v(bl0) at=26.6n
+meas tran blb0_p5 find v(blb0) at=26.6n
+meas tran bl1_p5 find v(bl1) at=26.6n
+meas tran blb1_p5 find v(blb1) at=26.6n
+meas tran bl0_p7 find v(bl0) at=36.6n
+meas tran blb0_p7 find v(blb0) at=36.6n
+meas tran bl1_p7 find v(bl1) at=36.6n
+meas tran blb1_p7 find v(blb1) at=36.6n
 
 * standby supply current
 meas tran standby_supply_a avg i(vdd) from=300n to=500n

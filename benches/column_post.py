@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sram.column_figures import ColumnError, run_figures  # noqa: E402
 
 FORMATS = {"read_errors": "{:.0f}", "dout_write_disturb": "{:.0f}", "split_mv": "{:.1f}",
-           "write_flip_ps": "{:.1f}", "standby_na": "{:.3f}"}
+           "write_flip_ps": "{:.1f}", "sense_to_dout_ps": "{:.1f}",
+           "written_bitline_mv": "{:.1f}", "precharge_mv": "{:.2f}", "standby_na": "{:.3f}"}
 
 
 def main(argv=None) -> int:

@@ -349,7 +349,15 @@ small decks at ss, 125 C, 1.62 V.
        column: see below. The pattern bench is open, for the whole-macro
        step.
 
-PR4_STATUS
+PR-4 is covered for the column. The ``column`` bench writes into each
+column the opposite of the dout that it shows, with the sense enable held
+low in writes as the macro's read gate will hold it, and counts the writes
+after which dout changed. In ``signoff run`` on commit 9899ce8 on
+2026-12-25 the row ``column_write_disturb`` was 0 at all six corners on the
+extracted column pair. A scratch run of the same bench on the pair's
+schematic with the sense enable also fired in the writes, as PR-4's failing
+case does, gave ``dout_write_disturb`` = 2, so the count sees the failure.
+The column guide, section The column bench, gives the figures.
 
 Measurement of the sense amplifier as built
 -------------------------------------------

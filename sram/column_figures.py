@@ -180,12 +180,15 @@ def dout_write_disturb(log: BenchLog) -> int:
     return disturbed
 
 
+def far_row_cycles(write: bool) -> list[int]:
+    """The schedule's cycles that write, or that read, the far row."""
+    return [index for index, cycle in enumerate(CYCLES) if cycle.write == write and cycle.row == FAR_ROW]
+
+
 def split_mv(log: BenchLog) -> float:
     """The least bitline split at the sense enable's midpoint over the reads of the far row and both columns."""
     splits = []
-    for index, cycle in enumerate(CYCLES):
-        if cycle.write or cycle.row != FAR_ROW:
-            continue
+    for index in far_row_cycles(write=False):
         for column in range(COLUMNS):
             bl = log.measure(f"bl{column}_r{index}")
             blb = log.measure(f"blb{column}_r{index}")
@@ -198,9 +201,7 @@ def split_mv(log: BenchLog) -> float:
 def write_flip_ps(log: BenchLog) -> float:
     """The slowest time from the word line's midpoint to q crossing qb over the writes of the far row."""
     times = []
-    for index, cycle in enumerate(CYCLES):
-        if not cycle.write or cycle.row != FAR_ROW:
-            continue
+    for index in far_row_cycles(write=True):
         wordline = log.measure(f"wordline_w{index}")
         for column in range(COLUMNS):
             flip = (log.measure(f"flip_w{index}_c{column}") - wordline) * 1e12
@@ -212,6 +213,45 @@ def write_flip_ps(log: BenchLog) -> float:
     if not times:
         raise ColumnError("the schedule holds no write of the far row")
     return max(times)
+
+
+def sense_to_dout_ps(log: BenchLog) -> float:
+    """The slowest time from the sense enable's midpoint to dout crossing half the supply in the far row's reads."""
+    times = []
+    for index in far_row_cycles(write=False):
+        sense = log.measure(f"sense_r{index}")
+        for column in range(COLUMNS):
+            delay = (log.measure(f"dout{column}_r{index}") - sense) * 1e12
+            # the sense enable is high for under 1 ns, and a later crossing is not this read's
+            if not 0 < delay < 1000:
+                raise ColumnError(f"dout{column} crossed half the supply {delay:.0f} ps after the sense enable "
+                                  f"in cycle {index}")
+            times.append(delay)
+    if not times:
+        raise ColumnError("the schedule holds no read of the far row")
+    return max(times)
+
+
+def written_bitline_mv(log: BenchLog) -> float:
+    """The highest level of the bitline being written, 150 ps after the word line, over the far row's writes."""
+    levels = [log.measure(f"written_w{index}_c{column}") * 1000
+              for index in far_row_cycles(write=True) for column in range(COLUMNS)]
+    if not levels:
+        raise ColumnError("the schedule holds no write of the far row")
+    return max(levels)
+
+
+def precharge_mv(log: BenchLog) -> float:
+    """The largest split left between a column's bitlines when the word line of the read after a write rises."""
+    splits = []
+    for index, cycle in enumerate(CYCLES[1:], start=1):
+        if cycle.write or not CYCLES[index - 1].write:
+            continue
+        for column in range(COLUMNS):
+            splits.append(abs(log.measure(f"bl{column}_p{index}") - log.measure(f"blb{column}_p{index}")) * 1000)
+    if not splits:
+        raise ColumnError("the schedule holds no read after a write")
+    return max(splits)
 
 
 # standby state
@@ -307,6 +347,9 @@ FIGURES = {
     "dout_write_disturb": dout_write_disturb,
     "split_mv": split_mv,
     "write_flip_ps": write_flip_ps,
+    "sense_to_dout_ps": sense_to_dout_ps,
+    "written_bitline_mv": written_bitline_mv,
+    "precharge_mv": precharge_mv,
     "standby_na": standby_na,
 }
 

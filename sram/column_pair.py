@@ -8,11 +8,11 @@ from alkali_lattice.geometry import Rect, Transform
 from alkali_lattice.layout import Instance, LayoutCell
 from alkali_lattice.primitives.array_tiler import ArrayTiler
 from alkali_lattice.route.vias import Trial, via_stack
+from sram.periphery import BITLINE_X, PITCH, VDD_STRIP_X
 
 CELL_NAME = "column_pair"
 ROWS = 16
 COLUMNS = 2
-PITCH = 5100
 WIDTH = COLUMNS * PITCH
 METAL_ORDER = ["metal1", "metal2", "metal3", "metal4"]
 
@@ -52,9 +52,6 @@ AMPLIFIER_ENABLE = (16565, 16865)
 AMPLIFIER_VSS = ((670, 9530), (3210, 3470))
 AMPLIFIER_VDD = (((1415, 8785)), (13120, 13380))
 
-# bitline x positions in a column, as the bitcell draws them
-BITLINE_X = {"bl": (395, 625), "blb": (4475, 4705)}
-COLUMN_VDD_X = (2515, 2745)
 
 
 def port_names() -> list[str]:
@@ -174,7 +171,7 @@ class PairBuilder:
         for column in range(COLUMNS):
             for span in BITLINE_X.values():
                 self.rect("metal1", column_span(column, span), (self.y_write, self.y_array))
-            self.rect("metal1", column_span(column, COLUMN_VDD_X),
+            self.rect("metal1", column_span(column, VDD_STRIP_X),
                       (self.y_precharge + self.parts.precharge.outline.height, self.y_array + 200))
 
     def turn_bitlines(self) -> None:

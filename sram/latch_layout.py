@@ -11,15 +11,16 @@ from alkali_lattice.route import VIA_LEVELS, via_stack
 from alkali_lattice.route.common import wire_rect
 from alkali_lattice.route.vias import footprint
 from alkali_lattice.tech import DIFFUSION_LAYERS, rule
+from sram.periphery import EDGE, PITCH, RAIL_HEIGHT
 
 # column pitch, the outline's width
-WIDTH = 5100
+WIDTH = PITCH
 
 # keep-out from the outline's edges for everything but the rails
-MARGIN = 200
+MARGIN = EDGE
 
 # height of a met2 rail, and of a met1 bar that carries a row of two-cut vias
-RAIL = 300
+RAIL = RAIL_HEIGHT
 BAR = 260
 
 # narrowest met1 and met2 wire and their spacing

@@ -7,8 +7,9 @@ import pytest
 
 from benches.column_post import main as post_main
 from sram.column_figures import (CYCLES, FAR_ROW, INITIAL_DOUT, ColumnError, StandbyStateError, check_standby_state,
-                                 dout_write_disturb, initial_data, read_errors, read_log, run_figures, split_mv,
-                                 standby_na, state_nodes, write_flip_ps)
+                                 dout_write_disturb, initial_data, read_errors, read_log, run_figures,
+                                 precharge_mv, sense_to_dout_ps, split_mv, standby_na, state_nodes,
+                                 write_flip_ps, written_bitline_mv)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "column.sp"
@@ -29,10 +30,18 @@ def _measures():
                 measures[f"wordline_w{index}"] = 5e-9 * index + 1.625e-9
                 for column in range(2):
                     measures[f"flip_w{index}_c{column}"] = 5e-9 * index + 1.625e-9 + 50e-12
+                    measures[f"written_w{index}_c{column}"] = 0.05
         else:
+            if CYCLES[index - 1].write:
+                for column in range(2):
+                    measures[f"bl{column}_p{index}"] = SUPPLY
+                    measures[f"blb{column}_p{index}"] = SUPPLY - 0.002
             dout = stored[cycle.row]
             if cycle.row == FAR_ROW:
+                sense = 5e-9 * index + 1.725e-9
+                measures[f"sense_r{index}"] = sense
                 for column in range(2):
+                    measures[f"dout{column}_r{index}"] = sense + 200e-12
                     high, low = SUPPLY, SUPPLY - 0.3
                     bl, blb = (high, low) if dout[column] else (low, high)
                     measures[f"bl{column}_r{index}"] = bl
@@ -81,6 +90,9 @@ def test_figures_of_a_working_run():
     assert dout_write_disturb(log) == 0
     assert split_mv(log) == pytest.approx(300)
     assert write_flip_ps(log) == pytest.approx(50)
+    assert sense_to_dout_ps(log) == pytest.approx(200)
+    assert written_bitline_mv(log) == pytest.approx(50)
+    assert precharge_mv(log) == pytest.approx(2)
     assert standby_na(log) == pytest.approx(25)
 
 
@@ -88,7 +100,8 @@ def test_post_script_prints_every_figure(tmp_path, capsys):
     (tmp_path / "run.log").write_text(_log())
     assert post_main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"read_errors", "dout_write_disturb", "split_mv", "write_flip_ps", "standby_na"}
+    assert set(printed) == {"read_errors", "dout_write_disturb", "split_mv", "write_flip_ps", "sense_to_dout_ps",
+                            "written_bitline_mv", "precharge_mv", "standby_na"}
     assert printed["read_errors"] == "0" and printed["standby_na"] == "25.000"
 
 
@@ -160,11 +173,45 @@ def test_a_flip_after_the_word_line_fell_fails():
         write_flip_ps(read_log(_log(measures)))
 
 
+@pytest.mark.parametrize("first, second", [(350e-12, 250e-12), (250e-12, 350e-12)])
+def test_sense_to_dout_is_the_slowest_far_row_read(first, second):
+    measures = _measures()
+    measures["dout1_r1"] = measures["sense_r1"] + first
+    measures["dout0_r7"] = measures["sense_r7"] + second
+    assert sense_to_dout_ps(read_log(_log(measures))) == pytest.approx(350)
+
+
+@pytest.mark.parametrize("delay", [1.001e-9, -5e-12])
+def test_a_dout_crossing_outside_the_read_fails(delay):
+    measures = _measures()
+    measures["dout0_r1"] = measures["sense_r1"] + delay
+    with pytest.raises(ColumnError, match="after the sense enable"):
+        sense_to_dout_ps(read_log(_log(measures)))
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.08), (0.08, 0.12)])
+def test_written_bitline_is_the_highest_of_the_far_row_writes(first, second):
+    measures = _measures()
+    measures["written_w0_c1"] = first
+    measures["written_w6_c0"] = second
+    assert written_bitline_mv(read_log(_log(measures))) == pytest.approx(120)
+
+
+@pytest.mark.parametrize("first, second", [(0.011, 0.004), (0.004, 0.011)])
+def test_precharge_is_the_largest_split_before_a_read(first, second):
+    measures = _measures()
+    measures["blb0_p3"] = measures["bl0_p3"] - first
+    measures["bl1_p7"] = measures["blb1_p7"] + second
+    assert precharge_mv(read_log(_log(measures))) == pytest.approx(11)
+
+
 # missing and garbled measures
 
 @pytest.mark.parametrize("name, figure", [
     ("dout1_s5", read_errors), ("dout0_s3", dout_write_disturb), ("blb1_r7", split_mv),
     ("flip_w0_c0", write_flip_ps), ("wordline_w6", write_flip_ps), ("standby_supply_a", standby_na),
+    ("sense_r7", sense_to_dout_ps), ("dout1_r1", sense_to_dout_ps),
+    ("written_w6_c1", written_bitline_mv), ("blb1_p5", precharge_mv),
 ])
 def test_a_missing_measure_fails(name, figure):
     measures = _measures()
@@ -374,3 +421,24 @@ def test_the_deck_averages_and_checks_over_one_window():
     checked = re.search(r"\(time ge (\S+)\) and \(time le (\S+)\)\)$", text, re.M).groups()
     echoed = re.search(r'^echo "column_window (\S+) (\S+)"$', text, re.M).groups()
     assert average == checked == echoed
+
+
+def test_the_deck_probes_the_precharge_as_each_read_after_a_write_starts():
+    text = DECK.read_text()
+    for index, cycle in enumerate(CYCLES[1:], start=1):
+        if cycle.write or not CYCLES[index - 1].write:
+            continue
+        start = 1 + 5 * index + 0.6
+        for column in range(2):
+            for line in ("bl", "blb"):
+                assert f"meas tran {line}{column}_p{index} find v({line}{column}) at={start:g}n" in text
+
+
+def test_din_swings_away_while_each_write_runs():
+    sources = {column: _pwl(f"Vdin{column}") for column in range(2)}
+    for index, cycle in enumerate(CYCLES):
+        if not cycle.write:
+            continue
+        start = 1e-9 + 5e-9 * index
+        swung = tuple(int(_at(sources[column], start + 1.0e-9) > 0.5) for column in range(2))
+        assert swung == tuple(1 - bit for bit in cycle.data), f"cycle {index}"

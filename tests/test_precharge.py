@@ -1,7 +1,7 @@
 """Precharge layout tests."""
 
 import pytest
-from conftest import crowding_strips, keep_in_intruders, typed_pins, well_intruders
+from conftest import crowding_strips, margin_problems, nwell_problems, typed_pins
 
 from alkali_lattice.geometry import Rect
 from sram.precharge import CELL_NAME, PORTS, build
@@ -47,10 +47,10 @@ def test_vdd_strip_rises_from_vdd_to_the_top_edge(cell):
 
 
 def test_shapes_keep_their_margins(cell):
-    exempt = {cell.pin(net).rects[0] for net in PORTS}
-    exempt |= {rect for net, rect in cell.net_shapes("metal1") if (rect.x1, rect.x2) == VDD_STRIP_X}
-    assert keep_in_intruders(cell, 200, exempt) == []
-    assert well_intruders(cell, 650) == []
+    exempt = {(cell.pin(net).layer, cell.pin(net).rects[0]) for net in PORTS}
+    exempt |= {("metal1", rect) for net, rect in cell.net_shapes("metal1") if (rect.x1, rect.x2) == VDD_STRIP_X}
+    assert margin_problems(cell, exempt) == []
+    assert nwell_problems(cell) == []
     assert crowding_strips(cell, {net: cell.pin(net).rects[0] for net in ("bl", "blb")}) == []
 
 

@@ -1,7 +1,7 @@
 """Write driver layout tests."""
 
 import pytest
-from conftest import crowding_strips, keep_in_intruders, typed_pins, well_intruders
+from conftest import crowding_strips, margin_problems, nwell_problems, typed_pins
 
 from alkali_lattice.geometry import Rect, rect_distance
 from sram.periphery import BITLINE_X, PITCH
@@ -56,9 +56,9 @@ def test_met3_stays_in_its_x_range_and_nothing_is_above_it(cell):
 
 
 def test_shapes_keep_their_margins(cell):
-    exempt = {cell.pin(net).rects[0] for net in ("bl", "blb", "write_pulse", "vdd", "vss")}
-    assert keep_in_intruders(cell, 200, exempt) == []
-    assert well_intruders(cell, 650) == []
+    exempt = {(cell.pin(net).layer, cell.pin(net).rects[0]) for net in ("bl", "blb", "write_pulse", "vdd", "vss")}
+    assert margin_problems(cell, exempt) == []
+    assert nwell_problems(cell) == []
     assert crowding_strips(cell, {net: cell.pin(net).rects[0] for net in ("bl", "blb")}) == []
 
 

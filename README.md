@@ -2,7 +2,7 @@
 
 alkali-lattice is a Python library of layout primitives for the SKY130 process that writes Magic Tcl, and `sram16x16`, a 16-word by 16-bit synchronous single-port SRAM built with it from `nfet_01v8` and `pfet_01v8` devices. The macro is meant for a microcontroller's scratch memory and must keep working from 1.62 V to 1.98 V at the tt, ss and ff corners after RC extraction. Every device is drawn by the library, and no kit cell or kit macro is used.
 
-The library draws MOS stacks, matched pairs, tap strips, guard rings and tiled arrays, and its router joins the nets of a placed SPICE subcircuit in a small set of route shapes. The project is being built in the order that the architecture sets out. The 6T bitcell, the tapped 16 by 16 bitcell array and the sense amplifier are in place, together with a demonstration cell for each primitive and each route shape, and they pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open, as the sign-off guide lists in its section Status.
+The library draws MOS stacks, matched pairs, tap strips, guard rings and tiled arrays, and its router joins the nets of a placed SPICE subcircuit in a small set of route shapes. The project is being built in the order that the architecture sets out. The 6T bitcell, the tapped 16 by 16 bitcell array, the sense amplifier and the column periphery with its column pair are in place, together with a demonstration cell for each primitive and each route shape, and they pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open, as the sign-off guide lists in its section Status.
 
 ## Set-up
 
@@ -28,6 +28,7 @@ A few targets are for development and do not run in CI:
 | `make bitcell-plots` | draws the bitcell's curves, which needs matplotlib (`python3 -m pip install -e ".[plot]"`) |
 | `make schematics` | types out the generated schematics again after a change to their scripts |
 | `make png` | draws the layout pictures of the documents in KLayout, with `scripts/render_layout.py` |
+| `make column-methods` | runs the column bench's two second methods once on the extracted cells |
 
 ## Sign-off
 
@@ -47,5 +48,6 @@ What the sign-off judges, what passes and what is open are in the sign-off guide
 | [Sizing sweep table](doc/bitcell_sweep.md) | the figures of every pair of the sizing sweep, written by `make sizing` |
 | [Bitcell array guide](doc/bitcell_array.md) | the tapped 16 by 16 array, its ports, taps and sign-off result |
 | [Sense amplifier guide](doc/sense_amplifier.md) | the sense amplifier's circuit, layout, guard ring, offset and resolution |
+| [Column periphery guide](doc/column.md) | the precharge, write driver, data and output latches, the column pair's floorplan and the column bench's figures |
 | [Sign-off guide](doc/signoff.md) | what `make test` and `signoff run` judge, the present status and the run times |
 | [Design review findings](doc/design_review.rst) | the findings against the architecture and how each is covered |

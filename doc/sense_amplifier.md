@@ -24,7 +24,7 @@ The schematic is `xschem/sense_amplifier.sch`, typed out from its device table b
 
 The cell spans two bitcell columns, 10.2 um, and the drawn shapes keep 0.67 um inside that width on each side. From the bottom, the rows are the footer, the input pair in its p tap guard ring, the latch loads and the isolation devices, and the loads and isolation devices share one nwell. The drawn shapes are 8.86 um by 17.47 um, as `make` prints them; the vss bar under the footer reaches 0.6 um below the rows. The area that `signoff run` reported on 2026-12-25 (`sense_amplifier.area_um2`) is 159.1 um2.
 
-Each amplifier is two columns wide and serves one column, so the sixteen amplifiers stand in two tiers of eight, each tier as wide as the array. The lower tier serves the even columns and the upper tier the odd ones, and the bitlines of the upper tier's columns pass over the lower tier on metal that the amplifiers leave free. The column periphery that will carry them is not built yet.
+Each amplifier is two columns wide and serves one column, so the sixteen amplifiers stand in two tiers of eight, each tier as wide as the array. The lower tier serves the even columns and the upper tier the odd ones, and the even columns' bitlines pass over the upper tier on metal that the amplifiers leave free. The column periphery guide shows how the column pair carries them.
 
 The input pair is two mirrored halves, A B and B A, each a matched pair with one finger of each device and a shorted dummy at each end. An A B B A row on one diffusion strip would give dout two drain regions and both end dummies, and doutb one drain region. In this kind of amplifier the latch nodes first fall together from the supply and the difference in their capacitance decides the race. In a one-off ngspice run on 2026-12-25 with the junction areas of such a row estimated by hand, the offset without mismatch lay beyond the 100 mV of the search, and the split halves, whose nodes carry the same regions, brought it to 0.2 mV. The same holds for the loads.
 

@@ -12,7 +12,7 @@
 | cut-check | every router via of the routed cells is a pair of cuts, and at least as many router vias are found as the registry gives for the cell (the router guide describes the check) |
 | ring-check | the sense amplifier's guard ring is closed and carries its hand-worked cut counts (sense amplifier guide, section Guard-ring check) |
 | unit-tests | the unit tests under `tests`, as `make unit` runs them |
-| signoff | `signoff run signoff/sram16x16.toml`, followed by the rows of `signoff/pending` |
+| signoff | `signoff run signoff/sram16x16.toml`, then the wall time of every bench from its run folders (`scripts/bench_times.py`, which fails if a bench did not run), then the rows of `signoff/pending` |
 
 `signoff` exits with status 0 on `SIGNOFF OPEN` as on `SIGNOFF PASS`, so a `make test` that succeeds does not mean that the macro is signed off. The verdict is the last line of the sign-off's output.
 
@@ -24,11 +24,11 @@ For every cell of the configuration that is laid out, `signoff run` judges the f
 |---|---|
 | DRC | no error in the kit's KLayout deck or in Magic's full rules |
 | LVS | netgen matches the layout to its schematic, with the pins and the device sizes |
-| extraction | the cell is extracted, with R and C for the bitcell and the sense amplifier, and the benches simulate that netlist |
+| extraction | the cell is extracted, with R and C for the bitcell, the sense amplifier, the column blocks and the column pair, and the benches simulate that netlist |
 | specification rows | each row's figure meets its limit at its corners, over the mismatch samples that the row states |
 | planted faults | each fault, applied and built on its own, makes its named check fail |
 
-The specification's rows are measured by two benches, `bitcell` on the extracted bitcell and `offset` on the extracted sense amplifier. The bitcell guide and the sense amplifier guide describe them.
+The specification's rows are measured by three benches, `bitcell` on the extracted bitcell, `offset` on the extracted sense amplifier and `column` on the extracted column pair. The bitcell guide, the sense amplifier guide and the column periphery guide describe them.
 
 | Fault | What it plants | What must catch it |
 |---|---|---|
@@ -38,11 +38,11 @@ The specification's rows are measured by two benches, `bitcell` on the extracted
 
 ## Status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners and meets the project's budget rows. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the precharge, write driver, data latch and output latch, the column pair, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners and meets the project's budget rows. The column pair reads and writes its far and near rows at all six corners with no read error and no write that disturbs dout, which the project's rows `column_read_errors` and `column_write_disturb` hold. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught.
 
 The macro's rows other than these have no bench yet, and the macro, the rest of the periphery, the views and the replica fault are not built. Each of these is a row of `signoff/pending`, which gives its reason.
 
-The figures of each block are in its guide: the bitcell's in the bitcell guide, section Figures, the array's in the bitcell array guide, section Sign-off, and the sense amplifier's in the sense amplifier guide, sections Offset and Resolution.
+The figures of each block are in its guide: the bitcell's in the bitcell guide, section Figures, the array's in the bitcell array guide, section Sign-off, the sense amplifier's in the sense amplifier guide, sections Offset and Resolution, and the column pair's in the column periphery guide, section The column bench.
 
 ## Run times
 
