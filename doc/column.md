@@ -2,7 +2,7 @@
 
 ![column_pair layout](column_pair.png)
 
-The column periphery reads and writes one bit of each word. Its unit is the column pair (`column_pair`), two columns of sixteen bitcells with, for each column, a precharge, a write driver, a data latch, a sense amplifier and an output latch. The sense amplifier is two columns wide, so the pair stacks two amplifier tiers: the lower tier serves the even column and the upper tier the odd one. The macro will tile eight pairs side by side, and the column bench runs the same cell.
+Each column of the periphery reads and writes one bit of every word. Its unit is the column pair (`column_pair`), two columns of sixteen bitcells with, for each column, a precharge, a write driver, a data latch, a sense amplifier and an output latch. The sense amplifier is two columns wide, so the pair stacks two amplifier tiers: the lower tier serves the even column and the upper tier the odd one. The macro will tile eight pairs side by side, and the column bench runs the same cell.
 
 In a read, the precharge is turned off, the word line rises, and the selected cell pulls one bitline of its pair down. When the sense enable rises, the amplifier's isolation devices open and its latch regenerates the split into a full swing on its two latch nodes. The output latch is set or reset from those nodes while the sense enable is high, and holds dout until the next read. In a write, the data latch holds din, the write pulse turns on the write driver's two stacks, and one bitline of the pair is pulled to vss while the word line is high. The sense enable stays low in a write, because the macro gates it with the latched read (design review PR-4), so dout is left as it was.
 
@@ -34,7 +34,18 @@ The control lines and the supplies run across the pair on horizontal straps and 
 
 Each block has its schematic in `xschem/` (typed out from its device table by `xschem/typed_schematics.py`), its generator in `sram/`, and its own entry in the sign-off configuration, where it passes DRC in both decks, LVS with sizes and RC extraction. The pair's schematic, `sram/column_pair.spice`, is typed out by `sram/column_pair.py`.
 
-BLOCK_LAYOUT
+Every block is one column wide (5.1 um) except the amplifier, and each keeps to the same rules so that it abuts its own mirror image and the bands above and below it. Shared inputs and supplies are met2 rails across the whole width, the bitline cells carry the bitlines as met1 strips at the bitcell's positions from edge to edge, no block uses met4, and met3 holds only the pins that the pair lands its lines on.
+
+| Block | Size (um) | Area (um2) | Pins the pair reaches |
+|---|---|---|---|
+| `precharge` | 5.100 x 2.855 | 14.56 | bitline strips, the column vdd strip that meets the array's, met2 rails |
+| `write_driver` | 5.100 x 6.425 | 32.77 | bitline strips, din as a met3 pad, met2 rails |
+| `data_latch` | 5.100 x 8.630 | 42.99 | d as a met3 strip from the south edge, q as a met3 pad, met2 rails |
+| `output_latch` | 5.100 x 17.180 | 85.58 | d and db as met2 bars across the top, q as a met3 pad, met2 rails |
+| `sense_amplifier` | 10.200 x 16.230 | 159.11 | its bitline bars from the side on met2, its output trunks on met3, its enable bar on met3 |
+| `column_pair` | 10.200 x 101.260 | 1032.9 | |
+
+The areas are the `CELL.area_um2` figures of `signoff run` on commit 9899ce8. The latches are tall because the library's series stack gives every finger one gate, so each device of a gate stands as a stack of its own with its bars, and the rows need routing channels between them. The output latch alone is 17.2 um, and the column periphery comes to 75.9 um against the architecture's estimate of about 50 um.
 
 ## Floorplan
 
@@ -56,8 +67,91 @@ The upper amplifier's two output trunks leave its bottom on met3, turn outwards 
 
 ## The column bench
 
-BENCH
+The `column` bench (`benches/column.sp`, with `benches/column_post.py` and `sram/column_figures.py`) runs on the extracted `column_pair` with R and C at the six corners. Its precharge, word lines, write pulse, sense enable, latch enable and data come from the bench's own sources with fixed timing. They stand in for the row periphery and the self-timing until the macro exists, so the bench shows that the column works when it is driven this way, not that the macro's control logic drives it so.
+
+Each 5 ns cycle starts at t0 = 1 ns + 5 ns x k, and every edge takes 50 ps.
+
+| Signal | Timing in each cycle |
+|---|---|
+| latch_enable_b | high (latches closed) from t0 to t0 + 2.5 ns; din moves at t0 + 2.7 ns, and in a write it also swings to the opposite value from t0 + 0.4 ns to t0 + 1.4 ns |
+| precharge_b | high (precharge off) from t0 + 0.2 ns to t0 + 2.2 ns |
+| word line | high from t0 + 0.6 ns to t0 + 1.6 ns |
+| write_pulse, writes only | high from t0 + 0.3 ns to t0 + 1.7 ns |
+| sense_enable, reads only | rises 100 ps after the word line's midpoint, falls at t0 + 2.0 ns |
+
+The eight cycles write 0 and then 1 into row 15, the row farthest from the periphery, and into row 0, the nearest, in both columns, and read each back. Column 1 always gets the opposite of column 0's data, and every write writes the opposite of the dout that the column shows before it, so a write that leaked onto dout would change it (design review PR-4).
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| operation | write row 15 | read row 15 | write row 0 | read row 0 | write row 0 | read row 0 | write row 15 | read row 15 |
+| data (column 0, column 1) | 0, 1 | | 1, 0 | | 0, 1 | | 1, 0 | |
+
+Every storage node starts from a fixed pattern with `.ic`, because an operating point from nothing leaves each symmetric latch at its metastable point. At 41 ns the clock stops with every word line low, the precharge on and the latches closed, and the supply current is averaged from 300 ns to 500 ns. The current settles for a few hundred nanoseconds after the clock stops, while the stack nodes of the latches and the amplifiers' tails leak to their levels.
+
+| Figure | What it is |
+|---|---|
+| `read_errors` | reads whose dout, in either column, differs at the end of the cycle from the data last written to that row |
+| `dout_write_disturb` | writes after which a column's dout differs from its value before the write |
+| `split_mv` | the smaller bitline split, over the two reads of row 15 and both columns, at the midpoint of sense_enable |
+| `write_flip_ps` | from the word line's midpoint to q crossing qb in the writes of row 15, the slowest |
+| `sense_to_dout_ps` | from the sense enable's midpoint to dout crossing half the supply, into 20 fF, in the reads of row 15, the slowest |
+| `written_bitline_mv` | the bitline being written, 150 ps after the word line's midpoint in the writes of row 15, the highest |
+| `precharge_mv` | the split left between a column's bitlines as the word line of the read after each write starts to rise, the largest |
+| `standby_na` | the average vdd current of the pair over the standby window |
+
+The standby figure is printed only when every storage node of the 32 cells and both output latches' held nodes stayed below 10% or above 90% of the supply over the whole window (design review finding 5). Otherwise the post script fails the run. That check is in `sram/column_figures.py` with its tests in `tests/test_column_figures.py`.
+
+The project's rows `column_read_errors` and `column_write_disturb` hold the first two figures at 0 at every corner, and `column_sense_to_dout` holds the output latch to the architecture's target at ss, 1.62 V, 125 C. The other figures are printed for the architecture's block targets and for the read-path and replica steps, which will set the sense enable from a replica instead of a fixed delay.
+
+| Corner | read errors | write disturbs | split (mV) | write flip (ps) | sense to dout (ps) | written bitline (mV) | precharge (mV) | standby (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.62 V, 25 C | 0 | 0 | 290.9 | 77.3 | 769.0 | 37.8 | 4.77 | 4.05 |
+| tt, 1.98 V, 25 C | 0 | 0 | 447.0 | 63.9 | 520.1 | 20.2 | 5.56 | 6.79 |
+| ss, 1.62 V, 125 C | 0 | 0 | 185.9 | 117.6 | 930.3 | 95.5 | 4.56 | 67.6 |
+| ss, 1.98 V, 125 C | 0 | 0 | 294.6 | 92.7 | 647.1 | 82.1 | 5.31 | 100.5 |
+| ff, 1.62 V, -40 C | 0 | 0 | 422.6 | 58.2 | 632.1 | 8.6 | 4.85 | 1.75 |
+| ff, 1.98 V, -40 C | 0 | 0 | 628.3 | 48.4 | 438.5 | 1.6 | 5.65 | 2.46 |
+
+These are from `signoff sim signoff/sram16x16.toml column` on commit 18fef9f on 2026-12-25, which ran the bench as `signoff run` does, and each corner's run took about 2 minutes (`make test` prints every bench's wall time after the sign-off).
+
+| Block | Target at ss, 1.62 V, 125 C (architecture) | Measured |
+|---|---|---|
+| precharge | a bitline at 0 V after a write back within 10 mV of its partner before the next word line rises | 4.6 mV, met |
+| write driver | the bitline below 100 mV within 150 ps of the word line | 95.5 mV, met |
+| data latch | din held through the whole access | din swings to the opposite value during every write, and every read returned the latched data, met |
+| output latch | dout valid within 0.4 ns of the sense enable into 20 fF | 930.3 ps, not met |
+
+The output latch misses its target, and the row `column_sense_to_dout` stands in `signoff/pending`. In one read at ss, 1.62 V, probed by a copy of the bench, the amplifier's latch node crossed half the supply 200 ps after the sense enable, and then the latch's input inverter, its gating gate, its set-reset gate and its driver took 170, 120, 170 and 190 ps. Four gates after the amplifier cannot meet 0.4 ns at a corner where a fanout-of-4 inverter takes 84 ps, and they also miss the timing budget's 0.8 ns for the amplifier, the latch and the driver together, so the latch is to be redrawn with fewer or larger stages. The clock-to-out limit of 6 ns leaves room for the 0.5 ns that this costs against the budget's 2.4 ns. At ss, 1.62 V the split of 186 mV at 100 ps agrees with the architecture's estimate of about 180 mV for a 35 fF bitline. The standby figure is the pair's own. The macro's standby_leakage row is judged at tt, 25 C, where eight pairs would draw about 54 nA against the 1 uA limit, and the output and data latches draw most of it.
+
+The write driver has pulled the bitline down before the word line rises, so the cell turns over at once. While it turns over, the cell's access device pulls against the driver's two series devices, and the bitline sat at 110 mV to 115 mV at the flip at ss, 1.62 V, before it fell under 100 mV within the target's 150 ps.
+
+## Second methods
+
+Two figures were compared once with a second method on the extracted cells, at ss, 1.62 V, 125 C and tt, 1.98 V, 25 C, by `make column-methods` on commit 9899ce8.
+
+The write flip was first set beside the bitcell's write trip. The low bitline at the flip, 112 mV at ss and 138 mV at tt, lies far below the extracted cell's write trip without mismatch (535.4 mV at ss, 1.62 V in the bitcell guide), as it must for the cell to flip, but that does not bound the flip time. The flip time was therefore compared with the extracted cell alone (`tests/cases/column_write_flip.sp`), with bl held at the bench's level at the flip and the bench's 50 ps word-line edge.
+
+| Figure | ss, 1.62 V, 125 C | tt, 1.98 V, 25 C |
+|---|---|---|
+| `write_flip_ps`, column bench | 117.6 ps | 63.9 ps |
+| the cell alone, bl held at 112 mV and 138 mV | 106.2 ps | 59.4 ps |
+
+The bench is 11% and 8% slower. The pair's word line comes through the extracted wire from the west edge and its bitline is not held, which the cell alone leaves out.
+
+The standby current was compared with the sum of every block's current from an operating point, each block on its own sources in the state that the bench leaves at standby (`tests/cases/column_standby.sp`, one cell in each state standing for sixteen).
+
+| Figure (nA) | ss, 1.62 V, 125 C | tt, 1.98 V, 25 C |
+|---|---|---|
+| `standby_na`, column bench | 67.6 | 6.79 |
+| sum of the blocks | 65.9 | 5.32 |
+| 32 cells | 2.93 | 0.60 |
+| two output latches | 40.8 | 3.06 |
+| two data latches | 17.5 | 1.27 |
+| two write drivers | 4.49 | 0.32 |
+| two sense amplifiers | 0.11 | 0.03 |
+
+The bench reads 3% above the sum at ss and 28% above it at tt. The gap at tt, where every current is smallest, was not traced further. Both comparisons would show a factor of 2 or a figure taken on the wrong edge. The split is checked by a second method in the read-path step.
 
 ## Rerunning
 
-RERUN
+`make` builds every cell, `make test` signs them off with the rest of the project, and `signoff sim signoff/sram16x16.toml column` runs the column bench alone at the six corners on the extracted pair (about 2 minutes on 6 cores). `make column-methods` runs the two second methods above once on the extracted cells, through a configuration in `build/` that adds their decks to the sign-off's. `make png` draws the picture at the top.
