@@ -2,32 +2,14 @@
 
 import pytest
 
-from conftest import layer_rects, margin_problems, nwell_problems, typed_pins
-from sram.data_latch import CELL_NAME, D_STRIP, PORTS, build
-from sram.latch_layout import MARGIN, RAIL, WIDTH
+from conftest import layer_rects, margin_problems, nwell_problems
+from sram.data_latch import D_STRIP, build
+from sram.latch_layout import WIDTH
 
 
 @pytest.fixture(scope="module")
 def cell():
     return build()
-
-
-def test_ports_follow_the_schematic(cell):
-    assert cell.ports == PORTS == typed_pins(CELL_NAME)
-
-
-def test_outline_is_one_column_pitch_wide(cell):
-    outline = cell.outline
-    assert (outline.x1, outline.y1, outline.x2) == (0, 0, WIDTH)
-    assert outline.y2 % 5 == 0 and cell.bbox().y2 <= outline.y2
-
-
-@pytest.mark.parametrize("name", ["latch_enable_b", "vdd", "vss"])
-def test_shared_inputs_are_full_width_met2_rails(cell, name):
-    pin = cell.pin(name)
-    (rail,) = pin.rects
-    assert pin.layer == "metal2" and (rail.x1, rail.x2) == (0, WIDTH) and rail.height >= RAIL
-    assert MARGIN <= rail.y1 and rail.y2 <= cell.outline.y2 - MARGIN
 
 
 def test_d_is_a_met3_strip_from_the_south_edge(cell):

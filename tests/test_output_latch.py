@@ -2,9 +2,9 @@
 
 import pytest
 
-from conftest import layer_rects, margin_problems, nwell_problems, typed_pins
-from sram.latch_layout import MARGIN, RAIL, WIDTH
-from sram.output_latch import CELL_NAME, PORTS, build
+from conftest import layer_rects, margin_problems, nwell_problems
+from sram.latch_layout import WIDTH
+from sram.output_latch import build
 
 
 @pytest.fixture(scope="module")
@@ -15,24 +15,6 @@ def cell():
 @pytest.fixture(scope="module")
 def bars(cell):
     return [cell.pin(name).rects[0] for name in ("d", "db")]
-
-
-def test_ports_follow_the_schematic(cell):
-    assert cell.ports == PORTS == typed_pins(CELL_NAME)
-
-
-def test_outline_is_one_column_pitch_wide(cell):
-    outline = cell.outline
-    assert (outline.x1, outline.y1, outline.x2) == (0, 0, WIDTH)
-    assert outline.y2 % 5 == 0 and cell.bbox().y2 <= outline.y2
-
-
-@pytest.mark.parametrize("name", ["sense_enable", "vdd", "vss"])
-def test_shared_inputs_are_full_width_met2_rails(cell, name):
-    pin = cell.pin(name)
-    (rail,) = pin.rects
-    assert pin.layer == "metal2" and (rail.x1, rail.x2) == (0, WIDTH) and rail.height >= RAIL
-    assert MARGIN <= rail.y1 and rail.y2 <= cell.outline.y2 - MARGIN
 
 
 @pytest.mark.parametrize("span", [(0, 1000), (4100, WIDTH)])

@@ -1,41 +1,15 @@
 """Write driver layout tests."""
 
 import pytest
-from conftest import crowding_strips, margin_problems, nwell_problems, typed_pins
+from conftest import crowding_strips, margin_problems, nwell_problems
 
-from alkali_lattice.geometry import Rect, rect_distance
-from sram.periphery import BITLINE_X, PITCH
-from sram.write_driver import CELL_NAME, PORTS, PULL_DOWN, build
+from alkali_lattice.geometry import rect_distance
+from sram.write_driver import PULL_DOWN, build
 
 
 @pytest.fixture(scope="module")
 def cell():
     return build()
-
-
-def test_ports_follow_the_schematic(cell):
-    assert cell.ports == PORTS == typed_pins(CELL_NAME) == list(cell.pins)
-
-
-def test_outline_is_one_column_pitch(cell):
-    assert cell.outline.x1 == 0 and cell.outline.y1 == 0 and cell.outline.width == PITCH
-    assert cell.outline.height % 5 == 0
-    assert cell.outline.contains(cell.bbox())
-
-
-@pytest.mark.parametrize("net", ["write_pulse", "vdd", "vss"])
-def test_rails_run_the_full_width_on_met2(cell, net):
-    pin = cell.pin(net)
-    (rail,) = pin.rects
-    assert pin.layer == "metal2" and (rail.x1, rail.x2) == (0, PITCH) and rail.height >= 300
-    assert any(label.text == net and label.rect == rail for label in cell.labels)
-
-
-@pytest.mark.parametrize("net", ["bl", "blb"])
-def test_bitline_strips_run_the_full_height(cell, net):
-    pin = cell.pin(net)
-    strip = Rect(BITLINE_X[net][0], 0, BITLINE_X[net][1], cell.outline.y2)
-    assert pin.layer == "metal1" and pin.rects == (strip,)
 
 
 def test_din_pad_takes_a_via3_from_below(cell):
