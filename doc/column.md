@@ -121,9 +121,9 @@ These are from `signoff sim signoff/sram16x16.toml column` on commit 18fef9f on 
 | data latch | din held through the whole access | din swings to the opposite value during every write, and every read returned the latched data, met |
 | output latch | dout valid within 0.4 ns of the sense enable into 20 fF | 930.3 ps, not met |
 
-The output latch misses its target, and the row `column_sense_to_dout` stands in `signoff/pending`. In one read at ss, 1.62 V, probed by a copy of the bench, the amplifier's latch node crossed half the supply 200 ps after the sense enable, and then the latch's input inverter, its gating gate, its set-reset gate and its driver took 170, 120, 170 and 190 ps. Four gates after the amplifier cannot meet 0.4 ns at a corner where a fanout-of-4 inverter takes 84 ps, and they also miss the timing budget's 0.8 ns for the amplifier, the latch and the driver together, so the latch is to be redrawn with fewer or larger stages. The clock-to-out limit of 6 ns leaves room for the 0.5 ns that this costs against the budget's 2.4 ns. At ss, 1.62 V the split of 186 mV at 100 ps agrees with the architecture's estimate of about 180 mV for a 35 fF bitline. The standby figure is the pair's own. The macro's standby_leakage row is judged at tt, 25 C, where eight pairs would draw about 54 nA against the 1 uA limit, and the output and data latches draw most of it.
+The output latch misses its target, and the row `column_sense_to_dout` stands in `signoff/pending`. In the first read of row 15 at ss, 1.62 V, in column 0, probed on 2026-12-25 by a copy of the bench with more measures (`signoff sim` of the extracted pair), the amplifier's latch node crossed half the supply 200 ps after the sense enable, and then the latch's input inverter, its gating gate, its set-reset gate and its driver took 170, 120, 170 and 190 ps. Four gates after the amplifier cannot meet 0.4 ns at a corner where a fanout-of-4 inverter takes 84 ps, and they also miss the timing budget's 0.8 ns for the amplifier, the latch and the driver together, so the latch is to be redrawn with fewer or larger stages. The clock-to-out limit of 6 ns leaves room for the 0.5 ns that this costs against the budget's 2.4 ns. At ss, 1.62 V the split of 186 mV at 100 ps agrees with the architecture's estimate of about 180 mV for a 35 fF bitline. The standby figure is the pair's own. The macro's standby_leakage row is judged at tt, 25 C, where eight pairs would draw about 54 nA against the 1 uA limit, and the output and data latches draw most of it.
 
-The write driver has pulled the bitline down before the word line rises, so the cell turns over at once. While it turns over, the cell's access device pulls against the driver's two series devices, and the bitline sat at 110 mV to 115 mV at the flip at ss, 1.62 V, before it fell under 100 mV within the target's 150 ps.
+The write driver has pulled the bitline down before the word line rises, so the cell turns over at once. While it turns over, the cell's access device pulls against the driver's two series devices, and in the same runs the bitline sat at 110 mV to 115 mV at the flip at ss, 1.62 V (the bench's `low_bitline` measures), before it fell under 100 mV within the target's 150 ps.
 
 ## Second methods
 
