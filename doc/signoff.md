@@ -46,12 +46,15 @@ The figures of each block are in its guide: the bitcell's in the bitcell guide, 
 
 ## Run times
 
-In the `signoff` output the time on the `spec` line is the wall time of the bitcell Monte Carlo (3 corners of 40 runs) and the sense amplifier's (6 corners of 40 runs), and the time on the `faults` line is that of the three faults, each a run of its own. The times below are from `.ci/run` on a clean clone of commit 39a75d3 held on 2 cores (`taskset -c 2,3` of 8), with an empty HOME, from 14:29 to 14:43 UTC on 2026-12-25. Two other runs of `make test` held two other cores each at the same time. That run set up its interpreter in `build/venv` and gave the same sign-off figures as the earlier runs that the block guides quote.
+In the `signoff` output the time on the `spec` line is the wall time of every bench's runs (the bitcell Monte Carlo, 3 corners of 40 runs; the sense amplifier's, 6 corners of 40 runs; and the column bench, one run at each of the six corners), and the time on the `faults` line is that of the three faults, each a run of its own. After the sign-off, `make test` prints each bench's wall time from its run folders. The times below are from `.ci/run` on a clean clone of commit 70915af held on 2 cores (`taskset -c 2,3` of 8), with an empty HOME, from 18:34 to 18:50 UTC on 2026-12-25. Another run of `.ci/run` held two other cores for the first half of it.
 
 | Part | Wall time |
 |---|---|
-| `spec` line, the bitcell and sense amplifier Monte Carlo | 396 s |
-| `faults` line, the three planted faults | 414 s |
-| layout checks, DRC, LVS and extraction of 26 cells | 8 s, 17 s and 17 s |
-| unit tests, 553 at that commit | 29 s |
-| the whole job | 867 s (14.5 minutes) |
+| `spec` line, all three benches | 589 s |
+| the bitcell bench, 120 runs | 191 s |
+| the offset bench, 240 runs | 111 s |
+| the column bench, 6 runs of about 94 s | 286 s |
+| `faults` line, the three planted faults | 290 s |
+| layout checks, DRC, LVS and extraction of 31 cells | 8 s, 21 s and 21 s |
+| unit tests, 692 at that commit | 28 s |
+| the whole job | 940 s (15.7 minutes) |
