@@ -50,8 +50,7 @@ AMPLIFIER_TRUNKS = {"dout": ((2210, 2510), 4390), "doutb": ((7690, 7990), 4900)}
 # the amplifier's enable bar on met3 above its outline, and its supply bars on met1
 AMPLIFIER_ENABLE = (16565, 16865)
 AMPLIFIER_VSS = ((670, 9530), (3210, 3470))
-AMPLIFIER_VDD = (((1415, 8785)), (13120, 13380))
-
+AMPLIFIER_VDD_Y = (13120, 13380)
 
 
 def port_names() -> list[str]:
@@ -296,7 +295,7 @@ class PairBuilder:
             self.rect("metal1", (0, x1), (tier_y + y1, tier_y + y2))
             self.rect("metal1", (x2, WIDTH), (tier_y + y1, tier_y + y2))
             # the load rings' top bars, bridged across the centre where the amplifier leaves met1 free
-            _, (y1, y2) = AMPLIFIER_VDD
+            y1, y2 = AMPLIFIER_VDD_Y
             self.rect("metal1", (0, WIDTH), (tier_y + y1, tier_y + y2))
             y1, y2 = AMPLIFIER_ENABLE
             self.rect("metal2", (0, WIDTH), (tier_y + y1, tier_y + y2))
@@ -315,8 +314,7 @@ class PairBuilder:
                 cell.add_port_on_copy(f"{line}{column}", "metal1",
                                       Rect(x[0], self.y_array - 600, x[1], self.y_array - 400))
         for column in range(COLUMNS):
-            x = column_span(column, (850, 1150))
-            cell.add_port_on_copy(f"din{column}", "metal3", Rect(x[0], 0, x[1], 300))
+            cell.export_pin(self.placed[f"data{column}"], "d", f"din{column}")
         for column in range(COLUMNS):
             x = column_span(column, DOUT_TRACK)
             cell.add_port_on_copy(f"dout{column}", "metal3", Rect(x[0], 0, x[1], 300))
@@ -330,9 +328,9 @@ class PairBuilder:
             cell.export_pin(self.placed[instance], "vss")
         cell.export_pin(self.placed["precharge0"], "vdd")
         for tier_y in (self.y_lower, self.y_upper):
-            (x1, _), (y1, y2) = AMPLIFIER_VDD
+            y1, y2 = AMPLIFIER_VDD_Y
             cell.add_port("vdd", "metal1", Rect(0, tier_y + y1, 140, tier_y + y2))
-            (x1, _), (y1, y2) = AMPLIFIER_VSS
+            _, (y1, y2) = AMPLIFIER_VSS
             cell.add_port("vss", "metal1", Rect(0, tier_y + y1, 140, tier_y + y2))
             y1, y2 = AMPLIFIER_ENABLE
             cell.add_port("sense_enable", "metal2", Rect(0, tier_y + y1, 140, tier_y + y2))

@@ -32,7 +32,7 @@ The control lines and the supplies run across the pair on horizontal straps and 
 | `sense_amplifier` | latch-type with PMOS isolation (see the sense amplifier guide) | |
 | `output_latch` | NAND set-reset latch, set by sense_enable and not db, reset by sense_enable and not d, with an output driver for 20 fF | inputs 0.42 and 0.84 / 0.15, gates 0.84 / 0.15, driver 1.0 and 2.0 / 0.15 |
 
-Each block has its schematic in `xschem/` (typed out from its device table by `xschem/typed_schematics.py`), its generator in `sram/`, and its own entry in the sign-off configuration, where it passes DRC in both decks, LVS with sizes and RC extraction. The pair's schematic, `sram/column_pair.spice`, is typed out by `sram/column_pair.py`.
+Each block has its schematic in `xschem/` (typed out from its device table by `xschem/typed_schematics.py`), its generator in `sram/`, and its own entry in the sign-off configuration, where it passes DRC in both decks, LVS with sizes and RC extraction. The pair's schematic, `sram/column_pair.spice`, is typed out by `sram/column_pair.py`. The pair's own 34 vias, drawn by the router's via code, are two-cut stacks, and the cut check in `make test` counts them.
 
 Every block is one column wide (5.1 um) except the amplifier, and each keeps to the same rules so that it abuts its own mirror image and the bands above and below it. Shared inputs and supplies are met2 rails across the whole width, the bitline cells carry the bitlines as met1 strips at the bitcell's positions from edge to edge, no block uses met4, and met3 holds only the pins that the pair lands its lines on.
 
