@@ -1,51 +1,117 @@
-sense_amplifier offset bench: input offset by bisection, and resolution time
-* One run is one mismatch sample. A search lowers one bitline below the supply
-* (bl for a negative difference, blb for a positive one, as a read does), fires
-* the sense enable and reads dout. It decides both ends of -100 mV to +100 mV,
-* then halves the range eleven times, and echoes every decision as an offset_step
-* line. benches/offset_post.py checks the search and prints the figures.
+sense_amplifier offset bench in a read's conditions: bisection and resolution time
+* One run is one mismatch sample. Each bitline is the column pair's extracted
+* capacitance, precharged to the supply. A search discharges one of them with the
+* read current of a bitcell (bl for a negative difference, blb for a positive one)
+* until the enable driver's input falls, fires the sense enable through that
+* driver and reads dout. It decides both ends of -100 mV to +100 mV, then halves
+* the range eleven times. Every step echoes its target and the difference that the
+* bitlines held as en started to rise, as an offset_step line, and
+* benches/offset_post.py checks the search and prints the figures.
 
 xdut bl blb en dout doutb vdd vss sense_amplifier
 
-* supplies and the sense enable, which rises at 0.2 ns in 50 ps
+* bitline capacitance outside the amplifier: the column pair's bl1 and blb1
+* (47.2 fF and 49.6 fF at tt, 1.62 V, benches/bitline_capacitance.sp) less the
+* amplifier's own bitline inputs (28.9 fF and 29.0 fF in the same run)
+Cbl bl 0 18.3f
+Cblb blb 0 20.6f
+
+* supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vbl bl 0 {vdd}
-Vblb blb 0 {vdd}
-Ven en 0 PWL(0 0 0.2n 0 0.25n {vdd})
+
+* cell discharge, set by the control block
+Ibl bl 0 PULSE(0 0 0.4n 1p 1p 1p 10n)
+Iblb blb 0 PULSE(0 0 0.4n 1p 1p 1p 10n)
+
+* The enable comes from an inverter of 48/0.15 pfet and 24/0.15 nfet, the last
+* stage that the sense-enable chain must match, into the rest of the enable net:
+* eight column pairs of 40.3 fF less this amplifier's 10.6 fF.
+Vdrive drive 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
+Xdriver_p en drive vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15
+Xdriver_n en drive vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15
+Cenable en 0 311.6f
 
 * loads of the output latch's inputs on the two latch nodes
 Cdout dout 0 5f
 Cdoutb doutb 0 5f
+
+* a bitcell of the same sample, read with its bitlines held at the supply
+xcell cell_bl cell_blb cell_wl vdd vss bitcell_6t
+Vcell_bl cell_bl 0 {vdd}
+Vcell_blb cell_blb 0 {vdd}
+Vcell_wl cell_wl 0 PWL(0 0 0.1n 0 0.15n {vdd})
+.ic v(bl)={vdd} v(blb)={vdd} v(xcell.q)=0 v(xcell.qb)={vdd}
 
 .control
 * Each analysis makes a new current plot, so the search's numbers live in the
 * const plot and every finished plot is destroyed.
 setplot const
 let supply = @vdd[dc]
+let tenth = const.supply / 10
+let half = const.supply / 2
+let line_bl = 47.2e-15
+let line_blb = 49.6e-15
+
+* measure the cell's read current
+tran 1p 0.4n
+meas tran read_a find i(vcell_bl) at=0.35n
+let read_current_ua = abs(read_a) * 1e6
+print read_current_ua
+set read_amps = "$&read_a"
+destroy all
+setplot const
+let read_current = abs($read_amps)
+
 let low = -0.1
 let high = 0.1
 let difference = low
 let step = 0
+let last_step = 13
 
-while step lt 13
-  * set the bitlines for this difference
+* search, then run once more at a 50 mV target for the resolution time
+while step le last_step
+  * Discharge one bitline until the driver's input starts to fall at 0.5 ns. The
+  * pulse's 1 ps edges carry charge too, so its flat top is 1 ps shorter than the
+  * discharge, and a discharge under 1 ps is a 1 ps pulse of smaller current.
   if difference gt 0
-    alter vbl dc = $&const.supply
-    let level = const.supply - const.difference
-    alter vblb dc = $&level
+    let duration = const.difference * const.line_blb / const.read_current
   else
-    let level = const.supply + const.difference
-    alter vbl dc = $&level
-    alter vblb dc = $&const.supply
+    let duration = -const.difference * const.line_bl / const.read_current
+  end
+  let amplitude = const.read_current
+  let flat = const.duration - 1e-12
+  if const.flat lt 1e-15
+    let amplitude = const.read_current * const.duration / 1e-12
+    let flat = 1e-15
+  end
+  let start = 0.5e-9 - const.flat - 2e-12
+  if difference gt 0
+    alter @ibl[pulse] = [ 0 0 0.4e-9 1e-12 1e-12 1e-12 10e-9 ]
+    alter @iblb[pulse] = [ 0 $&const.amplitude $&const.start 1e-12 1e-12 $&const.flat 10e-9 ]
+  else
+    alter @ibl[pulse] = [ 0 $&const.amplitude $&const.start 1e-12 1e-12 $&const.flat 10e-9 ]
+    alter @iblb[pulse] = [ 0 0 0.4e-9 1e-12 1e-12 1e-12 10e-9 ]
   end
 
-  * fire the latch and read dout 1 ns after the enable
-  tran 5p 1.25n
-  meas tran level_out find v(dout) at=1.2n
-  let decision = level_out gt const.supply / 2
-  set decided = "$&decision"
-  echo "offset_step $&const.step $&const.difference $decided"
+  * fire the latch and read dout 1 ns after the driver's input
+  tran 2p 1.6n 0 5p
+  meas tran enable_start when v(en)=$&const.tenth rise=1
+  meas tran held_bl find v(bl) at=$&enable_start
+  meas tran held_blb find v(blb) at=$&enable_start
+  meas tran level_out find v(dout) at=1.5n
+
+  if step lt last_step
+    let decision = level_out gt const.supply / 2
+    set decided = "$&decision"
+    let held_difference = held_bl - held_blb
+    echo "offset_step $&const.step $&const.difference $&held_difference $decided"
+  else
+    meas tran enable_half when v(en)=$&const.half rise=1
+    meas tran doutb_half when v(doutb)=$&const.half fall=1
+    let resolve_ps = (doutb_half - enable_half) * 1e12
+    print resolve_ps
+  end
 
   * the first two runs decide the ends, the rest halve the range
   setplot const
@@ -61,20 +127,13 @@ while step lt 13
     end
     let difference = (low + high) / 2
   end
+  if step eq last_step - 1
+    let difference = 0.05
+  end
   destroy all
   setplot const
   let step = step + 1
 end
-
-* time from the enable's midpoint until doutb falls through half the supply at a 50 mV difference
-alter vbl dc = $&const.supply
-let level = const.supply - 0.05
-alter vblb dc = $&level
-tran 5p 1.25n
-let half = const.supply / 2
-meas tran resolve_s trig v(en) val=$&half rise=1 targ v(doutb) val=$&half fall=1
-let resolve_ps = resolve_s * 1e12
-print resolve_ps
 .endc
 
 .end
