@@ -33,7 +33,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(NETLISTED:%=build/netlist/%.spice)
 
 .SECONDARY:
-.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots column-methods clean
+.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots column-methods cycle-times clean
 
 all: layouts netlists
 	@echo "Views:"
@@ -141,6 +141,22 @@ column-methods: layouts netlists
 	signoff sim $(METHODS_CONFIG) column_write_flip --corner tt_025C_1v98 --at bitline_low=0.138
 	signoff sim $(METHODS_CONFIG) column_standby --corner ss_125C_1v62
 	signoff sim $(METHODS_CONFIG) column_standby --corner tt_025C_1v98
+
+# Time one write and one read at the slowest corner on the extracted pair, the eight-pair
+# array and the trimmed array, one run at a time on two cores so that the wall times are clean.
+CYCLE_CONFIG = build/cycle.toml
+CYCLE_DECKS = cycle_pair cycle_array8 cycle_trimmed
+cycle-times: layouts netlists
+	@mkdir -p build/cycle
+	@printf '%s\n' 'include = "$(SIGNOFF_CONFIG)"' 'name = "cycle"' \
+	    $(foreach deck,$(CYCLE_DECKS),'[[bench]]' 'name = "$(deck)"' 'deck = "benches/$(deck).sp"') > $(CYCLE_CONFIG)
+	@for deck in $(CYCLE_DECKS); do \
+	    echo "$$deck: started $$(date +%T)"; \
+	    /usr/bin/time -v -o build/cycle/$$deck.time taskset -c 0,1 \
+	        signoff sim $(CYCLE_CONFIG) $$deck --corner ss_125C_1v62 --out build/cycle/$$deck || exit 1; \
+	    echo "$$deck: $$(grep -o 'Elapsed (wall clock).*' build/cycle/$$deck.time)"; \
+	done
+	$(PYTHON) scripts/cycle_times.py $(CYCLE_DECKS:%=build/cycle/%)
 
 # draw the layout pictures of the documents
 png: $(PICTURES:%=build/gds/%.gds)

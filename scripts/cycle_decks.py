@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""Array cycle decks."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sram.column_pair import CONTROLS, ROWS  # noqa: E402
+from sram.sizing import chosen_sizes  # noqa: E402
+
+SCRIPT = "scripts/cycle_decks.py"
+PAIRS = 8
+WRITTEN_ROW = 15
+READ_AT = "10.5n"
+
+# the data that cycle 0 writes into an even and an odd column
+WRITTEN = (0, 1)
+
+DECKS = {"cycle_array8.sp": "array", "cycle_trimmed.sp": "trimmed"}
+
+
+class DeckError(ValueError):
+    """A pair count that gives no deck."""
+
+
+def check_pairs(pairs: int, least: int = 1) -> None:
+    if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < least:
+        raise DeckError(f"the deck needs a whole number of at least {least} column pairs, got {pairs!r}")
+
+
+def pair_columns(pair: int) -> tuple[int, int]:
+    return 2 * pair, 2 * pair + 1
+
+
+def pair_line(pair: int) -> str:
+    """An extracted pair on the shared word lines and controls with its own column nets."""
+    word_lines = " ".join(f"wl{row}" if row in (0, WRITTEN_ROW) else "vss" for row in range(ROWS))
+    even, odd = pair_columns(pair)
+    columns = f"bl{even} blb{even} bl{odd} blb{odd} din{even} din{odd} dout{even} dout{odd}"
+    return (f"xpair{pair} {word_lines}\n+ {columns}\n+ {' '.join(CONTROLS)} vdd vss column_pair")
+
+
+def data_source(column: int) -> str:
+    """din of a column: swung away during the write, then moved to the next write's value at 3.7 ns."""
+    low, high = ("0", "{vdd}") if WRITTEN[column % 2] == 0 else ("{vdd}", "0")
+    return (f"Vdin{column} din{column} 0 PWL(0 {low}\n"
+            f"+ 1.4n {low} 1.45n {high} 2.4n {high} 2.45n {low}\n"
+            f"+ 3.7n {low} 3.75n {high})")
+
+
+def cell_states(pair: int) -> list[str]:
+    """The column bench's checkerboard, q high where row + column is odd, and dout opposite to the write."""
+    lines = []
+    for row in range(ROWS):
+        states = []
+        for local, column in enumerate(pair_columns(pair)):
+            high = (row + column) % 2 == 1
+            node = f"xpair{pair}.xr{row}_c{local}"
+            states.append(f"v({node}.q)={'{vdd}' if high else '0'} v({node}.qb)={'0' if high else '{vdd}'}")
+        lines.append("+ " + " ".join(states))
+    held = []
+    for local, column in enumerate(pair_columns(pair)):
+        high = WRITTEN[column % 2] == 0
+        node = f"xpair{pair}.xoutput{local}"
+        held.append(f"v({node}.held)={'{vdd}' if high else '0'} v({node}.held_b)={'0' if high else '{vdd}'}")
+    lines.append("+ " + " ".join(held))
+    return lines
+
+
+def load_pair(pair: int, width: float, length: float) -> list[str]:
+    """Each column of a removed pair as its two access devices per row, bitlines at vdd."""
+    lines = []
+    for column in pair_columns(pair):
+        for row in range(ROWS):
+            gate = f"wl{row}" if row in (0, WRITTEN_ROW) else "vss"
+            for side, storage in (("bl", "vss"), ("blb", "vdd")):
+                lines.append(f"xload{column}_r{row}_{side} vdd {gate} {storage} vss sky130_fd_pr__nfet_01v8 "
+                             f"w={width:g} l={length:g}")
+    return lines
+
+
+def stimulus() -> str:
+    return """\
+.param sense_delay=100p
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* input latches, closed from t0 to t0 + 2.5 ns
+Vlatch latch_enable_b 0 PWL(0 0
++ 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0
++ 6n 0 6.05n {vdd} 8.5n {vdd} 8.55n 0
++ 11n 0 11.05n {vdd})
+
+* precharge, off from t0 + 0.2 ns to t0 + 2.2 ns
+Vprecharge precharge_b 0 PWL(0 0
++ 1.2n 0 1.25n {vdd} 3.2n {vdd} 3.25n 0
++ 6.2n 0 6.25n {vdd} 8.2n {vdd} 8.25n 0)
+
+* word lines
+Vwl15 wl15 0 PWL(0 0
++ 1.6n 0 1.65n {vdd} 2.6n {vdd} 2.65n 0
++ 6.6n 0 6.65n {vdd} 7.6n {vdd} 7.65n 0)
+Vwl0 wl0 0 0
+
+* write pulse in cycle 0
+Vwrite write_pulse 0 PWL(0 0
++ 1.3n 0 1.35n {vdd} 2.7n {vdd} 2.75n 0)
+
+* sense enable in cycle 1
+Vsense sense_enable 0 PWL(0 0
++ {6.6n+sense_delay} 0 {6.65n+sense_delay} {vdd} 8n {vdd} 8.05n 0)
+"""
+
+
+def control(columns: list[int]) -> str:
+    """Run both cycles as the pair deck does, then count the columns that read back wrong."""
+    measures = "\n".join(f"meas tran dout{column}_read find v(dout{column}) at={READ_AT}" for column in columns)
+    misses = " + ".join(f"(dout{column}_read {'gt' if WRITTEN[column % 2] == 0 else 'lt'} const.half)"
+                        for column in columns)
+    return f"""\
+.control
+setplot const
+let half = @vdd[dc] / 2
+
+* print the set-up cost, then run both cycles with the column bench's step limit
+rusage
+tran 10p 11n 0 50p
+rusage everything
+
+* count the columns whose dout misses the written data 0.5 ns after the read
+{measures}
+let read_errors = {misses}
+echo "read_errors = $&read_errors"
+.endc
+
+.end
+"""
+
+
+def deck(title: str, note: list[str], pairs: list[int], loads: list[str]) -> str:
+    columns = [column for pair in pairs for column in pair_columns(pair)]
+    parts = [title, f"* generated by {SCRIPT}; do not edit", *(f"* {line}" for line in note), ""]
+    parts += [pair_line(pair) for pair in pairs] + [""]
+    if loads:
+        parts += ["* load columns of the removed pairs", *loads, ""]
+    parts.append(stimulus())
+    parts += ["* data, opposite in neighbouring columns", *(data_source(column) for column in columns), ""]
+    parts += ["* output load", *(f"Cdout{column} dout{column} 0 20f" for column in columns), ""]
+    parts += ["* start from the column bench's checkerboard, every dout opposite to the write", ".ic"]
+    for pair in pairs:
+        parts += cell_states(pair)
+    parts += ["", control(columns)]
+    return "\n".join(parts)
+
+
+def array_deck(pairs: int = PAIRS) -> str:
+    check_pairs(pairs)
+    note = [f"{pairs} extracted column pairs on shared word lines and controls, each with its own",
+            "bitlines, din and dout: cycle 0 writes row 15 and cycle 1 reads it back."]
+    return deck(f"{2 * pairs}-column array cycle: write row 15, then read it back", note, list(range(pairs)), [])
+
+
+def trimmed_deck(pairs: int = PAIRS) -> str:
+    check_pairs(pairs, least=2)
+    sizes = chosen_sizes()
+    width, length = sizes.access_w / 1000, sizes.access_l / 1000
+    kept = [0, pairs - 1]
+    loads = [line for pair in range(1, pairs - 1) for line in load_pair(pair, width, length)]
+    note = ["The nearest and farthest extracted pairs with the removed pairs as load columns, an",
+            "estimate of the trimmed array that CI will run: each removed column is two access",
+            f"devices ({width:g} / {length:g} um) per row on its word line, storage sides at vss and vdd."]
+    return deck(f"trimmed {2 * pairs}-column array cycle: write row 15, then read it back", note, kept, loads)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "benches")
+    args = parser.parse_args(argv)
+
+    # type out both decks
+    for name, form in DECKS.items():
+        text = array_deck() if form == "array" else trimmed_deck()
+        path = args.out / name
+        path.write_text(text)
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
