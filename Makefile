@@ -33,7 +33,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(NETLISTED:%=build/netlist/%.spice)
 
 .SECONDARY:
-.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots column-methods cycle-times clean
+.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots column-methods read-path cycle-times clean
 
 all: layouts netlists
 	@echo "Views:"
@@ -141,6 +141,17 @@ column-methods: layouts netlists
 	signoff sim $(METHODS_CONFIG) column_write_flip --corner tt_025C_1v98 --at bitline_low=0.138
 	signoff sim $(METHODS_CONFIG) column_standby --corner ss_125C_1v62
 	signoff sim $(METHODS_CONFIG) column_standby --corner tt_025C_1v98
+
+# Measure the read path's numbers on the extracted cells: the bitline capacitances at
+# tt, 1.62 V with a discharge as their second method, the cell's read current at the six
+# corners, and the offset with ideal bitline sources beside the bench's.
+READ_PATH_CONFIG = tests/cases/read_path.toml
+read-path: layouts netlists
+	$(PYTHON) scripts/offset_ideal_deck.py benches/offset.sp build/offset_ideal.sp
+	signoff sim $(READ_PATH_CONFIG) bitline_capacitance --corner tt_025C_1v62
+	signoff sim $(READ_PATH_CONFIG) bitline_discharge --corner tt_025C_1v62
+	signoff sim $(READ_PATH_CONFIG) cell_read_current
+	signoff sim $(READ_PATH_CONFIG) offset_ideal --samples 40
 
 # Time one write and one read at the slowest corner on the extracted pair, the eight-pair
 # array and the trimmed array, one run at a time on two cores so that the wall times are clean.

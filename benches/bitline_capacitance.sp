@@ -1,9 +1,11 @@
 Bitline capacitance of the column pair and of its parts, small signal
 * Every block sits as a read finds it before the sense enable: word lines low,
 * precharge off, write pulse and sense enable low. Each bitline in turn carries a
-* 1 V AC source at 10 MHz on its DC level while every other source is an AC ground,
-* and the capacitance is the source's imaginary current over 2 pi f. The DC level
-* is the supply, then the supply less 0.2 V, the bitline at the end of a read.
+* 1 V AC source on its DC level while every other source is an AC ground, and the
+* capacitance is the source's imaginary current over 2 pi f. At 10 MHz every node
+* follows, the amplifier's floating tail too; at 1 GHz, the pace of a read, the
+* latch node lags behind the isolation devices. The DC level is the supply, then
+* the supply less 0.2 V, the bitline at the end of a read.
 
 .param drop=0.2
 
@@ -60,7 +62,6 @@ Vpblb pblb 0 DC {vdd} AC 0
 .control
 setplot const
 let supply = @vdd[dc]
-let omega = 2 * 3.141592653589793 * 10e6
 
 * set every bitline source to the supply, then to the supply less the drop
 let bias = 0
@@ -75,15 +76,17 @@ while bias lt 2
     alter $source dc = $&level
   end
 
-  * drive each node alone and print its capacitance in fF
-  foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb vsense vsen
-    alter $source acmag = 1
-    ac lin 1 10meg 10meg
-    let femtofarads = -real(imag(i($source))) / const.omega * 1e15
-    echo "$source$suffix = $&femtofarads"
-    setplot const
-    destroy all
-    alter $source acmag = 0
+  * drive each node alone at each frequency and print its capacitance in fF
+  foreach frequency 10meg 1g
+    foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb vsense vsen
+      alter $source acmag = 1
+      ac lin 1 $frequency $frequency
+      let femtofarads = -real(imag(i($source))) / (2 * 3.141592653589793 * real(frequency)) * 1e15
+      echo "{$source}_{$frequency}{$suffix} = $&femtofarads"
+      setplot const
+      destroy all
+      alter $source acmag = 0
+    end
   end
   let bias = bias + 1
 end

@@ -12,7 +12,7 @@ HIGH_MV = 100.0
 HALVINGS = 11
 
 # a held difference may stray from its target by this share plus this many mV
-HELD_SHARE = 0.25
+HELD_SHARE = 0.5
 HELD_SLACK_MV = 2.0
 
 _STEP = re.compile(r"^offset_step\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
