@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 from alkali_lattice.geometry import Rect, Transform
 from alkali_lattice.layout import Instance, LayoutCell
+from alkali_lattice.placement import PlacedCell
 from alkali_lattice.primitives.array_tiler import ArrayTiler
 from alkali_lattice.route.vias import Trial, via_stack
 from sram.periphery import BITLINE_X, PITCH, VDD_STRIP_X
@@ -40,17 +41,69 @@ INNER_TRACK = (1350, 1680)
 DATA_TRACK = (1985, 2315)
 DOUT_TRACK = (3135, 3465)
 
-# the amplifier's bitline bars, entered from the side on met2 (amplifier coordinates)
-AMPLIFIER_ENTRY_Y = 14510
-AMPLIFIER_BARS = {"bl": (2875, 3995), "blb": (6205, 7325)}
 
-# the amplifier's output trunks on met3 and where they end at the bottom
-AMPLIFIER_TRUNKS = {"dout": ((2210, 2510), 4390), "doutb": ((7690, 7990), 4900)}
+@dataclass(frozen=True)
+class AmplifierShapes:
+    """The amplifier's shapes that the pair lands on, in the amplifier's coordinates."""
 
-# the amplifier's enable bar on met3 above its outline, and its supply bars on met1
-AMPLIFIER_ENABLE = (16565, 16865)
-AMPLIFIER_VSS = ((670, 9530), (3210, 3470))
-AMPLIFIER_VDD_Y = (13120, 13380)
+    # bitline bars on met1, entered from the side on met2 at entry_y
+    entry_y: int
+    bars: dict[str, tuple[int, int]]
+    # output trunks on met3: x span and bottom end
+    trunks: dict[str, tuple[tuple[int, int], int]]
+    # enable bar on met3 above the outline
+    enable: tuple[int, int]
+    # guard ring's bottom side (x and y spans) and the load rings' top bars, on met1
+    vss: tuple[tuple[int, int], tuple[int, int]]
+    vdd_y: tuple[int, int]
+
+
+def amplifier_shapes(amplifier: PlacedCell) -> AmplifierShapes:
+    """Read the shapes that the pair lands on from the built amplifier, so that they follow its rows."""
+    from sram.sense_amplifier import PORT_TERMINALS
+
+    def terminal(port: str) -> tuple[Rect, ...]:
+        return amplifier.terminal(*PORT_TERMINALS[port]).rects
+
+    def routed(net: str, layer: str) -> list[Rect]:
+        found = [rect for routed_net, routed_layer, rect in amplifier.routed
+                 if routed_net == net and routed_layer == layer]
+        if not found:
+            raise ValueError(f"{amplifier.name}: no {layer} route of {net}")
+        return found
+
+    # take each bitline bar, the joining rectangle of its isolation source
+    bars = {line: terminal(line)[0] for line in ("bl", "blb")}
+    if len({(bar.y1, bar.y2) for bar in bars.values()}) != 1:
+        raise ValueError(f"{amplifier.name}: the bitline bars are not level: {bars}")
+
+    # take the tallest met3 of each latch node as its trunk
+    trunks = {}
+    for net in ("dout", "doutb"):
+        trunk = max(routed(net, "metal3"), key=lambda rect: rect.height)
+        trunks[net] = ((trunk.x1, trunk.x2), trunk.y1)
+
+    # take the widest met3 of en as its bar
+    enable = max(routed("en", "metal3"), key=lambda rect: rect.width)
+
+    # take the guard ring's bottom side and the loads' top bars
+    ring = min((rect for rect in terminal("vss") if rect.width > rect.height), key=lambda rect: rect.y1)
+    tops = {instance: max((rect for rect in amplifier.terminal(instance, "B").rects if rect.width > rect.height),
+                          key=lambda rect: rect.y2)
+            for instance in ("load_left", "load_right")}
+    if len({(rect.y1, rect.y2) for rect in tops.values()}) != 1:
+        raise ValueError(f"{amplifier.name}: the load rings' top bars are not level: {tops}")
+    top = tops["load_left"]
+
+    bar = bars["bl"]
+    return AmplifierShapes(
+        entry_y=(bar.y1 + bar.y2) // 2,
+        bars={line: (rect.x1, rect.x2) for line, rect in bars.items()},
+        trunks=trunks,
+        enable=(enable.y1, enable.y2),
+        vss=((ring.x1, ring.x2), (ring.y1, ring.y2)),
+        vdd_y=(top.y1, top.y2),
+    )
 
 
 def port_names() -> list[str]:
@@ -80,7 +133,7 @@ class Leaves:
     write_driver: LayoutCell
     data_latch: LayoutCell
     output_latch: LayoutCell
-    sense_amplifier: LayoutCell
+    sense_amplifier: PlacedCell
     array: LayoutCell
 
 
@@ -99,6 +152,7 @@ class PairBuilder:
         self.cell = LayoutCell(CELL_NAME)
         self.placed: dict[str, Instance] = {}
         self.vias = 0
+        self.amplifier = amplifier_shapes(parts.sense_amplifier)
 
     # drawing helpers
     def rect(self, layer: str, x: tuple[int, int], y: tuple[int, int]) -> Rect:
@@ -203,12 +257,13 @@ class PairBuilder:
             "bl0": (self.y_lower, "left"), "blb0": (self.y_lower, "right"),
             "blb1": (self.y_upper, "left"), "bl1": (self.y_upper, "right"),
         }
+        amplifier = self.amplifier
         for line, (tier_y, side) in entries.items():
             _, track_x, turn_y = self.bitline_tracks[line]
-            entry_y = tier_y + AMPLIFIER_ENTRY_Y
+            entry_y = tier_y + amplifier.entry_y
             self.wire("metal3", track_x, turn_y, y_to=entry_y, width=TRACK_WIDTH)
             self.via("metal2", "metal3", track_x, entry_y)
-            bar = AMPLIFIER_BARS["bl"] if side == "left" else AMPLIFIER_BARS["blb"]
+            bar = amplifier.bars["bl"] if side == "left" else amplifier.bars["blb"]
             bar_x = bar[0] + 320 if side == "left" else bar[1] - 320
             self.wire("metal2", track_x, entry_y, x_to=bar_x, width=260)
             self.via("metal1", "metal2", bar_x, entry_y, vertical=False)
@@ -220,10 +275,11 @@ class PairBuilder:
         The lower amplifier's trunks drop straight into the channel. The upper one's leave
         its bottom, turn outwards onto the inner tracks and pass over the lower tier.
         """
-        lower_dout = AMPLIFIER_TRUNKS["dout"][0]
-        lower_doutb = AMPLIFIER_TRUNKS["doutb"][0]
-        upper_doutb = mirrored(AMPLIFIER_TRUNKS["doutb"][0])
-        upper_dout = mirrored(AMPLIFIER_TRUNKS["dout"][0])
+        trunks = self.amplifier.trunks
+        lower_dout = trunks["dout"][0]
+        lower_doutb = trunks["doutb"][0]
+        upper_doutb = mirrored(trunks["doutb"][0])
+        upper_dout = mirrored(trunks["dout"][0])
         turn_y = self.y_upper - 700
         channel_top = self.y_lower - 800
         channel_low = self.y_lower - 1500
@@ -232,13 +288,13 @@ class PairBuilder:
 
         # lower amplifier: dout straight down onto its latch's d bar
         x = centre(lower_dout)
-        self.wire("metal3", x, self.y_lower + AMPLIFIER_TRUNKS["dout"][1] + 300, y_to=centre_y(d0), width=300)
+        self.wire("metal3", x, self.y_lower + trunks["dout"][1] + 300, y_to=centre_y(d0), width=300)
         self.via("metal2", "metal3", x, centre_y(d0), vertical=False)
 
         # lower amplifier: doutb down, across the channel and onto its latch's db bar
         x = centre(lower_doutb)
         drop_x = 3700
-        self.wire("metal3", x, self.y_lower + AMPLIFIER_TRUNKS["doutb"][1] + 300, y_to=channel_top, width=300)
+        self.wire("metal3", x, self.y_lower + trunks["doutb"][1] + 300, y_to=channel_top, width=300)
         self.via("metal2", "metal3", x, channel_top, vertical=False)
         self.wire("metal2", x, channel_top, x_to=drop_x)
         self.via("metal2", "metal3", drop_x, channel_top, vertical=False)
@@ -246,8 +302,8 @@ class PairBuilder:
         self.via("metal2", "metal3", drop_x, centre_y(db0), vertical=False)
 
         # upper amplifier: both trunks out of its bottom and onto the inner tracks
-        for trunk, bottom, track_x in ((upper_doutb, AMPLIFIER_TRUNKS["doutb"][1], centre(INNER_TRACK)),
-                                       (upper_dout, AMPLIFIER_TRUNKS["dout"][1], WIDTH - centre(INNER_TRACK))):
+        for trunk, bottom, track_x in ((upper_doutb, trunks["doutb"][1], centre(INNER_TRACK)),
+                                       (upper_dout, trunks["dout"][1], WIDTH - centre(INNER_TRACK))):
             x = centre(trunk)
             self.wire("metal3", x, self.y_upper + bottom + 300, y_to=turn_y, width=300)
             self.wire("metal3", x, turn_y, x_to=track_x, width=TRACK_WIDTH)
@@ -290,14 +346,15 @@ class PairBuilder:
     # tier supplies and enables
     def strap_tiers(self) -> None:
         """Strap each amplifier's supplies and enable to both side edges."""
+        amplifier = self.amplifier
         for tier_y in (self.y_lower, self.y_upper):
-            (x1, x2), (y1, y2) = AMPLIFIER_VSS
+            (x1, x2), (y1, y2) = amplifier.vss
             self.rect("metal1", (0, x1), (tier_y + y1, tier_y + y2))
             self.rect("metal1", (x2, WIDTH), (tier_y + y1, tier_y + y2))
             # the load rings' top bars, bridged across the centre where the amplifier leaves met1 free
-            y1, y2 = AMPLIFIER_VDD_Y
+            y1, y2 = amplifier.vdd_y
             self.rect("metal1", (0, WIDTH), (tier_y + y1, tier_y + y2))
-            y1, y2 = AMPLIFIER_ENABLE
+            y1, y2 = amplifier.enable
             self.rect("metal2", (0, WIDTH), (tier_y + y1, tier_y + y2))
             self.via("metal2", "metal3", 4400, tier_y + (y1 + y2) // 2)
 
@@ -327,12 +384,13 @@ class PairBuilder:
             cell.export_pin(self.placed[instance], "vdd")
             cell.export_pin(self.placed[instance], "vss")
         cell.export_pin(self.placed["precharge0"], "vdd")
+        amplifier = self.amplifier
         for tier_y in (self.y_lower, self.y_upper):
-            y1, y2 = AMPLIFIER_VDD_Y
+            y1, y2 = amplifier.vdd_y
             cell.add_port("vdd", "metal1", Rect(0, tier_y + y1, 140, tier_y + y2))
-            _, (y1, y2) = AMPLIFIER_VSS
+            _, (y1, y2) = amplifier.vss
             cell.add_port("vss", "metal1", Rect(0, tier_y + y1, 140, tier_y + y2))
-            y1, y2 = AMPLIFIER_ENABLE
+            y1, y2 = amplifier.enable
             cell.add_port("sense_enable", "metal2", Rect(0, tier_y + y1, 140, tier_y + y2))
         for port in ("vdd", "vss"):
             label = labels[port]

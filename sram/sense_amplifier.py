@@ -17,7 +17,7 @@ PORTS = ["bl", "blb", "en", "dout", "doutb", "vdd", "vss"]
 
 # the input pair: one A B half on each side of the centre, mirrored, so that the
 # pair reads A B B A and each drain carries the same regions and dummies
-INPUT_HALF = MatchedPair("nfet", 1000, 300, 1, dummies=1)
+INPUT_HALF = MatchedPair("nfet", 3000, 300, 1, dummies=1)
 LOAD_HALF = MatchedPair("pfet", 420, 150, 1, dummies=1, tap=True)
 FOOTER = MosStack("nfet", 1000, 150, 2, tap=True)
 ISOLATION = MosStack("pfet", 840, 150, 2, tap=True)

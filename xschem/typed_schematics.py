@@ -59,14 +59,14 @@ SCHEMATICS = {
         "devices": [
             # input pair as two mirrored halves, A B then B A, each with a shorted dummy
             # at both ends, so that dout and doutb carry the same regions
-            ("MND1", "nfet_01v8", 1, 0.3, "dout", "vss", "dout", "vss"),
-            ("MNA1", "nfet_01v8", 1, 0.3, "dout", "doutb", "tail", "vss"),
-            ("MNB1", "nfet_01v8", 1, 0.3, "doutb", "dout", "tail", "vss"),
-            ("MND2", "nfet_01v8", 1, 0.3, "doutb", "vss", "doutb", "vss"),
-            ("MND3", "nfet_01v8", 1, 0.3, "doutb", "vss", "doutb", "vss"),
-            ("MNB2", "nfet_01v8", 1, 0.3, "doutb", "dout", "tail", "vss"),
-            ("MNA2", "nfet_01v8", 1, 0.3, "dout", "doutb", "tail", "vss"),
-            ("MND4", "nfet_01v8", 1, 0.3, "dout", "vss", "dout", "vss"),
+            ("MND1", "nfet_01v8", 3, 0.3, "dout", "vss", "dout", "vss"),
+            ("MNA1", "nfet_01v8", 3, 0.3, "dout", "doutb", "tail", "vss"),
+            ("MNB1", "nfet_01v8", 3, 0.3, "doutb", "dout", "tail", "vss"),
+            ("MND2", "nfet_01v8", 3, 0.3, "doutb", "vss", "doutb", "vss"),
+            ("MND3", "nfet_01v8", 3, 0.3, "doutb", "vss", "doutb", "vss"),
+            ("MNB2", "nfet_01v8", 3, 0.3, "doutb", "dout", "tail", "vss"),
+            ("MNA2", "nfet_01v8", 3, 0.3, "dout", "doutb", "tail", "vss"),
+            ("MND4", "nfet_01v8", 3, 0.3, "dout", "vss", "dout", "vss"),
             # latch pull-ups drawn the same way, the dummies held off by vdd
             ("MPD1", "pfet_01v8", 0.42, 0.15, "dout", "vdd", "dout", "vdd"),
             ("MPA1", "pfet_01v8", 0.42, 0.15, "dout", "doutb", "vdd", "vdd"),
