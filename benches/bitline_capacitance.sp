@@ -54,6 +54,12 @@ xdriver wbl wblb vss vss vdd vss write_driver
 Vwbl wbl 0 DC {vdd} AC 0
 Vwblb wblb 0 DC {vdd} AC 0
 
+* output latch, its enable low and 20 fF on dout
+xlatch ld ldb vss lq vdd vss output_latch
+Vld ld 0 DC {vdd} AC 0
+Vldb ldb 0 DC {vdd} AC 0
+Clq lq 0 20f
+
 * precharge, off
 xprecharge pbl pblb vdd vdd precharge
 Vpbl pbl 0 DC {vdd} AC 0
@@ -78,7 +84,7 @@ while bias lt 2
 
   * drive each node alone at each frequency and print its capacitance in fF
   foreach frequency 10meg 1g
-    foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb vsense vsen
+    foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb vsense vsen vld vldb
       alter $source acmag = 1
       ac lin 1 $frequency $frequency
       let femtofarads = -real(imag(i($source))) / (2 * 3.141592653589793 * real(frequency)) * 1e15

@@ -1,36 +1,50 @@
 sense_amplifier offset bench in a read's conditions: bisection and resolution time
 * One run is one mismatch sample. Each bitline is the column pair's extracted
-* capacitance, precharged to the supply. A search discharges one of them with the
-* read current of a bitcell (bl for a negative difference, blb for a positive one)
-* until the enable driver's input falls, fires the sense enable through that
-* driver and reads dout. It decides both ends of -100 mV to +100 mV, then halves
+* capacitance, precharged to the supply. Every step first fires the sense enable
+* once with no difference, as the read before it would, and precharges again,
+* because the amplifier's tail floats between reads and an operating point leaves
+* it higher than a read does. It then discharges one bitline with the read current
+* of a bitcell (bl for a negative difference, blb for a positive one) until the
+* enable driver's input falls, fires the sense enable through that driver and
+* reads dout. It decides both ends of -100 mV to +100 mV, then halves
 * the range eleven times. Every step echoes its target and the difference that the
 * bitlines held as en started to rise, as an offset_step line, and
 * benches/offset_post.py checks the search and prints the figures.
 
 xdut bl blb en dout doutb vdd vss sense_amplifier
 
-* bitline capacitance outside the amplifier: the column pair's bl1 and blb1
-* (47.2 fF and 49.6 fF at tt, 1.62 V, benches/bitline_capacitance.sp) less the
-* amplifier's own bitline inputs (28.9 fF and 29.0 fF in the same run)
-Cbl bl 0 18.3f
-Cblb blb 0 20.6f
+* Bitline capacitance in front of the amplifier: the column pair's bl1 and blb1 less
+* the amplifier's own bitline inputs, at 1 GHz, the pace of a read, where the part
+* behind the isolation devices no longer follows (benches/bitline_capacitance.sp at
+* tt, 1.62 V: 42.1 fF and 43.7 fF less 26.7 fF each)
+Cbl bl 0 15.4f
+Cblb blb 0 17.1f
 
 * supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * cell discharge, set by the control block
-Ibl bl 0 PULSE(0 0 0.4n 1p 1p 1p 10n)
-Iblb blb 0 PULSE(0 0 0.4n 1p 1p 1p 10n)
+Ibl bl 0 PULSE(0 0 4.5n 1p 1p 1p 10n)
+Iblb blb 0 PULSE(0 0 4.5n 1p 1p 1p 10n)
 
 * The enable comes from an inverter of 48/0.15 pfet and 24/0.15 nfet, the last
 * stage that the sense-enable chain must match, into the rest of the enable net:
-* eight column pairs of 40.3 fF less this amplifier's 10.6 fF.
-Vdrive drive 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
+* eight column pairs of 40.9 fF less this amplifier's 11.0 fF. The earlier read
+* fires at 0.2 ns and the measured one at 4.6 ns.
+Vdrive drive 0 PWL(0 {vdd} 0.2n {vdd} 0.25n 0 1.0n 0 1.05n {vdd} 4.6n {vdd} 4.65n 0)
 Xdriver_p en drive vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15
 Xdriver_n en drive vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15
-Cenable en 0 311.6f
+Cenable en 0 316.6f
+
+* Precharge between the two reads, a switch standing in for the column's precharge.
+* It holds the bitlines for 3 ns after the first read and lets go 0.55 ns before
+* the second, as the column bench's cycle does, because the tail recharges through
+* the latch for about a nanosecond after a read and pulls on the bitlines.
+Sbl bl vdd precharge 0 precharge_switch
+Sblb blb vdd precharge 0 precharge_switch
+.model precharge_switch sw vt=0.8 vh=0.1 ron=100 roff=1e12
+Vprecharge precharge 0 PWL(0 0 1.05n 0 1.1n {vdd} 4.0n {vdd} 4.05n 0)
 
 * loads of the output latch's inputs on the two latch nodes
 Cdout dout 0 5f
@@ -50,8 +64,8 @@ setplot const
 let supply = @vdd[dc]
 let tenth = const.supply / 10
 let half = const.supply / 2
-let line_bl = 47.2e-15
-let line_blb = 49.6e-15
+let line_bl = 42.1e-15
+let line_blb = 43.7e-15
 
 * measure the cell's read current
 tran 1p 0.4n
@@ -71,7 +85,7 @@ let last_step = 13
 
 * search, then run once more at a 50 mV target for the resolution time
 while step le last_step
-  * Discharge one bitline until the driver's input starts to fall at 0.5 ns. The
+  * Discharge one bitline until the driver's input starts to fall at 4.6 ns. The
   * pulse's 1 ps edges carry charge too, so its flat top is 1 ps shorter than the
   * discharge, and a discharge under 1 ps is a 1 ps pulse of smaller current.
   if difference gt 0
@@ -85,21 +99,21 @@ while step le last_step
     let amplitude = const.read_current * const.duration / 1e-12
     let flat = 1e-15
   end
-  let start = 0.5e-9 - const.flat - 2e-12
+  let start = 4.6e-9 - const.flat - 2e-12
   if difference gt 0
-    alter @ibl[pulse] = [ 0 0 0.4e-9 1e-12 1e-12 1e-12 10e-9 ]
+    alter @ibl[pulse] = [ 0 0 4.5e-9 1e-12 1e-12 1e-12 10e-9 ]
     alter @iblb[pulse] = [ 0 $&const.amplitude $&const.start 1e-12 1e-12 $&const.flat 10e-9 ]
   else
     alter @ibl[pulse] = [ 0 $&const.amplitude $&const.start 1e-12 1e-12 $&const.flat 10e-9 ]
-    alter @iblb[pulse] = [ 0 0 0.4e-9 1e-12 1e-12 1e-12 10e-9 ]
+    alter @iblb[pulse] = [ 0 0 4.5e-9 1e-12 1e-12 1e-12 10e-9 ]
   end
 
-  * fire the latch and read dout 1 ns after the driver's input
-  tran 2p 1.6n 0 5p
-  meas tran enable_start when v(en)=$&const.tenth rise=1
+  * fire the latch twice and read dout 1 ns after the driver's input falls again
+  tran 2p 5.65n 0 5p
+  meas tran enable_start when v(en)=$&const.tenth rise=2
   meas tran held_bl find v(bl) at=$&enable_start
   meas tran held_blb find v(blb) at=$&enable_start
-  meas tran level_out find v(dout) at=1.5n
+  meas tran level_out find v(dout) at=5.6n
 
   if step lt last_step
     let decision = level_out gt const.supply / 2
@@ -107,8 +121,8 @@ while step le last_step
     let held_difference = held_bl - held_blb
     echo "offset_step $&const.step $&const.difference $&held_difference $decided"
   else
-    meas tran enable_half when v(en)=$&const.half rise=1
-    meas tran doutb_half when v(doutb)=$&const.half fall=1
+    meas tran enable_half when v(en)=$&const.half rise=2
+    meas tran doutb_half when v(doutb)=$&const.half fall=1 td=4.5n
     let resolve_ps = (doutb_half - enable_half) * 1e12
     print resolve_ps
   end

@@ -20,23 +20,25 @@ NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("sense_amp
 DECK = ROOT / "benches" / "offset.sp"
 SUPPLY = 1.62
 
-# the ramp: 50 cycles of 3 ns from -25 mV to +25 mV
+# the ramp: 50 cycles of 4.65 ns from -25 mV to +25 mV
 CYCLES = 50
-PERIOD = 3e-9
+PERIOD = 4.65e-9
 START_MV, SPAN_MV = -25.0, 50.0
 
-# within a cycle: precharge, end of the discharge as the driver's input falls, dout read
-PRECHARGE_END = 0.6e-9
-DRIVE_FALL = 1.0e-9
-READ_AT = 2.0e-9
-DRIVE_RISE = 2.2e-9
+# Within a cycle, as the bench's measured read sees it: the precharge holds the
+# bitlines for 3 ns after the enable of the cycle before falls and lets go 0.55 ns
+# before the driver's input falls, which ends the discharge; dout is read 1 ns later.
+PRECHARGE_END = 3.0e-9
+DRIVE_FALL = 3.6e-9
+READ_AT = 4.6e-9
+DRIVE_RISE = 4.6e-9
 EDGE = 50e-12
 
 # the bench's bitline capacitances that set each discharge
-LINE_BL, LINE_BLB = 47.2e-15, 49.6e-15
+LINE_BL, LINE_BLB = 42.1e-15, 43.7e-15
 
 RAMP_CONTROL = """
-* precharge before every cycle
+* precharge in every cycle
 Sbl bl vdd precharge 0 precharge_switch
 Sblb blb vdd precharge 0 precharge_switch
 .model precharge_switch sw vt=0.8 vh=0.1 ron=100 roff=1e12
@@ -100,19 +102,19 @@ def _discharges(read_current: float) -> tuple[list[float], list[float]]:
 
 
 def _pwl(points: list[float]) -> str:
-    return " ".join(f"{value:.6g}" for value in points)
+    return " ".join(f"{value:.12g}" for value in points)
 
 
 def _ramp_deck(netlist: str, read_current: float) -> str:
     """The bench's elements with its sources replaced by the ramp's."""
     elements = DECK.read_text().split(".control")[0]
     kept = [line for line in elements.splitlines(keepends=True)[1:]
-            if not line.startswith(("Ibl ", "Iblb ", "Vdrive "))]
+            if not line.startswith(("Ibl ", "Iblb ", "Vdrive ", "Sbl ", "Sblb ", "Vprecharge ", ".model precharge_switch"))]
     precharge, drive = [0.0, SUPPLY], [0.0, SUPPLY]
     for cycle in range(CYCLES):
         begin = cycle * PERIOD
         precharge += [begin + PRECHARGE_END, SUPPLY, begin + PRECHARGE_END + EDGE, 0.0,
-                      begin + PERIOD - EDGE, 0.0, begin + PERIOD, SUPPLY]
+                      begin + PERIOD, 0.0, begin + PERIOD + EDGE, SUPPLY]
         drive += [begin + DRIVE_FALL, SUPPLY, begin + DRIVE_FALL + EDGE, 0.0,
                   begin + DRIVE_RISE, 0.0, begin + DRIVE_RISE + EDGE, SUPPLY]
     bl, blb = _discharges(read_current)

@@ -58,3 +58,42 @@ In the `signoff` output the time on the `spec` line is the wall time of every be
 | layout checks, DRC, LVS and extraction of 31 cells | 8 s, 21 s and 21 s |
 | unit tests, 692 at that commit | 28 s |
 | the whole job | 940 s (15.7 minutes) |
+
+## CI time budget
+
+CI must end within 60 minutes on 2 cores. The table below holds each step's cost on 2 cores, measured where the step exists and estimated from measured costs where it does not. It replaces the architecture's first estimate, whose pattern-test row was the least certain.
+
+The cost of one access cycle was measured on three decks at ss, 1.62 V, 125 C, each a write and a read (the first two cycles of the column bench, with its sources, `.ic` and 50 ps step limit), each run alone under `taskset -c 0,1` three times between 19:45 and 19:50 UTC on 2026-12-25 by `make cycle-times` on commit 05c6245. The table gives the median. The eight-pair deck is eight extracted pairs on shared word lines and controls, and it reads back all 16 columns. The trimmed deck keeps the nearest and farthest pairs and puts six load pairs between them, each load column the two access devices of every row alone, as the architecture's CI time budget describes it. It is an estimate of the pattern test's deck, without the decoder, the replica column and the dummy row.
+
+| Deck | MOSFETs | resistors | capacitors | nodes | set-up (s) | transient (s) | s per 5 ns cycle |
+|---|---|---|---|---|---|---|---|
+| `cycle_pair`, the extracted pair | 322 | 2261 | 4279 | 1354 | 1.45 | 4.49 | 2.25 |
+| `cycle_array8`, eight extracted pairs | 2576 | 18088 | 34232 | 10776 | 28.0 | 46.6 | 23.3 |
+| `cycle_trimmed`, two pairs and six load pairs | 1028 | 4522 | 8558 | 2700 | 3.6 | 13.1 | 6.6 |
+
+The set-up of the eight-pair deck is mostly the operating point with `.ic` on every cell (1.9 s without it), so the macro's benches will write their cells rather than set them. Of the transient's time points, about two thirds come from the 50 ps step limit, so a cycle's cost grows with the clock period.
+
+The pattern test runs 100 cycles at each corner (three patterns of 16 writes and 16 reads, and four cycles of standby entry and exit), and 64 more at one corner for the two address passes of the trimmed array. The rest of the macro (decoder, access control, input latches, replica column and dummy row, about 460 devices) is expected to raise the cost of a cycle by about 1.18 on the full array and 1.54 on the trimmed one. With every corner as slow as ss and the bench's 5 ns clock, that gives the following.
+
+| Form of the pattern test | per corner | six corners, CPU | six corners on 2 cores |
+|---|---|---|---|
+| full macro, eight pairs | 46 min | 278 min | 139 min |
+| trimmed array | 17 min (28 min at the corner with the address passes) | 113 min | 57 min |
+
+The pattern test in CI is therefore the trimmed array, and the full macro's pattern test runs outside CI at every corner through `make pattern-full` (not written yet). Its clock period will be set from the measured clock_to_out with margin, and the cost of a cycle falls with it. At a 3 ns period the trimmed test is expected near 34 minutes on 2 cores.
+
+| Step | on 2 cores | how it is known |
+|---|---|---|
+| install, build, cut and ring checks, unit tests | 2 min | measured, see Run times |
+| DRC, LVS and extraction of every cell | 1 min | measured, see Run times |
+| bitcell Monte Carlo, 3 corners of 40 runs | 3 min | measured |
+| sense amplifier Monte Carlo, 6 corners of 40 runs | BENCH_OFFSET | measured |
+| column bench, 6 corners | 5 min | measured |
+| three planted faults | 5 min | measured |
+| `split_mc`, 40 runs of one read at six corners on the reduced deck | 8 min | estimated from the pair's cost of a cycle and set-up (about 4 s a run) |
+| access bench, six corners | 15 min | estimated from the eight-pair cycle, about 10 cycles a corner and a standby window taken from an operating point |
+| pattern test on the trimmed array, 3 ns clock | 34 min | estimated above |
+| the fourth planted fault, `replica_short` | 3 min | estimated as one run of `split_mc` at one corner |
+| total | about 76 min | |
+
+The budget does not close on 2 cores. Without dropping a row, a corner or a fault, two levers remain, and both are for the whole-macro step. The pattern test can run with a longer step limit than the column bench's 50 ps, because bit errors are a logic figure (the column bench's flips and splits moved by under 2% between 10 ps and 50 ps limits), and the access bench can take its standby current from an operating point of the written state instead of a long transient. Until then the row `sram16x16:spec:pattern_errors` in `signoff/pending` names the overrun.
