@@ -16,7 +16,7 @@ CELL_NAME = "write_driver"
 # port order, the same as in xschem/write_driver.sch
 PORTS = ["bl", "blb", "din", "write_pulse", "vdd", "vss"]
 
-PULL_DOWN = MosStack("nfet", 2000, 150)
+PULL_DOWN = MosStack("nfet", 3000, 150)
 INVERTER_N = MosStack("nfet", 420, 150, tap=True)
 INVERTER_P = MosStack("pfet", 840, 150, tap=True)
 

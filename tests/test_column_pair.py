@@ -121,6 +121,14 @@ def test_tiers_stack_on_the_amplifier_height(builder, amplifier):
     assert builder.y_write == builder.y_upper + height + column_pair.GAP_BITLINES
 
 
+def test_bands_over_the_tiers_stack_on_their_heights(builder):
+    parts = builder.parts
+    driver, precharge = parts.write_driver.outline.height, parts.precharge.outline.height
+    print("write driver height:", driver, "bands at", builder.y_write, builder.y_precharge, builder.y_array)
+    assert builder.y_precharge == builder.y_write + driver + column_pair.GAP_DRIVERS
+    assert builder.y_array == builder.y_precharge + precharge + column_pair.GAP_ARRAY
+
+
 def label_rect(cell, name, layer):
     found = [label.rect for label in cell.labels if label.text == name and label.layer == layer]
     assert found, (name, layer)

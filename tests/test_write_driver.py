@@ -36,6 +36,7 @@ def test_shapes_keep_their_margins(cell):
     assert crowding_strips(cell, {net: cell.pin(net).rects[0] for net in ("bl", "blb")}) == []
 
 
-def test_stacks_keep_their_two_micron_width():
-    # the write must pull a 35 fF bitline below 100 mV at ss, 1.62 V, 125 C
-    assert PULL_DOWN.width == 2000 and PULL_DOWN.fingers == 1
+def test_stacks_keep_their_three_micron_width():
+    # The write must pull the bitline below 100 mV within 150 ps at ss, 1.62 V, 125 C, and the
+    # sense amplifier's latch node loads it through the isolation devices during a write.
+    assert PULL_DOWN.width == 3000 and PULL_DOWN.fingers == 1

@@ -104,10 +104,10 @@ SCHEMATICS = {
             ("MNI", "nfet_01v8", 0.42, 0.15, "din_b", "din", "vss", "vss"),
             ("MPI", "pfet_01v8", 0.84, 0.15, "din_b", "din", "vdd", "vdd"),
             # bl falls when din is low, blb when din is high
-            ("MN1", "nfet_01v8", 2, 0.15, "bl", "write_pulse", "bl_stack", "vss"),
-            ("MN2", "nfet_01v8", 2, 0.15, "bl_stack", "din_b", "vss", "vss"),
-            ("MN3", "nfet_01v8", 2, 0.15, "blb", "write_pulse", "blb_stack", "vss"),
-            ("MN4", "nfet_01v8", 2, 0.15, "blb_stack", "din", "vss", "vss"),
+            ("MN1", "nfet_01v8", 3, 0.15, "bl", "write_pulse", "bl_stack", "vss"),
+            ("MN2", "nfet_01v8", 3, 0.15, "bl_stack", "din_b", "vss", "vss"),
+            ("MN3", "nfet_01v8", 3, 0.15, "blb", "write_pulse", "blb_stack", "vss"),
+            ("MN4", "nfet_01v8", 3, 0.15, "blb_stack", "din", "vss", "vss"),
         ],
     },
     "data_latch": {
