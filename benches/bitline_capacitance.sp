@@ -60,6 +60,12 @@ Vld ld 0 DC {vdd} AC 0
 Vldb ldb 0 DC {vdd} AC 0
 Clq lq 0 20f
 
+* a detector for the replica bitline, a skewed inverter of 1.68/0.15 pfet and
+* 0.42/0.15 nfet (its trip near two thirds of the supply), not yet drawn
+Xdetector_p detector_out detector vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+Xdetector_n detector_out detector vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Vdetector detector 0 DC {vdd} AC 0
+
 * precharge, off
 xprecharge pbl pblb vdd vdd precharge
 Vpbl pbl 0 DC {vdd} AC 0
@@ -78,13 +84,13 @@ while bias lt 2
     set suffix = _low_ff
   end
   let level = const.supply - const.bias * @vdrop[dc]
-  foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb
+  foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb vdetector
     alter $source dc = $&level
   end
 
   * drive each node alone at each frequency and print its capacitance in fF
   foreach frequency 10meg 1g
-    foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb vsense vsen vld vldb
+    foreach source vbl0 vblb0 vbl1 vblb1 vabl0 vablb0 vabl8 vsbl vsblb vpbl vpblb vwbl vwblb vsense vsen vld vldb vdetector
       alter $source acmag = 1
       ac lin 1 $frequency $frequency
       let femtofarads = -real(imag(i($source))) / (2 * 3.141592653589793 * real(frequency)) * 1e15

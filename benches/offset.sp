@@ -13,12 +13,13 @@ sense_amplifier offset bench in a read's conditions: bisection and resolution ti
 
 xdut bl blb en dout doutb vdd vss sense_amplifier
 
-* Bitline capacitance in front of the amplifier: the column pair's bl1 and blb1 less
-* the amplifier's own bitline inputs, at 1 GHz, the pace of a read, where the part
-* behind the isolation devices no longer follows (benches/bitline_capacitance.sp at
-* tt, 1.62 V: 42.1 fF and 43.7 fF less 26.7 fF each)
-Cbl bl 0 15.4f
-Cblb blb 0 17.1f
+* Bitline capacitance in front of the amplifier: the column pair's bl1 and blb1
+* less the amplifier's own bitline inputs, at 1 GHz, the pace of a read, where the
+* part behind the isolation devices no longer follows (benches/bitline_capacitance.sp
+* at tt, 1.62 V: 43.0 fF and 44.5 fF less 26.7 fF each). The odd column has the
+* smaller part in front, and the smaller part gives the larger offset.
+Cbl bl 0 16.3f
+Cblb blb 0 17.8f
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -63,9 +64,10 @@ Vcell_wl cell_wl 0 PWL(0 0 0.1n 0 0.15n {vdd})
 setplot const
 let supply = @vdd[dc]
 let tenth = const.supply / 10
+let ninth = const.supply * 0.9
 let half = const.supply / 2
-let line_bl = 42.1e-15
-let line_blb = 43.7e-15
+let line_bl = 43.0e-15
+let line_blb = 44.5e-15
 
 * measure the cell's read current
 tran 1p 0.4n
@@ -111,6 +113,7 @@ while step le last_step
   * fire the latch twice and read dout 1 ns after the driver's input falls again
   tran 2p 5.65n 0 5p
   meas tran enable_start when v(en)=$&const.tenth rise=2
+  meas tran enable_end when v(en)=$&const.ninth rise=2
   meas tran held_bl find v(bl) at=$&enable_start
   meas tran held_blb find v(blb) at=$&enable_start
   meas tran level_out find v(dout) at=5.6n
@@ -124,7 +127,8 @@ while step le last_step
     meas tran enable_half when v(en)=$&const.half rise=2
     meas tran doutb_half when v(doutb)=$&const.half fall=1 td=4.5n
     let resolve_ps = (doutb_half - enable_half) * 1e12
-    print resolve_ps
+    let enable_rise_ps = (enable_end - enable_start) * 1e12
+    print resolve_ps enable_rise_ps
   end
 
   * the first two runs decide the ends, the rest halve the range

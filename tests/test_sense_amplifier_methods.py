@@ -35,7 +35,7 @@ DRIVE_RISE = 4.6e-9
 EDGE = 50e-12
 
 # the bench's bitline capacitances that set each discharge
-LINE_BL, LINE_BLB = 42.1e-15, 43.7e-15
+LINE_BL, LINE_BLB = 43.0e-15, 44.5e-15
 
 RAMP_CONTROL = """
 * precharge in every cycle
