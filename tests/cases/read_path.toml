@@ -29,6 +29,8 @@ unit = "mV"
 cell = "sense_amplifier"
 samples = 40
 statistic = "3sigma"
+corners = ["tt_025C_1v62", "tt_025C_1v98", "ss_125C_1v62", "ss_125C_1v98", "ff_n40C_1v62", "ff_n40C_1v98"]
+reason = "the comparison is made at every corner of the offset rows"
 about = "the offset with ideal bitline sources, mean minus 3 sigma, for comparison"
 
 [[spec]]
@@ -39,4 +41,6 @@ unit = "mV"
 cell = "sense_amplifier"
 samples = 40
 statistic = "3sigma"
+corners = ["tt_025C_1v62", "tt_025C_1v98", "ss_125C_1v62", "ss_125C_1v98", "ff_n40C_1v62", "ff_n40C_1v98"]
+reason = "the comparison is made at every corner of the offset rows"
 about = "the same with its sign turned"
