@@ -12,9 +12,11 @@ covers it. Where that test belongs to a later part of the work, the status
 names the step from the architecture, Order of work. At present the bitcell
 with its sizing and its bench, the layout library with its primitives and
 its router, the 16 by 16 array, the sense amplifier, the column pair with
-its periphery and its bench, the sign-off configuration and CI exist. DR-1
-and DR-6 are handled, DR-7, DR-8 and DR-9 are covered, DR-2 is handled for
-the bitcell, PR-4 is covered for the column, and every other row is open.
+its periphery and its bench, the read path's measurements, the sign-off
+configuration and CI exist. DR-1 and DR-6 are handled, DR-7, DR-8 and DR-9
+are covered, DR-2 is handled for the bitcell, PR-4 is covered for the
+column, SA-1 is covered, PR-2 and PR-3 have their measurements, and every
+other row is open.
 The open cases R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
 
@@ -67,7 +69,10 @@ The open cases R2-1 and R2-2 are also named in the reasons of their rows in
        are in the sign-off guide, section Run times. The
        offset bench was shortened before that run (the enable fires at
        0.2 ns and is read 1 ns later), which cut its share from about
-       960 s. The pattern test's timing is open, for the column step.
+       960 s. The cost of a cycle was timed at the read-path step (see
+       PR-3), and the sign-off guide, section CI time budget, holds the
+       table rebuilt from it. On those costs the budget does not close on
+       2 cores, which the pending row of the pattern test names.
    * - DR-3
      - Replica timing misses ``replica_short`` or loses the split at ff
      - With k of 4 or more, a two-cell replica (62 ps against 96 ps at ss)
@@ -167,12 +172,15 @@ The open cases R2-1 and R2-2 are also named in the reasons of their rows in
        34 mV. The budget is 45 mV with the latch and the error of a 40-run
        sigma.
      - The ``offset`` bench on the extracted sense amplifier.
-     - covered: two 1.0/0.3 fingers a side, drawn as two mirrored A B
-       halves with shorted dummies, in a p tap guard ring. In ``signoff run``
-       on 2026-12-25 the extracted cell's mean minus 3 sigma of 40 runs
-       stayed within the 45 mV budget for both signs at all six corners,
-       which the project's own offset rows hold. The figures are in the
-       sense amplifier guide, section Offset.
+     - covered: two fingers a side, drawn as two mirrored A B halves with
+       shorted dummies, in a p tap guard ring. The fingers were 1.0/0.3
+       until the offset bench read the amplifier in a read's conditions
+       (SA-1), where that pair missed the budget, and they are now
+       3.0/0.3. In ``signoff run`` on 2026-12-25 the extracted cell's mean
+       minus 3 sigma of 40 runs stays within the 45 mV budget for both
+       signs at all six corners in a read's conditions, which the
+       project's own offset rows hold. The figures are in the sense
+       amplifier guide, section Offset.
    * - DR-10
      - Liberty comparison covers clock-to-out only
      - If the command's models checks cannot serve the macro, setup, hold,
@@ -327,8 +335,16 @@ small decks at ss, 125 C, 1.62 V.
        capacitances from extraction.
      - critical
      - The extracted bitline capacitances of the column pair,
-       ``split_mc`` at six corners and the ``replica_short`` fault; open,
-       for the read-path and replica timing steps.
+       ``split_mc`` at six corners and the ``replica_short`` fault. The
+       capacitances are measured (``make read-path`` on commit d6272c8 on
+       2026-12-25, column periphery guide, section Bitline capacitance).
+       A read bitline carries 58 fF to 61 fF when every node follows and
+       43 fF to 47 fF at the pace of a read, because the latch node lags
+       behind the isolation devices, against the 35 fF of the estimate.
+       A replica bitline of 16 cells with its precharge and a detector
+       would carry about 12.6 fF, so k = 1 gives about 150 mV at 1.62 V
+       rather than 180 mV. ``split_mc`` and the fault are open, for the
+       replica timing step.
    * - PR-3
      - The trimmed pattern test cost about five times its budget row
      - Each removed column becomes a load column (the two access devices
@@ -336,8 +352,14 @@ small decks at ss, 125 C, 1.62 V.
        the CI budget table is rebuilt from timed cycles of the column pair
        and of the whole array with its column periphery.
      - high
-     - The two timed cycles and the trimmed-against-full comparison; open,
-       for the read-path step.
+     - The two timed cycles and the trimmed-against-full comparison. The
+       cycles are timed (``make cycle-times`` on commit 05c6245 on
+       2026-12-25: 2.25 s a cycle on the pair, 23.3 s on the eight-pair
+       array and 6.6 s on a trimmed deck under ``taskset -c 0,1``), and the
+       sign-off guide, section CI time budget, holds the rebuilt table and
+       the pattern test's form. On these costs the budget does not close
+       on 2 cores, which ``signoff/pending`` names. The trimmed-against-full
+       comparison is open, for the whole-macro step.
    * - PR-4
      - The sense enable fired in writes, so dout took the write data
      - The sense-enable chain's input is gated by the latched read, with
@@ -380,5 +402,15 @@ Measurement of the sense amplifier as built
        never the budget.
      - medium
      - The offset bench in a read's conditions at six corners and the
-       sense-margin rows that read it; open, for the read-path step. The
-       offset rows still read the bench with ideal bitline sources.
+       sense-margin rows that read it; covered. The ``offset`` bench now
+       drives the extracted amplifier from the odd column's extracted
+       bitline capacitance in front of the isolation devices, discharged
+       by a bitcell's read current, with the enable from an inverter into
+       the enable net of eight pairs (a 104 ps rise at ss, 1.62 V), after
+       an earlier read with the column's precharge timing. There the
+       1.0/0.3 input pair's tails were 48 mV to 51 mV, over the budget,
+       and the pair was widened to 3.0/0.3 fingers. In ``signoff run`` on
+       commit d6272c8 on 2026-12-25 the tails are -23.9 mV to -34.5 mV at
+       the six corners and the offset rows are met. The same draws with
+       ideal bitline sources give tails of -13.7 mV to -17.4 mV, which the
+       sense amplifier guide, section Offset, keeps for comparison.

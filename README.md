@@ -29,6 +29,8 @@ A few targets are for development and do not run in CI:
 | `make schematics` | types out the generated schematics again after a change to their scripts |
 | `make png` | draws the layout pictures of the documents in KLayout, with `scripts/render_layout.py` |
 | `make column-methods` | runs the column bench's two second methods once on the extracted cells |
+| `make read-path` | measures the bitline capacitances, the cell's read current and the offset with ideal bitline sources on the extracted cells |
+| `make cycle-times` | times one write and one read on the extracted pair, an eight-pair array and a trimmed array under `taskset -c 0,1` |
 
 ## Sign-off
 
@@ -48,6 +50,6 @@ What the sign-off judges, what passes and what is open are in the sign-off guide
 | [Sizing sweep table](doc/bitcell_sweep.md) | the figures of every pair of the sizing sweep, written by `make sizing` |
 | [Bitcell array guide](doc/bitcell_array.md) | the tapped 16 by 16 array, its ports, taps and sign-off result |
 | [Sense amplifier guide](doc/sense_amplifier.md) | the sense amplifier's circuit, layout, guard ring, offset and resolution |
-| [Column periphery guide](doc/column.md) | the precharge, write driver, data and output latches, the column pair's floorplan and the column bench's figures |
-| [Sign-off guide](doc/signoff.md) | what `make test` and `signoff run` judge, the present status and the run times |
+| [Column periphery guide](doc/column.md) | the precharge, write driver, data and output latches, the column pair's floorplan, the column bench's figures and the bitline capacitances |
+| [Sign-off guide](doc/signoff.md) | what `make test` and `signoff run` judge, the present status, the run times and the CI time budget |
 | [Design review findings](doc/design_review.rst) | the findings against the architecture and how each is covered |

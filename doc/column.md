@@ -27,7 +27,7 @@ The control lines and the supplies run across the pair on horizontal straps and 
 | Block | Circuit | Devices, W / L (um) |
 |---|---|---|
 | `precharge` | two pfets from vdd to the bitlines and an equaliser across them, on `precharge_b` | three pfets 1.0 / 0.15 |
-| `write_driver` | on each bitline an nfet on `write_pulse` in series with an nfet on the data (blb) or its complement (bl), the complement made inside from `din` | four nfets 2.0 / 0.15, inverter 0.42 and 0.84 / 0.15 |
+| `write_driver` | on each bitline an nfet on `write_pulse` in series with an nfet on the data (blb) or its complement (bl), the complement made inside from `din` | four nfets 3.0 / 0.15, inverter 0.42 and 0.84 / 0.15 |
 | `data_latch` | transmission-gate latch, transparent while `latch_enable_b` is low, with a clocked-inverter keeper | nfets 0.42 / 0.15, pfets 0.42 and 0.84 / 0.15 |
 | `sense_amplifier` | latch-type with PMOS isolation (see the sense amplifier guide) | |
 | `output_latch` | NAND set-reset latch, set by sense_enable and not db, reset by sense_enable and not d, with an output driver for 20 fF | inputs 0.42 and 0.84 / 0.15, gates 0.84 / 0.15, driver 1.0 and 2.0 / 0.15 |
@@ -39,13 +39,13 @@ Every block is one column wide (5.1 um) except the amplifier, and each keeps to 
 | Block | Size (um) | Area (um2) | Pins the pair reaches |
 |---|---|---|---|
 | `precharge` | 5.100 x 2.855 | 14.56 | bitline strips, the column vdd strip that meets the array's, met2 rails |
-| `write_driver` | 5.100 x 6.425 | 32.77 | bitline strips, din as a met3 pad, met2 rails |
+| `write_driver` | 5.100 x 7.145 | 36.44 | bitline strips, din as a met3 pad, met2 rails |
 | `data_latch` | 5.100 x 8.630 | 42.99 | d as a met3 strip from the south edge, q as a met3 pad, met2 rails |
 | `output_latch` | 5.100 x 17.180 | 85.58 | d and db as met2 bars across the top, q as a met3 pad, met2 rails |
-| `sense_amplifier` | 10.200 x 16.230 | 159.11 | its bitline bars from the side on met2, its output trunks on met3, its enable bar on met3 |
-| `column_pair` | 10.200 x 101.260 | 1032.9 | |
+| `sense_amplifier` | 10.200 x 18.230 | 177.33 | its bitline bars from the side on met2, its output trunks on met3, its enable bar on met3 |
+| `column_pair` | 10.200 x 105.980 | 1081.0 | |
 
-The areas are the `CELL.area_um2` figures of `signoff run` on commit 9899ce8. The latches are tall because the library's series stack gives every finger one gate, so each device of a gate stands as a stack of its own with its bars, and the rows need routing channels between them. The output latch alone is 17.2 um, and the column periphery comes to 75.9 um against the architecture's estimate of about 50 um.
+The areas are the `CELL.area_um2` figures of `signoff run` on commit d6272c8. The latches are tall because the library's series stack gives every finger one gate, so each device of a gate stands as a stack of its own with its bars, and the rows need routing channels between them. The output latch alone is 17.2 um, and the column periphery comes to 80.6 um against the architecture's estimate of about 50 um.
 
 ## Floorplan
 
@@ -105,25 +105,62 @@ The project's rows `column_read_errors` and `column_write_disturb` hold the firs
 
 | Corner | read errors | write disturbs | split (mV) | write flip (ps) | sense to dout (ps) | written bitline (mV) | precharge (mV) | standby (nA) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.62 V, 25 C | 0 | 0 | 290.9 | 77.3 | 769.0 | 37.8 | 4.77 | 4.05 |
-| tt, 1.98 V, 25 C | 0 | 0 | 447.0 | 63.9 | 520.1 | 20.2 | 5.56 | 6.79 |
-| ss, 1.62 V, 125 C | 0 | 0 | 185.9 | 117.6 | 930.3 | 95.5 | 4.56 | 67.6 |
-| ss, 1.98 V, 125 C | 0 | 0 | 294.6 | 92.7 | 647.1 | 82.1 | 5.31 | 100.5 |
-| ff, 1.62 V, -40 C | 0 | 0 | 422.6 | 58.2 | 632.1 | 8.6 | 4.85 | 1.75 |
-| ff, 1.98 V, -40 C | 0 | 0 | 628.3 | 48.4 | 438.5 | 1.6 | 5.65 | 2.46 |
+| tt, 1.62 V, 25 C | 0 | 0 | 274.4 | 75.9 | 738.6 | 28.3 | 3.89 | 4.50 |
+| tt, 1.98 V, 25 C | 0 | 0 | 417.7 | 62.9 | 509.4 | 15.9 | 4.39 | 7.25 |
+| ss, 1.62 V, 125 C | 0 | 0 | 176.1 | 113.8 | 886.1 | 73.1 | 3.71 | 68.6 |
+| ss, 1.98 V, 125 C | 0 | 0 | 277.0 | 90.3 | 627.0 | 62.9 | 4.23 | 101.4 |
+| ff, 1.62 V, -40 C | 0 | 0 | 397.3 | 57.0 | 615.9 | 7.6 | 3.94 | 2.03 |
+| ff, 1.98 V, -40 C | 0 | 0 | 584.7 | 47.9 | 427.8 | 4.9 | 4.44 | 2.71 |
 
-These are from `signoff sim signoff/sram16x16.toml column` on commit 18fef9f on 2026-12-25, which ran the bench as `signoff run` does, and each corner's run took about 2 minutes (`make test` prints every bench's wall time after the sign-off).
+These are from `signoff run signoff/sram16x16.toml` on commit d6272c8 on 2026-12-25, and each corner's run took about 2 minutes (`make test` prints every bench's wall time after the sign-off). The sense amplifier's input pair (3.0/0.3 fingers) and the write driver's pull-downs (3.0/0.15) were widened at the read-path step. The wider pair put more latch-node capacitance on the bitlines and raised the written bitline at ss, 1.62 V from 95.5 mV to 111.4 mV, and the wider driver brought it to 73.1 mV.
 
 | Block | Target at ss, 1.62 V, 125 C (architecture) | Measured |
 |---|---|---|
-| precharge | a bitline at 0 V after a write back within 10 mV of its partner before the next word line rises | 4.6 mV, met |
-| write driver | the bitline below 100 mV within 150 ps of the word line | 95.5 mV, met |
+| precharge | a bitline at 0 V after a write back within 10 mV of its partner before the next word line rises | 3.7 mV, met |
+| write driver | the bitline below 100 mV within 150 ps of the word line | 73.1 mV, met |
 | data latch | din held through the whole access | din swings to the opposite value during every write, and every read returned the latched data, met |
-| output latch | dout valid within 0.4 ns of the sense enable into 20 fF | 930.3 ps, not met |
+| output latch | dout valid within 0.4 ns of the sense enable into 20 fF | 886.1 ps, not met |
 
-The output latch misses its target, and the row `column_sense_to_dout` stands in `signoff/pending`. In the first read of row 15 at ss, 1.62 V, in column 0, probed on 2026-12-25 by a copy of the bench with more measures (`signoff sim` of the extracted pair), the amplifier's latch node crossed half the supply 200 ps after the sense enable, and then the latch's input inverter, its gating gate, its set-reset gate and its driver took 170, 120, 170 and 190 ps. Four gates after the amplifier cannot meet 0.4 ns at a corner where a fanout-of-4 inverter takes 84 ps, and they also miss the timing budget's 0.8 ns for the amplifier, the latch and the driver together, so the latch is to be redrawn with fewer or larger stages. The clock-to-out limit of 6 ns leaves room for the 0.5 ns that this costs against the budget's 2.4 ns. At ss, 1.62 V the split of 186 mV at 100 ps agrees with the architecture's estimate of about 180 mV for a 35 fF bitline. The standby figure is the pair's own. The macro's standby_leakage row is judged at tt, 25 C, where eight pairs would draw about 54 nA against the 1 uA limit, and the output and data latches draw most of it.
+The output latch misses its target, and the row `column_sense_to_dout` stands in `signoff/pending`. In the first read of row 15 at ss, 1.62 V, in column 0, probed on 2026-12-25 by a copy of the bench with more measures (`signoff sim` of the extracted pair, before the input pair was widened), the amplifier's latch node crossed half the supply 200 ps after the sense enable, and then the latch's input inverter, its gating gate, its set-reset gate and its driver took 170, 120, 170 and 190 ps. Four gates after the amplifier cannot meet 0.4 ns at a corner where a fanout-of-4 inverter takes 84 ps, and they also miss the timing budget's 0.8 ns for the amplifier, the latch and the driver together, so the latch is to be redrawn with fewer or larger stages. The clock-to-out limit of 6 ns leaves room for the 0.5 ns that this costs against the budget's 2.4 ns. The standby figure is the pair's own. The macro's standby_leakage row is judged at tt, 25 C, where eight pairs would draw about 58 nA at 1.98 V against the 1 uA limit, and the output and data latches draw most of it.
 
-The write driver has pulled the bitline down before the word line rises, so the cell turns over at once. While it turns over, the cell's access device pulls against the driver's two series devices, and in the same runs the bitline sat at 110 mV to 115 mV at the flip at ss, 1.62 V (the bench's `low_bitline` measures), before it fell under 100 mV within the target's 150 ps.
+The write driver has pulled the bitline down before the word line rises, so the cell turns over at once. While it turns over, the cell's access device pulls against the driver's two series devices, and in the same runs the bitline sat at 89 mV to 93 mV at the flip at ss, 1.62 V (the bench's `low_bitline` measures).
+
+## Bitline capacitance
+
+`benches/bitline_capacitance.sp` measures the capacitance on each bitline of the extracted pair, and on the parts of it, with every block as a read finds it before the sense enable: word lines low, precharge off, write pulse and sense enable low, din at rest. Each line in turn carries a 1 V AC source on the supply while every other source is an AC ground, and the capacitance is the source's imaginary current over 2 pi f. The amplifier's latch node sits on the bitline through the isolation devices, and its floating tail follows slowly through the input pair, so the figure depends on the pace. At 10 MHz every node follows, and at 1 GHz, the pace of a read, the latch node lags. The figures below are from `make read-path` on commit d6272c8 on 2026-12-25, at tt, 1.62 V, 25 C with the bitlines at the supply (at the supply less 0.2 V they are under 0.5% lower at 10 MHz and about 9% lower at 1 GHz).
+
+| Line | 10 MHz (fF) | 1 GHz (fF) |
+|---|---|---|
+| bl0, the even column, over the upper tier | 58.5 | 45.1 |
+| blb0 | 60.3 | 46.5 |
+| bl1, the odd column | 58.5 | 43.0 |
+| blb1 | 60.7 | 44.5 |
+
+| Part, bl side (blb side) | 10 MHz (fF) | 1 GHz (fF) |
+|---|---|---|
+| 16 cells and their wire, the edge column of `bitcell_array_16x16` | 8.1 (8.6) | 8.1 (8.6) |
+| `precharge` | 2.7 (3.0) | 2.7 (3.0) |
+| `write_driver` | 3.3 (3.3) | 3.3 (3.3) |
+| `sense_amplifier` with en low, 5 fF on each latch node | 38.8 (38.9) | 26.7 (26.7) |
+| the output latch's input, each | 3.5 | 3.5 |
+| the rest on bl1 (blb1), the wire through the bands and the amplifier's outputs | 5.5 (6.9) | 2.2 (2.9) |
+
+The amplifier carries two thirds of a read bitline. The even column's lines are about 2 fF larger at 1 GHz than the odd column's, for the pass-over wire, and blb is 1.5 fF to 2.2 fF larger than bl in each column. The cells and the precharge give 0.8 fF of that, and in column 0 blb0's first turn is 4.7 um of met2 against 0.4 um for bl0. The architecture estimated about 35 fF for a read bitline.
+
+Two discharges of bl1 by a constant current (`tests/cases/bitline_discharge.sp`, the second method) give the capacitance over its first 0.2 V. At 2 uA, slow enough for every node to follow, it is 57.1 fF, 2% under the 10 MHz figure. At 100 uA, about a cell's read current at tt, the line falls 0.2 V in 56 ps and shows only 27.7 fF, because over that time the latch node has not followed yet.
+
+A replica bitline of 16 cells with only its precharge and its detector at the foot carries no latch node, so its capacitance does not depend on the pace. From the same extractions it is 8.1 fF for the cells and their wire, 2.7 fF for the precharge, and 1.8 fF for a detector of a 1.68/0.15 pfet and a 0.42/0.15 nfet (not yet drawn), or 12.6 fF, against the architecture's estimate of about 12 fF. Over the 1 GHz figures, C_replica/C_bitline is 0.27 to 0.29, so k = 1 gives a split of about (vdd/3) x 0.28, or 150 mV at 1.62 V, against the architecture's 180 mV.
+
+The split in the column bench was compared once with a hand calculation. A DC operating point of the extracted cell with its word line high and both bitlines at the supply (`tests/cases/cell_read_current.sp`, run by `make read-path`) draws 71.0 uA at ss, 1.62 V, 125 C. Over the bench's 100 ps from the word line's midpoint to the sense enable's, that current takes I t / C off a line.
+
+| Read at ss, 1.62 V | line | C at 1 GHz (fF) | I t / C (mV) | column bench (mV) |
+|---|---|---|---|---|
+| row 15, column 0 | bl0 | 45.1 | 157.6 | 206.4 |
+| row 15, column 1 | blb1 | 44.5 | 159.7 | 199.6 |
+| row 15 again, column 0 | blb0 | 46.5 | 152.7 | 176.1 |
+| row 15 again, column 1 | bl1 | 43.0 | 165.2 | 216.1 |
+
+The bench's split is 13% to 24% above the hand calculation. Two effects that the calculation leaves out both raise it: the line that the cell discharges sees less than its 1 GHz capacitance over the first tens of picoseconds, as the fast discharge shows, and the bitlines start about 0.1 V above the supply after the precharge turns off. With the 10 MHz figures the hand calculation would read 31% to 44% low. The smallest split, 176.1 mV, is on the largest line, blb0.
 
 ## Second methods
 
@@ -154,4 +191,4 @@ The bench reads 3% above the sum at ss and 28% above it at tt. The gap at tt, wh
 
 ## Rerunning
 
-`make` builds every cell, `make test` signs them off with the rest of the project, and `signoff sim signoff/sram16x16.toml column` runs the column bench alone at the six corners on the extracted pair (about 2 minutes on 6 cores). `make column-methods` runs the two second methods above once on the extracted cells, through a configuration in `build/` that adds their decks to the sign-off's. `make png` draws the picture at the top.
+`make` builds every cell, `make test` signs them off with the rest of the project, and `signoff sim signoff/sram16x16.toml column` runs the column bench alone at the six corners on the extracted pair (about 2 minutes on 6 cores). `make column-methods` runs the two second methods above once on the extracted cells, through a configuration in `build/` that adds their decks to the sign-off's. `make read-path` runs the capacitance deck, the two discharges, the cell's read current at the six corners and the offset with ideal bitline sources, through `tests/cases/read_path.toml`, which includes the sign-off's configuration. `make cycle-times` times one write and one read on three decks for the CI time budget (sign-off guide). `make png` draws the picture at the top.

@@ -38,7 +38,7 @@ The specification's rows are measured by three benches, `bitcell` on the extract
 
 ## Status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the precharge, write driver, data latch and output latch, the column pair, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners and meets the project's budget rows. The column pair reads and writes its far and near rows at all six corners with no read error and no write that disturbs dout, which the project's rows `column_read_errors` and `column_write_disturb` hold. Its output latch misses the architecture's target for the time from the sense enable to dout, which the row `column_sense_to_dout` shows and `signoff/pending` lists with the measured figure. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the precharge, write driver, data latch and output latch, the column pair, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners in a read's conditions (the column's bitline capacitance discharged by a cell, the enable from a driver of the whole enable net) and meets the project's budget rows. The column pair reads and writes its far and near rows at all six corners with no read error and no write that disturbs dout, which the project's rows `column_read_errors` and `column_write_disturb` hold. Its output latch misses the architecture's target for the time from the sense enable to dout, which the row `column_sense_to_dout` shows and `signoff/pending` lists with the measured figure. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught.
 
 The macro's rows other than these have no bench yet, and the macro, the rest of the periphery, the views and the replica fault are not built. Each of these is a row of `signoff/pending`, which gives its reason.
 
