@@ -144,13 +144,15 @@ column-methods: layouts netlists
 
 # Measure the read path's numbers on the extracted cells: the bitline capacitances at
 # tt, 1.62 V with a discharge as their second method, the cell's read current at the six
-# corners, and the offset with ideal bitline sources beside the bench's.
+# corners, the enable's edge beside the bench's, and the offset with ideal bitline
+# sources beside the bench's.
 READ_PATH_CONFIG = tests/cases/read_path.toml
 read-path: layouts netlists
 	$(PYTHON) scripts/offset_ideal_deck.py benches/offset.sp build/offset_ideal.sp
 	signoff sim $(READ_PATH_CONFIG) bitline_capacitance --corner tt_025C_1v62
 	signoff sim $(READ_PATH_CONFIG) bitline_discharge --corner tt_025C_1v62
 	signoff sim $(READ_PATH_CONFIG) cell_read_current
+	signoff sim $(READ_PATH_CONFIG) enable_edge
 	signoff sim $(READ_PATH_CONFIG) offset_ideal --samples 40
 
 # Time one write and one read at the slowest corner on the extracted pair, the eight-pair

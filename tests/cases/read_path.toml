@@ -15,6 +15,10 @@ deck = "tests/cases/bitline_discharge.sp"
 name = "cell_read_current"
 deck = "tests/cases/cell_read_current.sp"
 
+[[bench]]
+name = "enable_edge"
+deck = "tests/cases/enable_edge.sp"
+
 # written from benches/offset.sp by scripts/offset_ideal_deck.py
 [[bench]]
 name = "offset_ideal"

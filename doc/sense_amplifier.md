@@ -43,7 +43,7 @@ The planted fault `guard_ring_deleted` stops the ring from being drawn and is ca
 
 ## Offset
 
-The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on the extracted cell with R and C, and drives it as a read does. Each bitline is a capacitor of 16.3 fF (bl) or 17.8 fF (blb), the part of the odd column's extracted bitline in front of the isolation devices (column periphery guide, section Bitline capacitance). The odd column is used because its part in front is the smaller one, and a smaller bitline droops more with the latch nodes while the enable rises. The enable comes from an inverter of a 48/0.15 pfet and a 24/0.15 nfet into the rest of the enable net of eight column pairs (316.6 fF), which gives a 10% to 90% rise of 104 ps at ss, 1.62 V and 69 ps at ff, 1.98 V. The sense-enable chain's last stage must be at least that strong. The latch nodes carry 5 fF each for the output latch's inputs (3.5 fF measured) and their wire.
+The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on the extracted cell with R and C, and drives it as a read does. Each bitline is a capacitor of 16.3 fF (bl) or 17.8 fF (blb), the part of the odd column's extracted bitline in front of the isolation devices (column periphery guide, section Bitline capacitance). The odd column is used because its part in front is the smaller one, and a smaller bitline droops more with the latch nodes while the enable rises. The enable comes from an inverter of a 48/0.15 pfet and a 24/0.15 nfet into the rest of the enable net of eight column pairs (316.6 fF), which gives a 10% to 90% rise of 104 ps at ss, 1.62 V and 69 ps at ff, 1.98 V. The bench prints it as `enable_rise_ps` from the measured read's edge, and the same driver and load alone with one edge (`tests/cases/enable_edge.sp`, in `make read-path`) gave 103.8 ps and 69.3 ps. The sense-enable chain's last stage must be at least that strong. The latch nodes carry 5 fF each for the output latch's inputs (3.5 fF measured) and their wire.
 
 Each run holds one mismatch sample. Each step of the search first fires the enable once with no difference, as the read before it would, then holds both bitlines at the supply for 3 ns through a precharge switch and lets go of them 0.55 ns before the enable, as the column bench's cycle does. The amplifier's tail floats between reads. After a read it recharges through the latch for about a nanosecond, and an operating point leaves it 0.3 V higher than a read does. With one input finger 10% wider on the schematic at tt, 1.62 V, a bench that started from the operating point found 2.0 mV of offset where this bench finds 3.6 mV. A bitcell of the same sample then gives its read current (71 uA at ss, 1.62 V), and that current discharges one bitline (bl for a negative difference, blb for a positive one) until the driver's input starts to fall. The search decides both ends of -100 mV to +100 mV and then halves the range eleven times. Each step prints its target and the difference that the bitlines held as the enable passed 10% of the supply. The post script checks that every held difference lies within half its target plus 2 mV of it and in the targets' order, that the ends disagree in the right sense and that every step tried the middle of the range before it. It then prints `offset_mv`, the middle of the held differences of the last range, positive when `bl` must be above `blb`, and `negated_offset_mv`. A run whose ends do not disagree is an undecided search and fails.
 
