@@ -64,7 +64,7 @@ Vcell_wl cell_wl 0 PWL(0 0 0.1n 0 0.15n {vdd})
 setplot const
 let supply = @vdd[dc]
 let tenth = const.supply / 10
-let ninth = const.supply * 0.9
+let nine_tenths = const.supply * 0.9
 let half = const.supply / 2
 let line_bl = 43.0e-15
 let line_blb = 44.5e-15
@@ -113,7 +113,7 @@ while step le last_step
   * fire the latch twice and read dout 1 ns after the driver's input falls again
   tran 2p 5.65n 0 5p
   meas tran enable_start when v(en)=$&const.tenth rise=2
-  meas tran enable_end when v(en)=$&const.ninth rise=2
+  meas tran enable_end when v(en)=$&const.nine_tenths rise=2
   meas tran held_bl find v(bl) at=$&enable_start
   meas tran held_blb find v(blb) at=$&enable_start
   meas tran level_out find v(dout) at=5.6n

@@ -58,7 +58,7 @@ Each run holds one mismatch sample. Each step of the search first fires the enab
 
 The first two columns are from `signoff run signoff/sram16x16.toml` on commit d6272c8 on 2026-12-25, 40 runs at each corner. The pair's budget is a 3-sigma offset of 45 mV, and the rows `offset_low_tail_corners`, `offset_high_tail_corners` and the two `offset_budget_slowest` rows hold both tails to it at every corner. The locked rows `offset_low_tail` and `offset_high_tail` give the same figures at the slowest corner to the `sense_margin` goal.
 
-The last column holds the bitlines with ideal sources instead, on the same 40 draws, from `make read-path` on commit 944dc5e (`scripts/offset_ideal_deck.py` turns the bench's capacitors into sources and nothing else). At two corners one run stopped on a time step too small as the driver's input fell, so those tails are of 39 runs. A read's conditions double the offset that ideal sources show, because the latch nodes and the bitlines fall together while the isolation devices are still open, and the input pair's mismatch current then works against the held difference for longer.
+The last column holds the bitlines with ideal sources instead, on the same 40 draws, from `make read-path` on commit 944dc5e (`scripts/offset_ideal_deck.py` turns the bench's capacitors into sources and nothing else, so the sources hold each step's difference through the earlier read too). At two corners one run stopped on a time step too small as the driver's input fell, so those tails are of 39 runs. A read's conditions double the offset that ideal sources show, because the latch nodes and the bitlines fall together while the isolation devices are still open, and the input pair's mismatch current then works against the held difference for longer.
 
 The amplifier was first built with input fingers of 1.0/0.3. With ideal sources its tails were -30.0 mV to -32.9 mV. In a read's conditions (this bench's first form, without the earlier read) they were -48 mV to -51 mV at every corner, over the budget, and on the same draws at ss, 1.62 V every sample's offset was 1.57 times its offset with ideal sources. A run with one finger at a time 10% wider showed the input pair's share scaled by 1.64 and the isolation devices' by about 2, with the loads' share small. Closing the isolation devices before the footer fired (the footer driven from the enable through two small inverters) made it worse in a scratch run at ss, 1.62 V (a sigma of 19.4 mV on its own draws, which the added devices changed, against 16.3 mV), so that change was not taken. Input fingers of 3.0/0.3 brought the tails to -37 mV and -28 mV at ss, 1.62 V in a scratch run on the extracted netlist with the fingers widened, and the amplifier was redrawn with them.
 
