@@ -34,6 +34,9 @@ READ_AT = 4.6e-9
 DRIVE_RISE = 4.6e-9
 EDGE = 50e-12
 
+# the discharge ends this long before the driver's input falls, as in the bench
+DISCHARGE_LEAD = 10e-12
+
 # the bench's bitline capacitances that set each discharge
 LINE_BL, LINE_BLB = 43.0e-15, 44.5e-15
 
@@ -94,7 +97,7 @@ def _discharges(read_current: float) -> tuple[list[float], list[float]]:
         amplitude, flat = read_current, duration - 1e-12
         if flat < 1e-15:
             amplitude, flat = read_current * duration / 1e-12, 1e-15
-        end = cycle * PERIOD + DRIVE_FALL
+        end = cycle * PERIOD + DRIVE_FALL - DISCHARGE_LEAD
         start = end - flat - 2e-12
         points[line] += [start, 0.0, start + 1e-12, amplitude, start + 1e-12 + flat, amplitude,
                          start + 2e-12 + flat, 0.0]
