@@ -266,9 +266,10 @@ run that will cover it.
        ``build:cell:self_timing`` must show the dummy row's full load.
    * - ST-3
      - The replica's fixed load left ``replica_short`` passing
-     - k = 2 with a detector trip near 2vdd/3, the replica's precharge and
-       detector at the foot of its column with no periphery wire, and the
-       fault's split predicted from the extracted capacitance.
+     - k = 2 (k = 1 since PR-2) with a detector trip near 2vdd/3, the
+       replica's precharge and detector at the foot of its column with no
+       periphery wire, and the fault's split predicted from the extracted
+       capacitance.
      - major
      - The ``replica_short`` fault entry and the design note's prediction;
        open, for the replica timing step.
