@@ -87,7 +87,7 @@ let last_step = 13
 
 * search, then run once more at a 50 mV target for the resolution time
 while step le last_step
-  * Discharge one bitline until 10 ps before the driver's input starts to fall at
+  * Discharge one bitline until 1 ps before the driver's input starts to fall at
   * 4.6 ns; a pulse that ended on the driver's edge stopped ngspice on a time step
   * too small. The pulse's 1 ps edges carry charge too, so its flat top is 1 ps
   * shorter than the discharge, and a discharge under 1 ps is a 1 ps pulse of
@@ -103,7 +103,7 @@ while step le last_step
     let amplitude = const.read_current * const.duration / 1e-12
     let flat = 1e-15
   end
-  let start = 4.59e-9 - const.flat - 2e-12
+  let start = 4.599e-9 - const.flat - 2e-12
   if difference gt 0
     alter @ibl[pulse] = [ 0 0 4.5e-9 1e-12 1e-12 1e-12 10e-9 ]
     alter @iblb[pulse] = [ 0 $&const.amplitude $&const.start 1e-12 1e-12 $&const.flat 10e-9 ]

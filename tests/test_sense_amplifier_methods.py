@@ -35,7 +35,7 @@ DRIVE_RISE = 4.6e-9
 EDGE = 50e-12
 
 # the discharge ends this long before the driver's input falls, as in the bench
-DISCHARGE_LEAD = 10e-12
+DISCHARGE_LEAD = 1e-12
 
 # the bench's bitline capacitances that set each discharge
 LINE_BL, LINE_BLB = 43.0e-15, 44.5e-15
