@@ -176,7 +176,7 @@ The open cases R2-1 and R2-2 are also named in the reasons of their rows in
        shorted dummies, in a p tap guard ring. The fingers were 1.0/0.3
        until the offset bench read the amplifier in a read's conditions
        (SA-1), where that pair missed the budget, and they are now
-       3.0/0.3. In ``signoff run`` on 2026-12-25 the extracted cell's mean
+       3.0/0.3. In ``signoff sim`` on 2026-12-25 the extracted cell's mean
        minus 3 sigma of 40 runs stays within the 45 mV budget for both
        signs at all six corners in a read's conditions, which the
        project's own offset rows hold. The figures are in the sense
@@ -410,8 +410,9 @@ Measurement of the sense amplifier as built
        the enable net of eight pairs (a 104 ps rise at ss, 1.62 V), after
        an earlier read with the column's precharge timing. There the
        1.0/0.3 input pair's tails were 48 mV to 51 mV, over the budget,
-       and the pair was widened to 3.0/0.3 fingers. In ``signoff run`` on
-       commit d6272c8 on 2026-12-25 the tails are -23.9 mV to -34.5 mV at
-       the six corners and the offset rows are met. The same draws with
-       ideal bitline sources give tails of -13.7 mV to -17.4 mV, which the
-       sense amplifier guide, section Offset, keeps for comparison.
+       and the pair was widened to 3.0/0.3 fingers. In ``signoff sim`` of
+       the bench on commit b5eb40e on 2026-12-25 the tails are -23.5 mV to
+       -34.0 mV at the six corners and the offset rows are met. The same
+       draws with ideal bitline sources give tails of -13.7 mV to
+       -17.6 mV, which the sense amplifier guide, section Offset, keeps for
+       comparison.

@@ -49,24 +49,24 @@ Each run holds one mismatch sample. Each step of the search first fires the enab
 
 | Corner | Mean minus 3 sigma of offset_mv | Mean minus 3 sigma of negated_offset_mv | With ideal bitline sources, the two tails |
 |---|---|---|---|
-| tt, 1.62 V, 25 C | -31.6 mV | -27.9 mV | -16.4 mV, -14.5 mV |
-| tt, 1.98 V, 25 C | -31.8 mV | -25.5 mV | -17.4 mV, -14.0 mV |
-| ss, 1.62 V, 125 C | -34.1 mV | -29.7 mV | -16.7 mV, -14.7 mV |
-| ss, 1.98 V, 125 C | -34.5 mV | -27.4 mV | -17.4 mV, -14.4 mV (39 runs) |
-| ff, 1.62 V, -40 C | -29.8 mV | -25.9 mV | -16.4 mV, -14.3 mV (39 runs) |
-| ff, 1.98 V, -40 C | -29.9 mV | -23.9 mV | -17.1 mV, -13.7 mV |
+| tt, 1.62 V, 25 C | -31.2 mV | -27.5 mV | -16.4 mV, -14.5 mV |
+| tt, 1.98 V, 25 C | -31.4 mV | -25.1 mV | -17.4 mV, -14.0 mV |
+| ss, 1.62 V, 125 C | -33.7 mV | -29.4 mV | -16.7 mV, -14.7 mV |
+| ss, 1.98 V, 125 C | -34.0 mV | -27.0 mV | -17.6 mV, -14.2 mV |
+| ff, 1.62 V, -40 C | -29.4 mV | -25.5 mV | -16.3 mV, -14.1 mV |
+| ff, 1.98 V, -40 C | -29.4 mV | -23.5 mV | -17.1 mV, -13.7 mV |
 
-The first two columns are from `signoff run signoff/sram16x16.toml` on commit d6272c8 on 2026-12-25, 40 runs at each corner. The pair's budget is a 3-sigma offset of 45 mV, and the rows `offset_low_tail_corners`, `offset_high_tail_corners` and the two `offset_budget_slowest` rows hold both tails to it at every corner. The locked rows `offset_low_tail` and `offset_high_tail` give the same figures at the slowest corner to the `sense_margin` goal.
+The first two columns are from `signoff sim signoff/sram16x16.toml offset --samples 40` on commit b5eb40e on 2026-12-25, which runs the bench as `signoff run` does, 40 runs at each corner. The pair's budget is a 3-sigma offset of 45 mV, and the rows `offset_low_tail_corners`, `offset_high_tail_corners` and the two `offset_budget_slowest` rows hold both tails to it at every corner. The locked rows `offset_low_tail` and `offset_high_tail` give the same figures at the slowest corner to the `sense_margin` goal.
 
-The last column holds the bitlines with ideal sources instead, on the same 40 draws, from `make read-path` on commit 944dc5e (`scripts/offset_ideal_deck.py` turns the bench's capacitors into sources and nothing else, so the sources hold each step's difference through the earlier read too). At two corners one run stopped on a time step too small as the driver's input fell, so those tails are of 39 runs. A read's conditions double the offset that ideal sources show, because the latch nodes and the bitlines fall together while the isolation devices are still open, and the input pair's mismatch current then works against the held difference for longer.
+The last column holds the bitlines with ideal sources instead, on the same 40 draws, from the `offset_ideal` step of `make read-path` on commit b5eb40e (`scripts/offset_ideal_deck.py` turns the bench's capacitors into sources and nothing else, so the sources hold each step's difference through the earlier read too). A read's conditions double the offset that ideal sources show, because the latch nodes and the bitlines fall together while the isolation devices are still open, and the input pair's mismatch current then works against the held difference for longer.
 
 The amplifier was first built with input fingers of 1.0/0.3. With ideal sources its tails were -30.0 mV to -32.9 mV. In a read's conditions (this bench's first form, without the earlier read) they were -48 mV to -51 mV at every corner, over the budget, and on the same draws at ss, 1.62 V every sample's offset was 1.57 times its offset with ideal sources. A run with one finger at a time 10% wider showed the input pair's share scaled by 1.64 and the isolation devices' by about 2, with the loads' share small. Closing the isolation devices before the footer fired (the footer driven from the enable through two small inverters) made it worse in a scratch run at ss, 1.62 V (a sigma of 19.4 mV on its own draws, which the added devices changed, against 16.3 mV), so that change was not taken. Input fingers of 3.0/0.3 brought the tails to -37 mV and -28 mV at ss, 1.62 V in a scratch run on the extracted netlist with the fingers widened, and the amplifier was redrawn with them.
 
-The bisection was compared once with a second method on the schematic at tt, 1.62 V (`tests/test_sense_amplifier_methods.py`, run by `make unit`). With one finger of A or of B made 10% wider, a transient that keeps the bench's capacitors, driver, loads and timing, precharges before every cycle and raises the target difference by 1 mV a cycle found the flip at +3.19 mV and -3.64 mV of held difference, where the bisection found +3.62 mV and -3.36 mV. The test passes when the two agree within 1 mV.
+The bisection was compared once with a second method on the schematic at tt, 1.62 V (`tests/test_sense_amplifier_methods.py`, run by `make unit`). With one finger of A or of B made 10% wider, a transient that keeps the bench's capacitors, driver, loads and timing, precharges before every cycle and raises the target difference by 1 mV a cycle found the flip at +3.01 mV and -3.79 mV of held difference, where the bisection found +3.56 mV and -3.30 mV. The test passes when the two agree within 1 mV.
 
 ## Resolution
 
-The time from the enable's midpoint until the losing output falls through half the supply, at a 50 mV target difference, is printed by every run of the bench as `resolve_ps`, and the enable's 10% to 90% rise as `enable_rise_ps`. Without mismatch on the extracted cell (`signoff sim signoff/sram16x16.toml offset --samples 0` on commit 944dc5e) it was 216.6 ps at ss, 1.62 V, 125 C, against the 0.4 ns that the architecture's timing budget gives the sense amplifier and the output latch together. The same run gave 169.9 ps at tt, 1.62 V and 96.6 ps at ff, 1.98 V, and an offset without mismatch of -1.1 mV to +0.8 mV at the six corners.
+The time from the enable's midpoint until the losing output falls through half the supply, at a 50 mV target difference, is printed by every run of the bench as `resolve_ps`, and the enable's 10% to 90% rise as `enable_rise_ps`. Without mismatch on the extracted cell (`signoff sim signoff/sram16x16.toml offset --samples 0` on commit b5eb40e) it was 216.5 ps at ss, 1.62 V, 125 C, against the 0.4 ns that the architecture's timing budget gives the sense amplifier and the output latch together. The same run gave 169.8 ps at tt, 1.62 V and 96.6 ps at ff, 1.98 V, and an offset without mismatch of -1.0 mV to +0.8 mV at the six corners.
 
 ## Rerunning
 

@@ -46,18 +46,21 @@ The figures of each block are in its guide: the bitcell's in the bitcell guide, 
 
 ## Run times
 
-In the `signoff` output the time on the `spec` line is the wall time of every bench's runs (the bitcell Monte Carlo, 3 corners of 40 runs; the sense amplifier's, 6 corners of 40 runs; and the column bench, one run at each of the six corners), and the time on the `faults` line is that of the three faults, each a run of its own. After the sign-off, `make test` prints each bench's wall time from its run folders. The times below are from `.ci/run` on a clean clone of commit 70915af held on 2 cores (`taskset -c 2,3` of 8), with an empty HOME, from 18:34 to 18:50 UTC on 2026-12-25. Another run of `.ci/run` held two other cores for the first half of it.
+In the `signoff` output the time on the `spec` line is the wall time of every bench's runs (the bitcell Monte Carlo, 3 corners of 40 runs; the sense amplifier's, 6 corners of 40 runs; and the column bench, one run at each of the six corners), and the time on the `faults` line is that of the three faults, each a run of its own. After the sign-off, `make test` prints each bench's wall time from its run folders. The times below are from `.ci/run` on a clean clone of commit 0ff0b21 held on 2 cores (`taskset -c 0,1` of 8), with an empty HOME, from 21:07 to 21:29 UTC on 2026-12-25. Other simulations ran on the other cores meanwhile.
 
 | Part | Wall time |
 |---|---|
-| `spec` line, all three benches | 589 s |
-| the bitcell bench, 120 runs | 191 s |
-| the offset bench, 240 runs | 111 s |
-| the column bench, 6 runs of about 94 s | 286 s |
-| `faults` line, the three planted faults | 290 s |
-| layout checks, DRC, LVS and extraction of 31 cells | 8 s, 21 s and 21 s |
-| unit tests, 692 at that commit | 28 s |
-| the whole job | 940 s (15.7 minutes) |
+| build, cut check and ring check | 22 s |
+| unit tests, 741 at that commit | 32 s |
+| layout checks, DRC, LVS and extraction of 31 cells | 6 s, 19 s and 19 s |
+| `spec` line, all three benches | 945 s |
+| the bitcell bench, 120 runs | 198 s |
+| the offset bench, 240 runs of about 3.7 s | 453 s |
+| the column bench, 6 runs of about 94 s | 295 s |
+| `faults` line, the three planted faults | 274 s |
+| the whole job | 1280 s (21.3 minutes) |
+
+The offset bench costs four times what it did with ideal bitline sources (111 s), because every step now runs an earlier read and 3 ns of precharge before the measured one.
 
 ## CI time budget
 
@@ -84,16 +87,16 @@ The pattern test in CI is therefore the trimmed array, and the full macro's patt
 
 | Step | on 2 cores | how it is known |
 |---|---|---|
-| install, build, cut and ring checks, unit tests | 2 min | measured, see Run times |
+| install, build, cut and ring checks, unit tests | 1 min | measured, see Run times |
 | DRC, LVS and extraction of every cell | 1 min | measured, see Run times |
 | bitcell Monte Carlo, 3 corners of 40 runs | 3 min | measured |
-| sense amplifier Monte Carlo, 6 corners of 40 runs | BENCH_OFFSET | measured |
+| sense amplifier Monte Carlo, 6 corners of 40 runs | 8 min | measured |
 | column bench, 6 corners | 5 min | measured |
 | three planted faults | 5 min | measured |
 | `split_mc`, 40 runs of one read at six corners on the reduced deck | 8 min | estimated from the pair's cost of a cycle and set-up (about 4 s a run) |
 | access bench, six corners | 15 min | estimated from the eight-pair cycle, about 10 cycles a corner and a standby window taken from an operating point |
 | pattern test on the trimmed array, 3 ns clock | 34 min | estimated above |
 | the fourth planted fault, `replica_short` | 3 min | estimated as one run of `split_mc` at one corner |
-| total | about 76 min | |
+| total | about 81 min | 21 minutes measured, 60 estimated |
 
 The budget does not close on 2 cores. Without dropping a row, a corner or a fault, two levers remain, and both are for the whole-macro step. The pattern test can run with a longer step limit than the column bench's 50 ps, because bit errors are a logic figure (the column bench's flips and splits moved by under 2% between 10 ps and 50 ps limits), and the access bench can take its standby current from an operating point of the written state instead of a long transient. Until then the row `sram16x16:spec:pattern_errors` in `signoff/pending` names the overrun.
