@@ -176,7 +176,7 @@ The open cases R2-1 and R2-2 are also named in the reasons of their rows in
        shorted dummies, in a p tap guard ring. The fingers were 1.0/0.3
        until the offset bench read the amplifier in a read's conditions
        (SA-1), where that pair missed the budget, and they are now
-       3.0/0.3. In ``signoff sim`` on 2026-12-25 the extracted cell's mean
+       3.0/0.3. In ``signoff sim`` on commit b5eb40e the extracted cell's mean
        minus 3 sigma of 40 runs stays within the 45 mV budget for both
        signs at all six corners in a read's conditions, which the
        project's own offset rows hold. The figures are in the sense

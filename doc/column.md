@@ -112,7 +112,7 @@ The project's rows `column_read_errors` and `column_write_disturb` hold the firs
 | ff, 1.62 V, -40 C | 0 | 0 | 397.3 | 57.0 | 615.9 | 7.6 | 3.94 | 2.03 |
 | ff, 1.98 V, -40 C | 0 | 0 | 584.7 | 47.9 | 427.8 | 4.9 | 4.44 | 2.71 |
 
-These are from `signoff run signoff/sram16x16.toml` on commit d6272c8 on 2026-12-25, and each corner's run took about 2 minutes (`make test` prints every bench's wall time after the sign-off). The sense amplifier's input pair (3.0/0.3 fingers) and the write driver's pull-downs (3.0/0.15) were widened at the read-path step. The wider pair put more latch-node capacitance on the bitlines and raised the written bitline at ss, 1.62 V from 95.5 mV to 111.4 mV, and the wider driver brought it to 73.1 mV.
+These are from `signoff run signoff/sram16x16.toml` on commit d6272c8 on 2026-12-25, and each corner's run took about 2 minutes (`make test` prints every bench's wall time after the sign-off). The sense amplifier's input pair (3.0/0.3 fingers) and the write driver's pull-downs (3.0/0.15) were widened at the read-path step. The wider pair put more latch-node capacitance on the bitlines and raised the written bitline at ss, 1.62 V from 95.5 mV to 111.4 mV (`signoff sim` of the column bench on commit bdca2ea), and the wider driver brought it to 73.1 mV.
 
 | Block | Target at ss, 1.62 V, 125 C (architecture) | Measured |
 |---|---|---|

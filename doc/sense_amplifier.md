@@ -60,7 +60,7 @@ The first two columns are from `signoff sim signoff/sram16x16.toml offset --samp
 
 The last column holds the bitlines with ideal sources instead, on the same 40 draws, from the `offset_ideal` step of `make read-path` on commit b5eb40e (`scripts/offset_ideal_deck.py` turns the bench's capacitors into sources and nothing else, so the sources hold each step's difference through the earlier read too). A read's conditions double the offset that ideal sources show, because the latch nodes and the bitlines fall together while the isolation devices are still open, and the input pair's mismatch current then works against the held difference for longer.
 
-The amplifier was first built with input fingers of 1.0/0.3. With ideal sources its tails were -30.0 mV to -32.9 mV. In a read's conditions (this bench's first form, without the earlier read) they were -48 mV to -51 mV at every corner, over the budget, and on the same draws at ss, 1.62 V every sample's offset was 1.57 times its offset with ideal sources. A run with one finger at a time 10% wider showed the input pair's share scaled by 1.64 and the isolation devices' by about 2, with the loads' share small. Closing the isolation devices before the footer fired (the footer driven from the enable through two small inverters) made it worse in a scratch run at ss, 1.62 V (a sigma of 19.4 mV on its own draws, which the added devices changed, against 16.3 mV), so that change was not taken. Input fingers of 3.0/0.3 brought the tails to -37 mV and -28 mV at ss, 1.62 V in a scratch run on the extracted netlist with the fingers widened, and the amplifier was redrawn with them.
+The amplifier was first built with input fingers of 1.0/0.3. With ideal sources its tails were -30.0 mV to -32.9 mV. In a read's conditions (this bench's first form, without the earlier read, `signoff sim` on commit 930aa9d) they were -48 mV to -51 mV at every corner, over the budget, and in a scratch run of the same draws at ss, 1.62 V with ideal sources every sample's capacitive offset was 1.57 times its ideal-source offset. A run with one finger at a time 10% wider showed the input pair's share scaled by 1.64 and the isolation devices' by about 2, with the loads' share small. Closing the isolation devices before the footer fired (the footer driven from the enable through two small inverters) made it worse in a scratch run at ss, 1.62 V (a sigma of 19.4 mV on its own draws, which the added devices changed, against 16.3 mV), so that change was not taken. Input fingers of 3.0/0.3 brought the tails to -37 mV and -28 mV at ss, 1.62 V in a scratch run on the extracted netlist with the fingers widened, and the amplifier was redrawn with them.
 
 The bisection was compared once with a second method on the schematic at tt, 1.62 V (`tests/test_sense_amplifier_methods.py`, run by `make unit`). With one finger of A or of B made 10% wider, a transient that keeps the bench's capacitors, driver, loads and timing, precharges before every cycle and raises the target difference by 1 mV a cycle found the flip at +3.01 mV and -3.79 mV of held difference, where the bisection found +3.56 mV and -3.30 mV. The test passes when the two agree within 1 mV.
 
