@@ -74,11 +74,15 @@ build/gds/%.gds: build/tcl/%.tcl
 	$(PYTHON) -m alkali_lattice.magic $<
 	@test -s $@ || { echo "error: Magic wrote no $@"; exit 1; }
 
-# netlist the schematic for LVS; xschem needs a .xschem folder in HOME
-build/netlist/%.spice: xschem/%.sch
+# Netlist the schematic for LVS; xschem needs a .xschem folder in HOME. The symbols of
+# our own cells are found in xschem/, and xschem copies the schematic behind each one it
+# places into the netlist, so every netlist is written again when those files change.
+OWN_SYMBOLS = $(wildcard xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch $(OWN_SYMBOLS) $(OWN_SYMBOLS:.sym=.sch)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	@rm -f $@
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no .subckt $* into $@"; exit 1; }
 

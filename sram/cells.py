@@ -51,7 +51,8 @@ class Cell:
         if self.typed_by == TYPED_SCHEMATICS:
             module = _load_script(TYPED_SCHEMATICS)
             table = module.SCHEMATICS[self.name]
-            return module.schematic(self.name, table["title"], table["pins"], table["devices"])
+            return module.schematic(self.name, table["title"], table["pins"], table["devices"],
+                                    table.get("instances", ()))
         if self.typed_by == "sram/bitcell_array.py":
             from sram.bitcell_array import netlist
             return netlist(self.name)
@@ -70,7 +71,7 @@ def _load_script(path: str):
 
 def _registry() -> dict[str, Cell]:
     from sram import (bitcell, bitcell_array, column_pair, data_latch, demo_cells, demo_guard_ring, demo_matched_pair,
-                      demo_routes, output_latch, precharge, sense_amplifier, write_driver)
+                      demo_routes, input_latches, output_latch, precharge, sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -93,6 +94,8 @@ def _registry() -> dict[str, Cell]:
              picture=True),
         Cell("column_pair", column_pair.build, "sram/column_pair.spice", typed_by="sram/column_pair.py", vias=34,
              picture=True),
+        Cell("input_latches", input_latches.build, "xschem/input_latches.sch", typed_by=TYPED_SCHEMATICS,
+             vias=60, picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
         Cell("demo_tap_strip", demo_cells.demo_tap_strip, "xschem/demo_tap_strip.sch", picture=True),
