@@ -69,8 +69,9 @@ def _load_script(path: str):
 
 
 def _registry() -> dict[str, Cell]:
-    from sram import (bitcell, bitcell_array, column_pair, data_latch, demo_cells, demo_guard_ring, demo_matched_pair,
-                      demo_routes, output_latch, precharge, sense_amplifier, write_driver)
+    from sram import (access_control, bitcell, bitcell_array, column_pair, data_latch, demo_cells, demo_guard_ring,
+                      demo_matched_pair, demo_routes, output_latch, precharge, predecoder, predecoder_gated,
+                      sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -93,6 +94,12 @@ def _registry() -> dict[str, Cell]:
              picture=True),
         Cell("column_pair", column_pair.build, "sram/column_pair.spice", typed_by="sram/column_pair.py", vias=34,
              picture=True),
+        Cell("predecoder", predecoder.build, "xschem/predecoder.sch", typed_by=TYPED_SCHEMATICS, vias=44,
+             picture=True),
+        Cell("predecoder_gated", predecoder_gated.build, "xschem/predecoder_gated.sch", typed_by=TYPED_SCHEMATICS,
+             vias=60, picture=True),
+        Cell("access_control", access_control.build, "xschem/access_control.sch", typed_by=TYPED_SCHEMATICS,
+             vias=75, picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
         Cell("demo_tap_strip", demo_cells.demo_tap_strip, "xschem/demo_tap_strip.sch", picture=True),
