@@ -39,8 +39,9 @@ FIRST_DIFFUSION = 850
 DIFFUSION_SPACE = rule("difftap.3")
 
 # centre of a supply bar from the edge it runs along: the p tap keeps the margin with its
-# implant, the n tap keeps its own nwell 650 nm inside
-EDGE_BAR = {"vss": TAP_INSET, "vdd": WELL_EDGE + WELL_ENCLOSURE + TapStrip.tap_width() // 2}
+# implant, the n tap keeps its own nwell, which nwell.1 widens, 650 nm inside
+TAP_WELL_HALF = max(TapStrip.tap_width() // 2 + WELL_ENCLOSURE, rule("nwell.1") // 2)
+EDGE_BAR = {"vss": TAP_INSET, "vdd": WELL_EDGE + TAP_WELL_HALF}
 
 # centre distance of a vdd bar and a vss bar where two tiers do not share one
 DOUBLE_BAR = 800
@@ -269,6 +270,7 @@ class GateRows:
         # place columns and find the routed nets of each tier
         for tier in self.tiers:
             self.place_columns(tier)
+            tier.ties = self.series_ties(tier)
         routed = self.routed_nets()
         self.collect_pins(routed)
         tiers_of: dict[str, list[int]] = {}
@@ -359,7 +361,7 @@ class GateRows:
                     layout.via(net, "metal1", "metal2", x, y)
                 low, high = tier.spans[net]
                 layout.metal(net, "metal2", Rect(low, y - TRACK // 2, high, y + TRACK // 2))
-            for net, left, right, row in self.series_ties(tier):
+            for net, left, right, row in tier.ties:
                 first = cell.instance(getattr(left, row).name).pin("D").rects[-1]
                 second = cell.instance(getattr(right, row).name).pin("S").rects[1]
                 layout.tie(net, first, second)

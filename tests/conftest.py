@@ -58,3 +58,36 @@ def nwell_problems(cell, side: int = 650) -> list[str]:
             if not (any(band.contains(well) for band in bands)
                     or (well.x1 >= outline.x1 + side and well.x2 <= outline.x2 - side))
             or well.y1 < outline.y1 + side or well.y2 > outline.y2 - side]
+
+
+def west_stub_problems(cell, signals, keep_out: int = 700, pitch: int = 500) -> list[str]:
+    """Signal ports that are not met2 stubs on the west edge, at least 300 nm tall and pitch apart,
+    or that other met2 comes within keep_out of the edge at their height."""
+    problems, stubs = [], []
+    for name in signals:
+        pin = cell.pin(name)
+        stub = pin.rects[0]
+        stubs.append((name, stub))
+        if pin.layer != "metal2" or stub.x1 != 0 or stub.height < 300:
+            problems.append(f"{name} is {pin.layer} {stub}")
+    centres = sorted(((stub.y1 + stub.y2) / 2, name) for name, stub in stubs)
+    problems += [f"{first} and {second} are {b - a} nm apart"
+                 for (a, first), (b, second) in zip(centres, centres[1:]) if b - a < pitch]
+    for name, stub in stubs:
+        problems += [f"{net} {rect} beside the {name} stub" for net, layer, rect in cell.routed
+                     if layer == "metal2" and net != name and rect.x1 < keep_out
+                     and rect.y1 < stub.y2 + 140 and rect.y2 > stub.y1 - 140]
+    return problems
+
+
+def edge_rail_problems(cell, bottom: str, top: str) -> list[str]:
+    """Supply ports that are not met2 rails across the width, 300 nm tall, on their edges."""
+    outline, problems = cell.outline, []
+    for name, edge in ((bottom, "bottom"), (top, "top")):
+        pin = cell.pin(name)
+        rail = pin.rects[0]
+        touches = rail.y1 == outline.y1 if edge == "bottom" else rail.y2 == outline.y2
+        if pin.layer != "metal2" or (rail.x1, rail.x2) != (outline.x1, outline.x2) or rail.height < 300 \
+                or not touches:
+            problems.append(f"{name} is {pin.layer} {rail}, not a rail along the {edge} edge")
+    return problems
