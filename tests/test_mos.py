@@ -135,3 +135,30 @@ def test_placed_pin_is_mirrored_and_moved():
     # the x axis, then moved by (1200, -700)
     assert placed.pin("D").rects == (Rect(1625, -1845, 1885, -1585), Rect(1625, -1845, 1885, -795))
     assert placed.pin("D").layer == "metal1"
+
+
+@pytest.mark.parametrize("device, fingers", [("nfet", 1), ("pfet", 3)])
+def test_stack_without_bars_keeps_its_metal_on_the_diffusion(device, fingers):
+    stack = MosStack(device, 1000, 150, fingers, tap=True, bars=False)
+    cell = stack.build()
+    diffusion = cell.bbox(layers=("ndiff", "pdiff"))
+    metal = [shape.rect for shape in cell.shapes if shape.layer == "metal1"]
+    assert all(diffusion.y1 - 5 <= rect.y1 and rect.y2 <= diffusion.y2 + 5 for rect in metal)
+    assert cell.pin("G").layer == "locali" and len(cell.pin("G").rects) == 1
+    assert [len(cell.pin(name).rects) for name in ("S", "D", "B")] == [(fingers + 2) // 2, (fingers + 1) // 2, 1]
+    assert stack.cell_name.endswith("_bare_tap")
+
+
+def test_stack_without_bars_has_no_gate_mcon_and_keeps_the_gate_contact():
+    bare = MosStack("nfet", 1000, 150, bars=False).build()
+    full = MosStack("nfet", 1000, 150).build()
+    mcons = [shape.rect for shape in bare.shapes if shape.layer == "viali"]
+    gate = bare.pin("G").rects[0]
+    assert not [rect for rect in mcons if rect.overlaps(gate)]
+    assert [shape.rect for shape in bare.shapes if shape.layer == "polycont"] == \
+        [shape.rect for shape in full.shapes if shape.layer == "polycont"]
+    # the poly end cap below and the gate pad above set the height
+    assert (bare.bbox().y1, bare.bbox().y2) == (-130, 1410)
+    assert full.bbox().height - bare.bbox().height == 2210 - 1540
+    with pytest.raises(ValueError, match="bars"):
+        MosStack("nfet", 420, 150, bars=0)

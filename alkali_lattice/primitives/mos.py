@@ -23,6 +23,8 @@ class MosStack:
 
     Series fingers leave the diffusion between gates without contacts, so the gates
     sit at the poly spacing and only the two end regions (S left, D right) are contacted.
+    Without bars the stack keeps its met1 to the contact columns and its gate contact to
+    li1, so that it fits where a joining bar above or below the diffusion has no room.
     """
 
     device: str
@@ -31,11 +33,13 @@ class MosStack:
     fingers: int = 1
     tap: bool = False
     series: bool = False
+    bars: bool = True
 
     def __post_init__(self):
         check_device(self.device, self.width, self.length, self.fingers)
         check_flag(self.tap, "tap")
         check_flag(self.series, "series")
+        check_flag(self.bars, "bars")
 
     @property
     def model(self) -> str:
@@ -46,6 +50,8 @@ class MosStack:
         name = f"{self.device}_w{self.width}_l{self.length}_f{self.fingers}"
         if self.series:
             name += "_s"
+        if not self.bars:
+            name += "_bare"
         return name + "_tap" if self.tap else name
 
     def diffusion_nets(self) -> list[str | None]:
@@ -57,7 +63,8 @@ class MosStack:
     def build(self, name: str | None = None) -> LayoutCell:
         """Draw the stack, with a met1 pin for each of G, S, D and B (with a tap).
 
-        Each pin holds its joining bar first, then its columns left to right.
+        Each pin holds its joining bar first, then its columns left to right. Without bars
+        the S, D and B pins hold only the columns, and G is the li1 over the gate contacts.
         """
         cell = LayoutCell(name or self.cell_name)
         diffusion_layer, contact_layer = DIFFUSION_LAYERS[self.device]
@@ -93,7 +100,9 @@ class MosStack:
             if net is None:
                 continue
             rows.draw_column(cell, contact_layer, x)
-            if net == "S":
+            if not self.bars:
+                column = Rect(x - bar_half, rows.metal_low, x + bar_half, rows.metal_high)
+            elif net == "S":
                 column = Rect(x - bar_half, source_y1, x + bar_half, rows.metal_high)
             else:
                 column = Rect(x - bar_half, rows.metal_low, x + bar_half, drain_y2)
@@ -101,6 +110,8 @@ class MosStack:
             terminals[net].append(column)
         for net, y1, y2 in (("S", source_y1, source_y2), ("D", drain_y1, drain_y2)):
             columns = terminals[net]
+            if not self.bars:
+                continue
             bar = Rect(columns[0].x1, y1, columns[-1].x2, y2)
             cell.add_rect("metal1", bar)
             columns.insert(0, bar)
@@ -117,17 +128,21 @@ class MosStack:
             cell.add_rect("poly", Rect(x, -rule("poly.8"), x + self.length, bar.y1))
 
         # contact the gates and rise to the gate strip
-        cell.add_rect("locali", Rect(gate_centres[0] - LI_END, poly_contact_y - half,
-                                     gate_centres[-1] + LI_END, poly_contact_y + half))
+        gate_li = Rect(gate_centres[0] - LI_END, poly_contact_y - half,
+                       gate_centres[-1] + LI_END, poly_contact_y + half)
+        cell.add_rect("locali", gate_li)
         for x in gate_centres:
             licon(cell, "polycont", x, poly_contact_y)
+            if not self.bars:
+                continue
             cell.add_rect("locali", Rect(x - half, poly_contact_y, x + half, gate_mcon_y + half))
             mcon(cell, x, gate_mcon_y)
             terminals["G"].append(Rect(x - bar_half, gate_strip_y1, x + bar_half, gate_strip_y2))
-        gate_strip = Rect(gate_centres[0] - BAR_END, gate_strip_y1, gate_centres[-1] + BAR_END, gate_strip_y2)
-        gate_strip = min_area_strip(gate_strip, rule("m1.6"), horizontal=True)
-        cell.add_rect("metal1", gate_strip)
-        terminals["G"].insert(0, gate_strip)
+        if self.bars:
+            gate_strip = Rect(gate_centres[0] - BAR_END, gate_strip_y1, gate_centres[-1] + BAR_END, gate_strip_y2)
+            gate_strip = min_area_strip(gate_strip, rule("m1.6"), horizontal=True)
+            cell.add_rect("metal1", gate_strip)
+            terminals["G"].insert(0, gate_strip)
 
         # draw the body tap beside the strip
         body = Rect(0, 0, diffusion_x2, self.width)
@@ -138,7 +153,8 @@ class MosStack:
             tap = Rect(tap_x1, 0, tap_x + TAP_HALF_WIDTH, self.width)
             cell.add_rect(tap_layer, tap)
             rows.draw_column(cell, tap_contact_layer, tap_x)
-            column = Rect(tap_x - bar_half, source_y1, tap_x + bar_half, drain_y2)
+            column = Rect(tap_x - bar_half, source_y1 if self.bars else rows.metal_low,
+                          tap_x + bar_half, drain_y2 if self.bars else rows.metal_high)
             cell.add_rect("metal1", column)
             terminals["B"] = [column]
             body = body.union(tap)
@@ -147,4 +163,8 @@ class MosStack:
         if self.device == "pfet":
             cell.add_rect("nwell", pfet_well(body))
 
+        # record a bare stack's gate on its li1
+        if not self.bars:
+            del terminals["G"]
+            cell.add_pin("G", "locali", [gate_li])
         return with_pins(cell, terminals)
