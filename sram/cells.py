@@ -70,7 +70,7 @@ def _load_script(path: str):
 
 def _registry() -> dict[str, Cell]:
     from sram import (bitcell, bitcell_array, column_pair, data_latch, demo_cells, demo_guard_ring, demo_matched_pair,
-                      demo_routes, output_latch, precharge, sense_amplifier, write_driver)
+                      demo_routes, output_latch, precharge, row_driver_pair, sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -92,6 +92,8 @@ def _registry() -> dict[str, Cell]:
         Cell("output_latch", output_latch.build, "xschem/output_latch.sch", typed_by=TYPED_SCHEMATICS, vias=32,
              picture=True),
         Cell("column_pair", column_pair.build, "sram/column_pair.spice", typed_by="sram/column_pair.py", vias=34,
+             picture=True),
+        Cell("row_driver_pair", row_driver_pair.build, "xschem/row_driver_pair.sch", typed_by=TYPED_SCHEMATICS,
              picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
