@@ -72,7 +72,7 @@ def _load_script(path: str):
 def _registry() -> dict[str, Cell]:
     from sram import (access_control, bitcell, bitcell_array, column_pair, data_latch, demo_cells, demo_guard_ring,
                       demo_matched_pair, demo_routes, input_latches, output_latch, precharge, predecoder,
-                      predecoder_gated, sense_amplifier, write_driver)
+                      predecoder_gated, row_driver_pair, sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -103,6 +103,8 @@ def _registry() -> dict[str, Cell]:
              vias=60, picture=True),
         Cell("access_control", access_control.build, "xschem/access_control.sch", typed_by=TYPED_SCHEMATICS,
              vias=75, picture=True),
+        Cell("row_driver_pair", row_driver_pair.build, "xschem/row_driver_pair.sch", typed_by=TYPED_SCHEMATICS,
+             picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),
         Cell("demo_mos_parallel", demo_cells.demo_mos_parallel, "xschem/demo_mos_parallel.sch"),
         Cell("demo_tap_strip", demo_cells.demo_tap_strip, "xschem/demo_tap_strip.sch", picture=True),
