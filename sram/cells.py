@@ -59,6 +59,9 @@ class Cell:
         if self.typed_by == "sram/column_pair.py":
             from sram.column_pair import netlist
             return netlist()
+        if self.typed_by == "sram/row_periphery.py":
+            from sram.row_periphery import netlist
+            return netlist()
         raise ValueError(f"{self.name}: the schematic {self.schematic} is not typed out by a script")
 
 
@@ -72,7 +75,7 @@ def _load_script(path: str):
 def _registry() -> dict[str, Cell]:
     from sram import (access_control, bitcell, bitcell_array, column_pair, data_latch, demo_cells, demo_guard_ring,
                       demo_matched_pair, demo_routes, input_latches, output_latch, precharge, predecoder,
-                      predecoder_gated, row_driver_pair, sense_amplifier, write_driver)
+                      predecoder_gated, row_driver_pair, row_periphery, sense_amplifier, write_driver)
 
     def bitcell_pitch() -> str:
         frame = bitcell.build_bitcell()[1]
@@ -103,6 +106,8 @@ def _registry() -> dict[str, Cell]:
              vias=60, picture=True),
         Cell("access_control", access_control.build, "xschem/access_control.sch", typed_by=TYPED_SCHEMATICS,
              vias=75, picture=True),
+        Cell("row_periphery", row_periphery.build, "sram/row_periphery.spice", typed_by="sram/row_periphery.py",
+             vias=107, picture=True),
         Cell("row_driver_pair", row_driver_pair.build, "xschem/row_driver_pair.sch", typed_by=TYPED_SCHEMATICS,
              picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),

@@ -3,8 +3,7 @@
 from __future__ import annotations
 
 import argparse
-import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,48 +11,45 @@ ROWS = 16
 ADDRESS_BITS = 4
 
 # clock: period, high time of a normal cycle, edges, and the first rising edge (ns)
-PERIOD = 5.0
-HIGH = 3.5
+PERIOD = 3.0
+HIGH = 2.3
 EDGE = 0.05
 FIRST_EDGE = 2.0
 
-# The bench's reset stands in for the replica: it rises 1.5 ns after each rising edge and
+# The bench's reset stands in for the replica: it rises 1.2 ns after each rising edge and
 # is released a precharge time later, while clk is still high, so that an access started
-# by the level of clk would fire again.
-RESET_DELAY = 1.5
-PRECHARGE_TIME = 0.6
+# by the level of clk would fire again before the next edge.
+RESET_DELAY = 1.2
+PRECHARGE_TIME = 0.5
 
-# inputs change this long before an edge, in the low phase
-SETUP = 0.75
-
-# a hold cycle's inputs change this long after its rising edge
+# The next cycle's inputs change 50 ps after a normal cycle's edge, so that every access
+# is also a hold test; after a short cycle's edge they change 0.5 ns after it, when clk is
+# low and the access still runs.
 HOLD_CHANGE = 0.05
-
-# a short cycle's clock is high this long, and its inputs change this long after the edge
 SHORT_HIGH = 0.4
-SHORT_CHANGE = 0.8
+SHORT_CHANGE = 0.5
 
 # transient step, which is also the largest time step and the written table's step (ns)
-TABLE_STEP = 0.005
+TABLE_STEP = 0.02
 
-# eight column pairs' control inputs, as capacitance (estimates until the macro is extracted)
-CONTROL_LOADS = {"precharge_b": "80f", "write_pulse": "150f", "latch_enable_b": "130f"}
+# Eight column pairs' control inputs as capacitance, from gate area and the rail, until
+# the macro is extracted: 48 precharge pfets of 1.0 um, 32 write-driver nfets of 3.0 um,
+# 16 data latches of 2.1 um of gate, about 1.8 fF/um with overlap, and 8 fF of rail.
+CONTROL_LOADS = {"precharge_b": "95f", "write_pulse": "170f", "latch_enable_b": "65f"}
 
 
 @dataclass(frozen=True)
 class Cycle:
-    """One clock cycle of the bench.
+    """One clock cycle of the bench, with the inputs latched at its rising edge.
 
-    address, cs and we are set up before the edge. kind is "normal", "hold" (the inputs
-    become changed 50 ps after the edge), "short" (clk high 0.4 ns, the inputs become
-    changed 0.8 ns after the edge while the access still runs) or "standby" (cs low).
+    kind is "normal" (clk high 2.3 ns), "short" (clk high 0.4 ns, so that the access
+    outlasts the high phase) or "standby" (cs low).
     """
 
     address: int
     cs: int = 1
     we: int = 0
     kind: str = "normal"
-    changed: dict = field(default_factory=dict)
 
     @property
     def high(self) -> float:
@@ -63,19 +59,20 @@ class Cycle:
     def access(self) -> bool:
         return self.cs == 1
 
+    @property
+    def change(self) -> float:
+        """When the next cycle's inputs arrive, after this cycle's edge (ns)."""
+        return SHORT_CHANGE if self.kind == "short" else HOLD_CHANGE
+
 
 def schedule() -> list[Cycle]:
-    """Every address in turn, then the hold, short-clock and standby cycles."""
+    """Every address in turn, then two short-clock cycles, standby with we high, and a read."""
     cycles = [Cycle(address, we=address % 2) for address in range(ROWS)]
     cycles += [
-        Cycle(5, kind="hold", changed={"address": 10}),
-        Cycle(10),
-        Cycle(10, kind="hold", changed={"address": 5}),
-        Cycle(3, we=1, kind="short", changed={"address": 12, "we": 0}),
-        Cycle(12, we=0, kind="short", changed={"address": 3, "we": 1}),
-        Cycle(3),
+        Cycle(3, we=1, kind="short"),
+        Cycle(12, we=0, kind="short"),
         Cycle(7, cs=0, we=1, kind="standby"),
-        Cycle(8, cs=0, we=1, kind="standby", changed={"address": 15}),
+        Cycle(8, cs=0, we=1, kind="standby"),
         Cycle(0),
     ]
     return cycles
@@ -112,25 +109,15 @@ def _steps(changes: list[tuple[float, int]]) -> list[tuple[float, float]]:
 
 
 def input_changes(cycles: list[Cycle]) -> dict[str, list[tuple[float, int]]]:
-    """When every input takes each level: set up before each edge, changed in hold and short cycles."""
+    """When every input takes each level: from the start for the first cycle, then after each edge."""
     names = ["cs", "we"] + [f"addr{bit}" for bit in range(ADDRESS_BITS)]
     changes: dict[str, list[tuple[float, int]]] = {name: [] for name in names}
-
-    def levels(address: int, cs: int, we: int) -> dict[str, int]:
-        values = {"cs": cs, "we": we}
-        values.update({f"addr{bit}": (address >> bit) & 1 for bit in range(ADDRESS_BITS)})
-        return values
-
     for index, cycle in enumerate(cycles):
-        edge = edge_time(index)
-        for name, value in levels(cycle.address, cycle.cs, cycle.we).items():
-            changes[name].append((0.0 if index == 0 else edge - SETUP, value))
-        if cycle.changed:
-            later = edge + (HOLD_CHANGE if cycle.kind == "hold" else SHORT_CHANGE)
-            address = cycle.changed.get("address", cycle.address)
-            we = cycle.changed.get("we", cycle.we)
-            for name, value in levels(address, cycle.cs, we).items():
-                changes[name].append((later, value))
+        time = 0.0 if index == 0 else edge_time(index - 1) + cycles[index - 1].change
+        values = {"cs": cycle.cs, "we": cycle.we}
+        values.update({f"addr{bit}": (cycle.address >> bit) & 1 for bit in range(ADDRESS_BITS)})
+        for name, value in values.items():
+            changes[name].append((time, value))
     return changes
 
 
@@ -152,38 +139,6 @@ def reset_points(cycles: list[Cycle]) -> list[tuple[float, float]]:
     return points
 
 
-# far ends of the word lines in the extracted array
-
-_DEVICE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nfet_01v8", re.IGNORECASE)
-
-
-def far_ends(netlist: str, rows: int = ROWS, column: int = ROWS - 1) -> dict[int, str]:
-    """The word-line node at the gate of each row's access device on bl of the last column.
-
-    The access device of cell r<row>_c<column> on its bl side joins bl<column> and the
-    cell's q node; its gate is the piece of the word line farthest from the west edge.
-    """
-    found: dict[int, str] = {}
-    for line in netlist.splitlines():
-        match = _DEVICE.match(line.strip())
-        if not match:
-            continue
-        drain, gate, source, _body = match.groups()
-        for row in range(rows):
-            cell = f"xr{row}_c{column}_q_"
-            terminals = (drain.lower(), source.lower())
-            if (any(t.startswith(cell) for t in terminals)
-                    and any(t.startswith(f"bl{column}_") or t == f"bl{column}" for t in terminals)
-                    and gate.lower().startswith(f"wl{row}_")):
-                if row in found and found[row] != gate:
-                    raise ValueError(f"row {row} has two access gates at column {column}: {found[row]}, {gate}")
-                found[row] = gate
-    missing = [row for row in range(rows) if row not in found]
-    if missing:
-        raise ValueError(f"no far-end access gate found for rows {missing}")
-    return found
-
-
 # the deck
 
 def initial_states() -> list[str]:
@@ -200,19 +155,21 @@ def initial_states() -> list[str]:
     return lines
 
 
-def row_deck(far: dict[int, str], cycles: list[Cycle] | None = None, periphery: str = "row_periphery",
-             generated_by: str = "sram/row_bench.py") -> str:
-    """The row bench: the periphery driving the extracted array through the schedule."""
+def row_deck(cycles: list[Cycle] | None = None, periphery: str = "row_periphery",
+             extra: list[str] | None = None, title: str = "Row periphery driving the bitcell array") -> str:
+    """The row bench: the periphery driving the extracted array through the schedule.
+
+    extra lines go in after the sources, for test inputs that add to the bench.
+    """
     cycles = cycles or schedule()
     stop = stop_time(cycles)
     word_lines = " ".join(f"wl{row}" for row in range(ROWS))
     lines = [
-        "Row periphery driving the bitcell array",
-        f"* generated by {generated_by} (python3 -m sram.row_bench write); do not edit",
-        "* The row periphery steps through every address, then hold, short-clock and standby",
-        "* cycles, with the array's word lines as its load and its cells held in a checkerboard",
-        "* with every bitline at vdd. The table row_waves.txt holds the far ends of the word",
-        "* lines for benches/row_post.py.",
+        title,
+        "* generated by sram/row_bench.py (python3 -m sram.row_bench); do not edit",
+        "* The row periphery steps through every address, then short-clock and standby cycles,",
+        "* with the array's word lines as its load and its cells held in a checkerboard with",
+        "* every bitline at vdd. The table row_waves.txt is read by benches/row_post.py.",
         "",
         "* periphery and array",
         f"xrow clk cs we addr0 addr1 addr2 addr3 reset {word_lines}",
@@ -229,41 +186,37 @@ def row_deck(far: dict[int, str], cycles: list[Cycle] | None = None, periphery: 
               _pwl("Vreset", "reset", reset_points(cycles))]
     for name, changes in input_changes(cycles).items():
         lines.append(_pwl(f"V{name}", name, _steps(changes)))
+    lines += extra or []
     lines += [""] + initial_states() + [""]
 
-    # measures and the table
-    far_nodes = [f"v(xarr.{far[row]})" for row in range(ROWS)]
+    # measure each address's first access, then write the table
+    nodes = [f"v(wl{row})" for row in range(ROWS)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "setplot const", "let supply = @vdd[dc]",
-              f"tran {TABLE_STEP * 1000:g}p {stop:g}n", "let half = 0.5 * const.supply", "let low = 0.1 * const.supply",
-              "let high = 0.9 * const.supply"]
+              f"tran {TABLE_STEP * 1000:g}p {stop:g}n", "let half = 0.5 * const.supply",
+              "let low = 0.1 * const.supply", "let high = 0.9 * const.supply"]
     for index, cycle in enumerate(cycles[:ROWS]):
-        node = far_nodes[cycle.address]
+        row = cycle.address
         lines += [f"meas tran clk{index} when v(clk)=$&half rise={index + 1}",
-                  f"meas tran wl{cycle.address}_half when {node}=$&half rise=1",
-                  f"meas tran wl{cycle.address}_low when {node}=$&low rise=1",
-                  f"meas tran wl{cycle.address}_high when {node}=$&high rise=1",
-                  f"let clk_to_wl{cycle.address}_ps = (wl{cycle.address}_half - clk{index}) * 1e12",
-                  f"let wl_rise{cycle.address}_ps = (wl{cycle.address}_high - wl{cycle.address}_low) * 1e12",
-                  f"print clk_to_wl{cycle.address}_ps wl_rise{cycle.address}_ps"]
-    lines += [f"linearize {' '.join(['v(clk)', 'v(cs)', 'v(reset)', 'v(write_pulse)'] + far_nodes)}",
-              "echo \"row_supply = $&const.supply\"",
-              f"wrdata row_waves.txt v(clk) v(cs) v(reset) v(write_pulse) {' '.join(far_nodes)}",
-              ".endc", "", ".end"]
+                  f"meas tran wl{row}_half when v(wl{row})=$&half rise=1",
+                  f"meas tran wl{row}_low when v(wl{row})=$&low rise=1",
+                  f"meas tran wl{row}_high when v(wl{row})=$&high rise=1",
+                  f"let clk_to_wl{row}_ps = (wl{row}_half - clk{index}) * 1e12",
+                  f"let wl_rise{row}_ps = (wl{row}_high - wl{row}_low) * 1e12",
+                  f"print clk_to_wl{row}_ps wl_rise{row}_ps"]
+    signals = ["v(clk)", "v(cs)", "v(reset)", "v(write_pulse)"]
+    lines += ["echo \"row_supply = $&const.supply\"", f"linearize {' '.join(signals + nodes)}",
+              f"wrdata row_waves.txt {' '.join(signals + nodes)}", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Write the row bench from the extracted array's far-end nodes.")
-    commands = parser.add_subparsers(dest="command", required=True)
-    write = commands.add_parser("write", help="write benches/row.sp")
-    write.add_argument("--array", type=Path, default=ROOT / "build/extracted/bitcell_array_16x16.spice")
-    write.add_argument("--deck", type=Path, default=ROOT / "benches/row.sp")
+    parser = argparse.ArgumentParser(description="Write the row bench.")
+    parser.add_argument("--deck", type=Path, default=ROOT / "benches/row.sp")
     args = parser.parse_args(argv)
 
-    # find the far ends, then write the deck
-    far = far_ends(args.array.read_text())
-    args.deck.write_text(row_deck(far))
-    print(f"row_bench: wrote {args.deck} with the far ends {far[0]} .. {far[ROWS - 1]}")
+    # write the deck
+    args.deck.write_text(row_deck())
+    print(f"row_bench: wrote {args.deck}")
     return 0
 
 

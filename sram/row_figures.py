@@ -7,8 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from sram.row_bench import (EDGE, FIRST_EDGE, HOLD_CHANGE, PERIOD, RESET_DELAY, ROWS, SHORT_CHANGE, Cycle,
-                            edge_time, schedule)
+from sram.row_bench import FIRST_EDGE, PERIOD, RESET_DELAY, ROWS, Cycle, edge_time, schedule
 
 TABLE = "row_waves.txt"
 SIGNALS = ["clk", "cs", "reset", "write_pulse"]
@@ -147,19 +146,20 @@ def _selected(waves: Waves, index: int, cycle: Cycle, vdd: float, cycles: list[C
 
 
 def hold_errors(waves: Waves, vdd: float, cycles: list[Cycle] | None = None) -> int:
-    """Hold and short cycles whose access moved or took inputs that changed after the edge.
+    """Accesses that moved or took inputs that changed after their edge.
 
-    A hold cycle's inputs change 50 ps after the edge and a short cycle's while its access
-    outlasts the clock's high phase; in both the word line of the address set up before
-    the edge must pulse once, no other may cross half the supply, and the write pulse must
-    follow the we set up before the edge from its rise until the reset.
+    The next cycle's inputs change 50 ps after a normal cycle's edge, and during a short
+    cycle's access after clk has fallen. In every access the word line of the address
+    latched at the edge must pulse once, no other may cross half the supply, and the write
+    pulse must follow the latched we: high without a break from its rise until the reset,
+    or not at all.
     """
     cycles = cycles or schedule()
     errors = 0
     level = HIGH_FRACTION * vdd
     pulse = waves.signals["write_pulse"]
     for index, cycle in enumerate(cycles):
-        if cycle.kind not in ("hold", "short"):
+        if not cycle.access:
             continue
         if not _selected(waves, index, cycle, vdd, cycles):
             errors += 1
@@ -246,5 +246,3 @@ def run_figures(folder: Path) -> dict[str, float]:
         "standby_wl": standby_word_lines(waves, vdd, cycles),
     }
 
-
-__all__ = ["RowError", "run_figures", "FORMATS", "EDGE", "HOLD_CHANGE", "SHORT_CHANGE"]

@@ -87,23 +87,19 @@ def test_a_tie_reports_the_higher_count(cycles):
     assert accesses_per_edge(waves, VDD, cycles) == 2
 
 
-def test_a_hold_cycle_that_moves_its_word_line_is_an_error(cycles):
-    index = next(i for i, cycle in enumerate(cycles) if cycle.kind == "hold")
+def test_an_access_that_takes_the_next_address_is_an_error(cycles):
+    index = 5
     waves = healthy(cycles)
     edge = edge_time(index)
-    waves.word_lines[cycles[index].address] = [0.0] * len(waves.time)
-    pulse(waves, waves.word_lines[cycles[index].changed["address"]], edge + 0.7, edge + 1.7)
-    # the same address still pulses in its other cycles
-    for other, cycle in enumerate(cycles):
-        if other != index and cycle.access and cycle.address == cycles[index].address:
-            pulse(waves, waves.word_lines[cycle.address], edge_time(other) + 0.7, edge_time(other) + 1.7)
+    pulse(waves, waves.word_lines[cycles[index].address], edge, edge + 2.0, level=0.0)
+    pulse(waves, waves.word_lines[cycles[index + 1].address], edge + 0.7, edge + 1.7)
     assert hold_errors(waves, VDD, cycles) == 1
 
 
 def test_a_second_line_just_above_half_the_supply_is_an_error_and_just_below_is_not(cycles):
-    index = next(i for i, cycle in enumerate(cycles) if cycle.kind == "hold")
+    index = 8
     edge = edge_time(index)
-    other = cycles[index].changed["address"]
+    other = cycles[index + 1].address
     waves = healthy(cycles)
     pulse(waves, waves.word_lines[other], edge + 0.7, edge + 0.8, level=0.5 * VDD + 0.01)
     assert hold_errors(waves, VDD, cycles) == 1
