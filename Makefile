@@ -33,7 +33,7 @@ GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = $(NETLISTED:%=build/netlist/%.spice)
 
 .SECONDARY:
-.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots column-methods read-path cycle-times clean
+.PHONY: all interpreter layouts netlists schematics cuts ring test unit signoff lock png sizing bitcell-plots column-methods read-path cycle-times row-methods clean
 
 all: layouts netlists
 	@echo "Views:"
@@ -89,6 +89,7 @@ build/netlist/%.spice: xschem/%.sch $(OWN_SYMBOLS) $(OWN_SYMBOLS:.sym=.sch)
 # type out the generated schematics again after a change to their scripts
 schematics: | interpreter
 	$(PYTHON) -m sram.cells schematics
+	$(PYTHON) -m sram.row_bench
 
 # check that every via of the routed cells is a pair of cuts
 cuts: $(CUT_CELLS:%=build/gds/%.gds)
@@ -158,6 +159,19 @@ read-path: layouts netlists
 	signoff sim $(READ_PATH_CONFIG) cell_read_current
 	signoff sim $(READ_PATH_CONFIG) enable_edge
 	signoff sim $(READ_PATH_CONFIG) offset_ideal --samples 40
+
+# Measure the word-line load and the driver's current at the slowest corner, for the
+# hand estimate of the row bench's driver stage, and run the row bench with two word
+# lines coupled at tt, 1.62 V, where the glitch figure must rise above the bench's; then
+# draw the row guide's timing diagram.
+ROW_METHODS_CONFIG = tests/cases/row_methods.toml
+row-methods: layouts netlists
+	signoff sim $(ROW_METHODS_CONFIG) wordline_load --corner ss_125C_1v62
+	signoff sim $(ROW_METHODS_CONFIG) wordline_driver --corner ss_125C_1v62
+	signoff sim $(ROW_METHODS_CONFIG) row_coupled --corner tt_025C_1v62
+	signoff sim $(ROW_METHODS_CONFIG) row_timing --corner tt_025C_1v62
+	$(PYTHON) scripts/plot_row_timing.py build/signoff/row_methods.sim.row_timing/spec/row_timing/tt_025C_1v62/row_timing.txt \
+	    doc/row_timing.svg --title "One read of word 5, then one write of word 10, extracted, tt, 1.62 V, 25 C"
 
 # Time one write and one read at the slowest corner on the extracted pair, the eight-pair
 # array and the trimmed array, one run at a time on two cores so that the wall times are clean.

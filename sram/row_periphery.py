@@ -92,6 +92,8 @@ def assign_tracks(nets: dict[str, list[Landing]]) -> dict[str, int]:
     mostly on the east column or the east edge the highest, so that stubs at one height
     from either side do not cross.
     """
+    if not nets:
+        return {}
     spans = {net: (min(landing.y1 for landing in landings), max(landing.y2 for landing in landings))
              for net, landings in nets.items()}
     for count in range(1, len(nets) + 1):

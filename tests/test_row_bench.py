@@ -42,3 +42,17 @@ def test_the_deck_names_both_cells_and_every_word_line():
     assert deck.startswith("Row periphery driving the bitcell array\n")
     assert "v(wl15)" in deck and "bitcell_array_16x16" in deck and " row_periphery\n" in deck
     assert deck.count("meas tran clk") == 16 and "wrdata row_waves.txt" in deck
+
+
+def test_the_committed_decks_are_the_generators_output():
+    from sram.row_bench import ROOT, coupled_deck, mc_deck, timing_deck
+    for path, text in (("benches/row.sp", row_deck()), ("benches/row_mc.sp", mc_deck()),
+                       ("tests/cases/row_coupled.sp", coupled_deck()), ("tests/cases/row_timing.sp", timing_deck())):
+        assert (ROOT / path).read_text() == text, f"{path} is stale: run make schematics"
+
+
+def test_the_mismatch_deck_loads_every_word_line_and_prints_the_difference():
+    from sram.row_bench import mc_deck
+    deck = mc_deck()
+    assert "bitcell_array_16x16" not in deck and deck.count("\nCwl") == 16
+    assert "print path_difference_ps" in deck and "tran 2p" in deck and ".ic" not in deck
