@@ -161,13 +161,14 @@ read-path: layouts netlists
 	signoff sim $(READ_PATH_CONFIG) offset_ideal --samples 40
 
 # Measure the word-line load and the driver's current at the slowest corner, for the
-# hand estimate of the row bench's driver stage, and run the row bench with two word
+# hand estimate of the row bench's driver stage, and the stage delays at every corner, and run the row bench with two word
 # lines coupled at tt, 1.62 V, where the glitch figure must rise above the bench's; then
 # draw the row guide's timing diagram.
 ROW_METHODS_CONFIG = tests/cases/row_methods.toml
 row-methods: layouts netlists
 	signoff sim $(ROW_METHODS_CONFIG) wordline_load --corner ss_125C_1v62
 	signoff sim $(ROW_METHODS_CONFIG) wordline_driver --corner ss_125C_1v62
+	signoff sim $(ROW_METHODS_CONFIG) row_stages
 	signoff sim $(ROW_METHODS_CONFIG) row_coupled --corner tt_025C_1v62
 	signoff sim $(ROW_METHODS_CONFIG) row_timing --corner tt_025C_1v62
 	$(PYTHON) scripts/plot_row_timing.py build/signoff/row_methods.sim.row_timing/spec/row_timing/tt_025C_1v62/row_timing.txt \

@@ -272,6 +272,26 @@ def timing_deck() -> str:
                    f"wrdata row_timing.txt {vectors}\n.endc\n\n.end\n")
 
 
+# the stages of the path from clk to word line 0, with the edge that each takes
+STAGES = [("clk", "v(clk)", "rise"), ("set_b", "v(xrow.xcontrol.set_b)", "fall"),
+          ("state", "v(xrow.xcontrol.state)", "rise"), ("access", "v(xrow.access)", "rise"),
+          ("select0", "v(xrow.select0)", "rise"), ("wl0_b", "v(xrow.xpair0.wl0_b)", "fall"),
+          ("wl0", "v(wl0)", "rise")]
+
+
+def stages_deck() -> str:
+    """One access to word 0, printing the delay of each stage at half the supply."""
+    deck = row_deck([Cycle(0)], title="Stage delays from clk to word line 0")
+    text = deck[:deck.index("setplot const")]
+    lines = ["setplot const", "let supply = @vdd[dc]", f"tran 2p {stop_time([Cycle(0)]):g}n",
+             "let half = 0.5 * const.supply"]
+    for name, vector, edge in STAGES:
+        lines.append(f"meas tran at_{name} when {vector}=$&half {edge}=1")
+    for (name, _, _), (previous, _, _) in zip(STAGES[1:], STAGES):
+        lines += [f"let stage_{name}_ps = (at_{name} - at_{previous}) * 1e12", f"print stage_{name}_ps"]
+    return text + "\n".join(lines) + "\n.endc\n\n.end\n"
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Write the row bench and the path-mismatch deck.")
     parser.add_argument("--folder", type=Path, default=ROOT / "benches")
@@ -280,7 +300,8 @@ def main(argv=None) -> int:
     # write both decks and the coupled test input
     for path, text in ((args.folder / "row.sp", row_deck()), (args.folder / "row_mc.sp", mc_deck()),
                        (ROOT / "tests/cases/row_coupled.sp", coupled_deck()),
-                       (ROOT / "tests/cases/row_timing.sp", timing_deck())):
+                       (ROOT / "tests/cases/row_timing.sp", timing_deck()),
+                       (ROOT / "tests/cases/row_stages.sp", stages_deck())):
         path.write_text(text)
         print(f"row_bench: wrote {path}")
     return 0

@@ -45,9 +45,10 @@ def test_the_deck_names_both_cells_and_every_word_line():
 
 
 def test_the_committed_decks_are_the_generators_output():
-    from sram.row_bench import ROOT, coupled_deck, mc_deck, timing_deck
+    from sram.row_bench import ROOT, coupled_deck, mc_deck, stages_deck, timing_deck
     for path, text in (("benches/row.sp", row_deck()), ("benches/row_mc.sp", mc_deck()),
-                       ("tests/cases/row_coupled.sp", coupled_deck()), ("tests/cases/row_timing.sp", timing_deck())):
+                       ("tests/cases/row_coupled.sp", coupled_deck()), ("tests/cases/row_timing.sp", timing_deck()),
+                       ("tests/cases/row_stages.sp", stages_deck())):
         assert (ROOT / path).read_text() == text, f"{path} is stale: run make schematics"
 
 

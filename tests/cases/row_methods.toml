@@ -20,3 +20,7 @@ post = "python3 benches/row_post.py"
 [[bench]]
 name = "row_timing"
 deck = "tests/cases/row_timing.sp"
+
+[[bench]]
+name = "row_stages"
+deck = "tests/cases/row_stages.sp"

@@ -2,7 +2,7 @@
 
 alkali-lattice is a Python library of layout primitives for the SKY130 process that writes Magic Tcl, and `sram16x16`, a 16-word by 16-bit synchronous single-port SRAM built with it from `nfet_01v8` and `pfet_01v8` devices. The macro is meant for a microcontroller's scratch memory and must keep working from 1.62 V to 1.98 V at the tt, ss and ff corners after RC extraction. Every device is drawn by the library, and no kit cell or kit macro is used.
 
-The library draws MOS stacks, matched pairs, tap strips, guard rings and tiled arrays, and its router joins the nets of a placed SPICE subcircuit in a small set of route shapes. The project is being built in the order that the architecture sets out. The 6T bitcell, the tapped 16 by 16 bitcell array, the sense amplifier and the column periphery with its column pair are in place, together with a demonstration cell for each primitive and each route shape, and they pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open, as the sign-off guide lists in its section Status.
+The library draws MOS stacks, matched pairs, tap strips, guard rings and tiled arrays, and its router joins the nets of a placed SPICE subcircuit in a small set of route shapes. The project is being built in the order that the architecture sets out. The 6T bitcell, the tapped 16 by 16 bitcell array, the sense amplifier, the column periphery with its column pair and the row periphery with its decoder, access control and input latches are in place, together with a demonstration cell for each primitive and each route shape, and they pass DRC and LVS. The bitcell's sizes come from code, and its read stability, writability and retention voltage are measured after extraction over mismatch at tt, ss and ff. The rest of the macro is still open, as the sign-off guide lists in its section Status.
 
 ## Set-up
 
@@ -31,6 +31,7 @@ A few targets are for development and do not run in CI:
 | `make column-methods` | runs the column bench's two second methods once on the extracted cells |
 | `make read-path` | measures the bitline capacitances, the cell's read current and the offset with ideal bitline sources on the extracted cells |
 | `make cycle-times` | times one write and one read on the extracted pair, an eight-pair array and a trimmed array under `taskset -c 0,1` |
+| `make row-methods` | measures the word-line load and the driver's current, runs the row bench with two word lines coupled, and draws the row guide's timing diagram |
 
 ## Sign-off
 
@@ -51,5 +52,6 @@ What the sign-off judges, what passes and what is open are in the sign-off guide
 | [Bitcell array guide](doc/bitcell_array.md) | the tapped 16 by 16 array, its ports, taps and sign-off result |
 | [Sense amplifier guide](doc/sense_amplifier.md) | the sense amplifier's circuit, layout, guard ring, offset and resolution |
 | [Column periphery guide](doc/column.md) | the precharge, write driver, data and output latches, the column pair's floorplan, the column bench's figures and the bitline capacitances |
+| [Row periphery guide](doc/row.md) | the input latches, the edge-started access control, the predecoders and decoder rows, the row periphery's floorplan, the row bench's figures and the decoder's path mismatch |
 | [Sign-off guide](doc/signoff.md) | what `make test` and `signoff run` judge, the present status, the run times and the CI time budget |
 | [Design review findings](doc/design_review.rst) | the findings against the architecture and how each is covered |
