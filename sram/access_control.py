@@ -34,17 +34,17 @@ ONE_SHOT = [
 # the reset inverter, the set-reset NAND pair and the access buffer's first stage
 SET_RESET = [
     inverter("reset", "reset_b", ("MNR", 420), ("MPR", 840)),
-    Column("state_b", Device("MNL1B", 1000, "state_stack", "vss"), Device("MPL1B", 1000, "state", "vdd")),
-    Column("set_b", Device("MNL1A", 1000, "state", "state_stack"), Device("MPL1A", 1000, "state", "vdd")),
-    Column("reset_b", Device("MNL2B", 1000, "state_b_stack", "vss"), Device("MPL2B", 1000, "state_b", "vdd")),
-    Column("state", Device("MNL2A", 1000, "state_b", "state_b_stack"), Device("MPL2A", 1000, "state_b", "vdd")),
-    inverter("state", "access_b", ("MNA1", 840), ("MPA1", 1680)),
+    Column("state_b", Device("MNL1B", 1500, "state_stack", "vss"), Device("MPL1B", 2000, "state", "vdd")),
+    Column("set_b", Device("MNL1A", 1500, "state", "state_stack"), Device("MPL1A", 2000, "state", "vdd")),
+    Column("reset_b", Device("MNL2B", 1500, "state_b_stack", "vss"), Device("MPL2B", 2000, "state_b", "vdd")),
+    Column("state", Device("MNL2A", 1500, "state_b", "state_b_stack"), Device("MPL2A", 2000, "state_b", "vdd")),
+    inverter("state", "access_b", ("MNA1", 1000), ("MPA1", 2000)),
 ]
 
-# the access driver, and the write NAND2 and driver with the driver's first three pfets as one stack
+# the access driver, and the write NAND2 and driver, parallel devices as finger stacks
 WRITE = [
-    inverter("access_b", "access", ("MNA2", 1500), ("MPA2a", 1500)),
-    Column("access_b", pfet=Device("MPA2b", 1500, "access", "vdd")),
+    Column("access_b", Device("MNA2", 1500, "access", "vss", fingers=2),
+           Device("MPA2", 2000, "access", "vdd", fingers=3)),
     Column("we_l", Device("MNW1B", 1500, "write_stack", "vss"), Device("MPW1B", 1500, "write_b", "vdd")),
     Column("access", Device("MNW1A", 1500, "write_b", "write_stack"), Device("MPW1A", 1500, "write_b", "vdd")),
     Column("write_b", Device("MNW2a", 2000, "write_pulse", "vss"),
@@ -62,14 +62,13 @@ PRECHARGE = [
     Column("precharge_2", nfet=Device("MNP3b", 1500, "precharge_b", "vss")),
 ]
 
-# the latch enable NAND2 as two halves, whose series nodes join on a track
+# the latch enable NAND2 and its two-inverter buffer
 LATCH_ENABLE = [
-    Column("state_b", Device("MNE2a", 1500, "enable_stack", "vss"), Device("MPE2a", 1500, "latch_enable_b", "vdd")),
-    Column("clk_b", Device("MNE1a", 1500, "latch_enable_b", "enable_stack"),
-           Device("MPE1a", 1500, "latch_enable_b", "vdd")),
-    Column("state_b", Device("MNE2b", 1500, "enable_stack", "vss"), Device("MPE2b", 1500, "latch_enable_b", "vdd")),
-    Column("clk_b", Device("MNE1b", 1500, "latch_enable_b", "enable_stack"),
-           Device("MPE1b", 1500, "latch_enable_b", "vdd")),
+    Column("state_b", Device("MNE2", 1000, "enable_stack", "vss"), Device("MPE2", 1000, "enable_nand", "vdd")),
+    Column("clk_b", Device("MNE1", 1000, "enable_nand", "enable_stack"), Device("MPE1", 1000, "enable_nand", "vdd")),
+    inverter("enable_nand", "enable_mid", ("MNE3", 1000), ("MPE3", 2000)),
+    Column("enable_mid", Device("MNE4", 2000, "latch_enable_b", "vss", fingers=2),
+           Device("MPE4", 2000, "latch_enable_b", "vdd", fingers=4)),
 ]
 
 TIERS = [ONE_SHOT, SET_RESET, WRITE, PRECHARGE, LATCH_ENABLE]

@@ -22,7 +22,8 @@ TRACK = 300
 TRACK_PITCH = VIA1_HALF + M2_SPACE + TRACK // 2
 
 # A riser rising from the lower row and one falling from the upper row in the same
-# slot keep m1.2 between their via pads, which takes two track pitches.
+# slot keep m1.2 between their via pads, which takes two track pitches. The same holds
+# for two verticals that share a slot and meet in one tier.
 RISER_TRACKS = 2
 
 # half height of a supply bar, the tap strip's met1 included
@@ -92,6 +93,7 @@ class _Tier:
     columns: list[_Placed] = field(default_factory=list)
     pins: dict[str, list[tuple[str, int, "_Placed"]]] = field(default_factory=dict)
     above: list[tuple[str, str]] = field(default_factory=list)
+    order: list[tuple[str, str]] = field(default_factory=list)
     tracks: dict[str, int] = field(default_factory=dict)
     low: int = 0
     high: int = 0
@@ -119,12 +121,15 @@ class GateRows:
     and signal ports are their tracks run out to the west edge.
     """
 
-    def __init__(self, name: str, tiers: list[list[Column]], bottom: str, ports: list[str]):
+    def __init__(self, name: str, tiers: list[list[Column]], bottom: str, ports: list[str],
+                 share_slots: bool = False, port_floor: dict[int, int] | None = None):
         if bottom not in SUPPLIES:
             raise ValueError(f"{name}: the bottom supply must be vdd or vss, not {bottom!r}")
         top = "vdd" if bottom == "vss" else "vss"
         self.name = name
         self.ports = ports
+        self.share_slots = share_slots
+        self.port_floor = port_floor or {}
         self.layout = LatchLayout(name)
         self.cell: PlacedCell = self.layout.cell
         lower = "nfet" if bottom == "vss" else "pfet"
@@ -237,18 +242,19 @@ class GateRows:
                     tier.above.append((lower, upper))
 
     # channel tracks
-    def assign_tracks(self, tier: _Tier, spans: dict[str, tuple[int, int]]) -> None:
-        """Left-edge track assignment with the risers' order kept; fails on a cycle."""
+    def assign_tracks(self, tier: _Tier, spans: dict[str, tuple[int, int]], floors: dict[str, int]) -> None:
+        """Left-edge track assignment with the risers' order kept and each net at or above its floor."""
         below: dict[str, set[str]] = {net: set() for net in spans}
-        for lower, upper in tier.above:
+        for lower, upper in tier.above + tier.order:
             below[upper].add(lower)
         track, waiting = 0, set(spans)
         while waiting:
             if track > 4 * len(spans) + 4:
                 raise ValueError(f"{self.name}: the riser order of {sorted(waiting)} has a cycle")
             ready = sorted((net for net in waiting
-                            if all(other in tier.tracks and tier.tracks[other] + RISER_TRACKS <= track
-                                   for other in below[net])), key=lambda net: spans[net])
+                            if floors.get(net, 0) <= track
+                            and all(other in tier.tracks and tier.tracks[other] + RISER_TRACKS <= track
+                                    for other in below[net])), key=lambda net: spans[net])
             end = None
             for net in ready:
                 if end is None or spans[net][0] >= end + M2_SPACE:
@@ -289,8 +295,16 @@ class GateRows:
         vertical_x, slots = {}, []
         for net in crossing:
             # share a slot with verticals of tiers wholly below this net's
-            slot = next((index for index, last in enumerate(slots) if last < tiers_of[net][0]), len(slots))
-            slots[slot:slot + 1] = [tiers_of[net][-1]]
+            first = tiers_of[net][0]
+            slot = next((index for index, (last, _) in enumerate(slots) if last < first), None)
+            if slot is None and self.share_slots:
+                # or end where this one starts, its track kept below this net's there
+                slot = next((index for index, (last, _) in enumerate(slots) if last == first), None)
+                if slot is not None:
+                    self.tiers[first].order.append((slots[slot][1], net))
+            if slot is None:
+                slot = len(slots)
+            slots[slot:slot + 1] = [(tiers_of[net][-1], net)]
             vertical_x[net] = vdd_spine_x + BAR + M1_SPACE + slot * SPINE_PITCH + BAR // 2
         east = max([vdd_spine_x + BAR] + [x + BAR // 2 for x in vertical_x.values()])
 
@@ -306,16 +320,17 @@ class GateRows:
 
         # assign tracks; port stubs reach the west edge in the first tier of their net
         for index, tier in enumerate(self.tiers):
-            spans = {}
+            spans, floors = {}, {}
             for net, pins in tier.pins.items():
                 xs = [x for _, x, _ in pins]
                 low, high = min(xs) - VIA1_SIDE, max(xs) + VIA1_SIDE
                 if net in self.ports and tiers_of[net][0] == index:
                     low = 0
+                    floors[net] = self.port_floor.get(index, 0)
                 if net in vertical_x:
                     high = max(high, vertical_x[net] + VIA1_SIDE)
                 spans[net] = (low, high)
-            self.assign_tracks(tier, spans)
+            self.assign_tracks(tier, spans, floors)
             tier.spans = spans
 
         # stack bars and tiers from the bottom edge up
@@ -445,6 +460,11 @@ class GateRows:
         x1, x2 = column.riser_x, column.riser_x + BAR
         lower_bar = cell.instance(column.lower.name).pin("D").rects[0] if column.lower else None
         upper_bar = cell.instance(column.upper.name).pin("D").rects[0] if column.upper else None
+        # An even finger count leaves the drain bar short of the riser, across the last
+        # source column, so run it on to the riser at the bar's height.
+        for bar, row in ((lower_bar, "lower"), (upper_bar, "upper")):
+            if bar is not None and kind in (row, "full") and bar.x2 < x2:
+                layout.metal(net, "metal1", Rect(bar.x1, bar.y1, x2, bar.y2))
         if kind == "full":
             layout.metal(net, "metal1", Rect(x1, lower_bar.y1, x2, upper_bar.y2))
         elif kind == "lower":

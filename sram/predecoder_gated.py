@@ -26,22 +26,26 @@ def nand(index: int) -> list[Column]:
     """An output's NAND3, a1 at the vss end and access next to the output."""
     a0, a1 = INPUTS[index]
     line_b, upper, lower = f"out{index}_b", f"stack{index}a", f"stack{index}b"
-    return [Column(a1, Device(f"MN{index}C", 1000, lower, "vss"), Device(f"MP{index}C", 840, line_b, "vdd")),
-            Column(a0, Device(f"MN{index}B", 1000, upper, lower), Device(f"MP{index}B", 840, line_b, "vdd")),
-            Column("access", Device(f"MN{index}A", 1000, line_b, upper), Device(f"MP{index}A", 840, line_b, "vdd"))]
+    return [Column(a1, Device(f"MN{index}C", 2000, lower, "vss"), Device(f"MP{index}C", 1000, line_b, "vdd")),
+            Column(a0, Device(f"MN{index}B", 2000, upper, lower), Device(f"MP{index}B", 1000, line_b, "vdd")),
+            Column("access", Device(f"MN{index}A", 2000, line_b, upper), Device(f"MP{index}A", 1000, line_b, "vdd"))]
 
 
 def driver(index: int) -> Column:
-    """An output's line driver."""
+    """An output's line driver, its two pfets as one finger stack."""
     line = f"out{index}"
-    return Column(f"{line}_b", Device(f"MN{index}O", 1000, line, "vss"), Device(f"MP{index}O", 2000, line, "vdd"))
+    return Column(f"{line}_b", Device(f"MN{index}O", 2000, line, "vss"),
+                  Device(f"MP{index}O", 2000, line, "vdd", fingers=2))
 
 
-TIERS = [[complement(0), *nand(0), driver(0), complement(1)],
-         [*nand(1), driver(1), driver(2), driver(3)],
-         [*nand(2), *nand(3)]]
+# Each tier holds six columns and one pair of drivers, which is what fits in 10 um.
+TIERS = [[complement(0), *nand(0), driver(0), driver(1)],
+         [*nand(1), *nand(3)],
+         [complement(1), *nand(2), driver(2), driver(3)]]
 
 
 def build() -> PlacedCell:
     """Lay the complements, the NAND3s and the drivers out in three gate-row tiers."""
-    return GateRows(CELL_NAME, TIERS, BOTTOM, PORTS).build()
+    # Share vertical slots to stay within 10 um, and lift the top tier's outputs three tracks
+    # so that their stubs fall between the decoder pair's pins at the west column's y of 72.4 um.
+    return GateRows(CELL_NAME, TIERS, BOTTOM, PORTS, share_slots=True, port_floor={2: 3}).build()

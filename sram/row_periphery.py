@@ -20,9 +20,9 @@ ROW_PAIR = 3130
 HEIGHT = 105980
 CONTROL_RAILS = {"latch_enable_b": (2120, 2420), "write_pulse": (75815, 76115), "precharge_b": (76915, 77215)}
 
-# The west column holds the input latches and the ungated predecoder, turned so that
-# their pins face east onto the channel; the east column holds the access control and
-# the gated predecoder, with the decoder rows above them, pins facing west.
+# The west column holds the input latches and both predecoders, turned so that their
+# pins face east onto the channel; the east column holds the access control with the
+# decoder rows above it, pins facing west.
 WEST_EDGE = 9250
 CHANNEL_MARGIN = 700
 TRACK_PITCH = 1040
@@ -30,7 +30,7 @@ TRACK_WIDTH = 300
 Y_LATCHES = 0
 Y_PREDECODER = 52400
 Y_CONTROL = 2600
-Y_GATED = 45300
+Y_GATED = 72400
 
 # a channel stub reaches this far into the cell whose pin it lands on
 STUB_OVERLAP = 300
@@ -183,7 +183,7 @@ class PeripheryBuilder:
                                                     "predecoder")
         self.placed["control"] = self.cell.place(parts.access_control, Transform("R0", self.east, Y_CONTROL),
                                                  "control")
-        self.placed["gated"] = self.cell.place(parts.predecoder_gated, Transform("R0", self.east, Y_GATED), "gated")
+        self.placed["gated"] = self.cell.place(parts.predecoder_gated, Transform("MY", WEST_EDGE, Y_GATED), "gated")
         for pair in range(PAIRS):
             self.placed[f"pair{pair}"] = self.cell.place(
                 parts.row_driver_pair, Transform("R0", self.east, ARRAY_Y + pair * ROW_PAIR), f"pair{pair}")
@@ -203,15 +203,15 @@ class PeripheryBuilder:
         nets["we_l"] = [at("A", "latches", "we_l"), at("B", "control", "we_l")]
         nets["latch_enable_b"] = [at("A", "latches", "latch_enable_b"), Landing("E", *CONTROL_RAILS["latch_enable_b"]),
                                   at("B", "control", "latch_enable_b")]
-        nets["addr0_l"] = [at("A", "latches", "addr0_l"), at("B", "gated", "a0")]
-        nets["addr1_l"] = [at("A", "latches", "addr1_l"), at("B", "gated", "a1")]
+        nets["addr0_l"] = [at("A", "latches", "addr0_l"), at("A", "gated", "a0")]
+        nets["addr1_l"] = [at("A", "latches", "addr1_l"), at("A", "gated", "a1")]
         nets["addr2_l"] = [at("A", "latches", "addr2_l"), at("A", "predecoder", "a0")]
         nets["addr3_l"] = [at("A", "latches", "addr3_l"), at("A", "predecoder", "a1")]
-        nets["access"] = [at("B", "control", "access"), at("B", "gated", "access")]
+        nets["access"] = [at("B", "control", "access"), at("A", "gated", "access")]
         for name in ("precharge_b", "write_pulse"):
             nets[name] = [at("B", "control", name), Landing("E", *CONTROL_RAILS[name])]
         for line in range(4):
-            nets[f"select{line}"] = [at("B", "gated", f"out{line}")]
+            nets[f"select{line}"] = [at("A", "gated", f"out{line}")]
             nets[f"group{line}"] = [at("A", "predecoder", f"out{line}")]
         for pair in range(PAIRS):
             for pin, net in pair_nets(pair).items():
@@ -257,8 +257,8 @@ class PeripheryBuilder:
     def strap_supplies(self) -> None:
         """Strap every rail of each column on met3 and join the columns by met2 bars above the logic."""
         tops = {}
-        for side, straps, instances in (("A", WEST_STRAPS, ("latches", "predecoder")),
-                                        ("B", EAST_STRAPS, ("control", "gated") + tuple(
+        for side, straps, instances in (("A", WEST_STRAPS, ("latches", "predecoder", "gated")),
+                                        ("B", EAST_STRAPS, ("control",) + tuple(
                                             f"pair{pair}" for pair in range(PAIRS)))):
             for net, offset in straps.items():
                 x1 = WEST_EDGE - offset - STRAP_WIDTH if side == "A" else self.east + offset

@@ -57,3 +57,41 @@ def test_garbled_bottom_supply_is_refused():
 def test_port_without_a_device_is_refused():
     with pytest.raises(ValueError, match="port ghost reaches no device"):
         rows(inverters(2), ports=("in0", "ghost", "vdd", "vss")).build()
+
+
+def three_tiers(share: bool) -> GateRows:
+    """Inverter chains whose nets cross tiers 0-1 and 1-2."""
+    tiers = [inverters(2), [Column("in2", Device("MNX", 420, "mid", "vss"), Device("MPX", 840, "mid", "vdd"))],
+             [Column("mid", Device("MNY", 420, "out", "vss"), Device("MPY", 840, "out", "vdd"))]]
+    return GateRows("gate_rows_case", tiers, "vss", ["in0", "out", "vdd", "vss"], share_slots=share)
+
+
+def test_verticals_meeting_in_a_tier_share_a_slot():
+    print("building three tiers with and without shared slots")
+    apart, shared = three_tiers(False), three_tiers(True)
+    assert shared.build().outline.x2 < apart.build().outline.x2
+    tracks = shared.tiers[1].tracks
+    assert tracks["mid"] >= tracks["in2"] + 2
+
+
+def test_port_floor_lifts_the_stub():
+    print("building one tier with the port on track 0 and on track 2 or above")
+    low = rows(inverters(2), ports=("in0", "in2", "vdd", "vss"))
+    high = GateRows("gate_rows_case", [inverters(2)], "vss", ["in0", "in2", "vdd", "vss"], port_floor={0: 2})
+    low.build()
+    cell = high.build()
+    assert min(low.tiers[0].tracks[net] for net in ("in0", "in2")) == 0
+    assert all(high.tiers[0].tracks[net] >= 2 for net in ("in0", "in2"))
+    assert cell.pin("in0").rects[0].y1 > low.cell.pin("in0").rects[0].y1
+
+
+def test_even_finger_drain_reaches_its_riser():
+    columns = [Column("a", Device("MN", 1000, "out", "vss", fingers=2), Device("MP", 1000, "out", "vdd", fingers=2))]
+    layout = rows(columns, ports=("a", "out", "vdd", "vss"))
+    cell = layout.build()
+    riser_x = layout.tiers[0].columns[0].riser_x
+    drains = [cell.instance(name).pin("D").rects[0] for name in ("MN", "MP")]
+    metal = [shape.rect for shape in cell.flat_shapes() if shape.layer == "metal1"]
+    for drain in drains:
+        assert any(rect.x1 <= drain.x1 and rect.x2 >= riser_x and rect.y1 == drain.y1 and rect.y2 == drain.y2
+                   for rect in metal)

@@ -17,6 +17,7 @@ def test_outline_fits_the_corner_column(cell):
     outline = cell.outline
     assert (outline.x1, outline.y1) == (0, 0)
     assert outline.x2 <= 10000 and outline.x2 % 5 == 0 and outline.y2 % 5 == 0
+    assert outline.y2 <= 33000
 
 
 def test_ports_in_schematic_order(cell):
@@ -50,3 +51,9 @@ def test_nwell_keeps_650_nm_from_every_edge(cell):
 
 def test_taps_for_the_substrate_and_the_wells(cell):
     assert layer_rects(cell, "psubdiff") and layer_rects(cell, "nsubdiff")
+
+
+def test_drivers_and_nand_sizes_follow_the_table(cell):
+    stacks = {name: cell.instance(name).cell.name for name in ("MN0A", "MP0A", "MN0O", "MP0O")}
+    assert stacks == {"MN0A": "nfet_w2000_l150_f1", "MP0A": "pfet_w1000_l150_f1",
+                      "MN0O": "nfet_w2000_l150_f1", "MP0O": "pfet_w2000_l150_f2"}
