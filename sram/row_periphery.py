@@ -23,7 +23,7 @@ CONTROL_RAILS = {"latch_enable_b": (2120, 2420), "write_pulse": (75815, 76115), 
 # The west column holds the input latches and both predecoders, turned so that their
 # pins face east onto the channel; the east column holds the access control with the
 # decoder rows above it, pins facing west.
-WEST_EDGE = 9250
+WEST_EDGE = 9960
 CHANNEL_MARGIN = 700
 TRACK_PITCH = 1040
 TRACK_WIDTH = 300
@@ -38,7 +38,7 @@ M2_SPACE = 140
 VIA_HALF = 385
 
 # supply straps on met3 over each column (x spans from the column's pin edge) and the
-# met2 bars that join the columns above the logic
+# met4 bars that join the columns over the channel
 STRAP_WIDTH = 600
 WEST_STRAPS = {"vss": 7650, "vdd": 6350}
 EAST_STRAPS = {"vss": 1000, "vdd": 2400}
@@ -223,6 +223,9 @@ class PeripheryBuilder:
     def build(self) -> LayoutCell:
         # find the channel's width from the nets, then place
         parts = self.parts
+        for cell in (parts.input_latches, parts.predecoder, parts.predecoder_gated):
+            if cell.outline.width > WEST_EDGE:
+                raise ValueError(f"{cell.name} is {cell.outline.width} nm wide, wider than the west column")
         probe = PeripheryBuilder(parts)
         probe.east = WEST_EDGE + 2 * CHANNEL_MARGIN
         probe.place()
@@ -257,7 +260,7 @@ class PeripheryBuilder:
                 self.via("metal2", "metal3", x, landing.y)
 
     def strap_supplies(self) -> None:
-        """Strap every rail of each column on met3 and join the columns by met2 bars above the logic."""
+        """Strap every rail of each column on met3 and join the columns by met4 bars over the channel."""
         tops = {}
         for side, straps, instances in (("A", WEST_STRAPS, ("latches", "predecoder", "gated")),
                                         ("B", EAST_STRAPS, ("control",) + tuple(
@@ -282,10 +285,10 @@ class PeripheryBuilder:
                 bar = SUPPLY_BARS[net]
                 ys.append((bar[0] + bar[1]) // 2)
                 self.rect("metal3", (x1, x1 + STRAP_WIDTH), (min(ys) - 165, max(ys) + 165))
-                self.via("metal2", "metal3", x, (bar[0] + bar[1]) // 2)
+                self.via("metal3", "metal4", x, (bar[0] + bar[1]) // 2)
                 tops[(side, net)] = x
         for net, (y1, y2) in SUPPLY_BARS.items():
-            self.rect("metal2", (tops[("A", net)] - VIA_HALF, tops[("B", net)] + VIA_HALF), (y1, y2))
+            self.rect("metal4", (tops[("A", net)] - VIA_HALF, tops[("B", net)] + VIA_HALF), (y1, y2))
 
     def label_ports(self) -> None:
         cell = self.cell
