@@ -11,8 +11,8 @@ ROWS = 16
 ADDRESS_BITS = 4
 
 # clock: period, high time of a normal cycle, edges, and the first rising edge (ns)
-PERIOD = 3.2
-HIGH = 2.5
+PERIOD = 3.5
+HIGH = 2.2
 EDGE = 0.05
 FIRST_EDGE = 2.0
 
@@ -214,9 +214,6 @@ def row_deck(cycles: list[Cycle] | None = None, periphery: str = "row_periphery"
 MC_LOADS = {0: "34.3f", 15: "40.7f"}
 MC_OTHER_LOAD = "34.3f"
 
-# a finer largest step than the row bench's, because the difference is a few ps (ns)
-MC_STEP = 0.002
-
 
 def mc_deck() -> str:
     """The path-mismatch deck: one access to row 0 and one to row 15, with capacitive word lines."""
@@ -237,7 +234,6 @@ def mc_deck() -> str:
     # keep the two delays and their difference, without the array's states and the table
     text = "\n".join(lines)
     text = text[:text.index("\n.ic")] + "\n" + text[text.index("\n.control"):]
-    text = text.replace(f"tran {TABLE_STEP * 1000:g}p", f"tran {MC_STEP * 1000:g}p")
     text = text[:text.index("echo \"row_supply")] + \
         "let path_difference_ps = clk_to_wl15_ps - clk_to_wl0_ps\nprint path_difference_ps\n.endc\n\n.end\n"
     return text

@@ -56,4 +56,4 @@ def test_the_mismatch_deck_loads_every_word_line_and_prints_the_difference():
     from sram.row_bench import mc_deck
     deck = mc_deck()
     assert "bitcell_array_16x16" not in deck and deck.count("\nCwl") == 16
-    assert "print path_difference_ps" in deck and "tran 2p" in deck and ".ic" not in deck
+    assert "print path_difference_ps" in deck and "tran 20p" in deck and ".ic" not in deck
