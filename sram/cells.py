@@ -107,7 +107,7 @@ def _registry() -> dict[str, Cell]:
         Cell("access_control", access_control.build, "xschem/access_control.sch", typed_by=TYPED_SCHEMATICS,
              vias=71, picture=True),
         Cell("row_periphery", row_periphery.build, "sram/row_periphery.spice", typed_by="sram/row_periphery.py",
-             vias=107, picture=True),
+             vias=105, picture=True),
         Cell("row_driver_pair", row_driver_pair.build, "xschem/row_driver_pair.sch", typed_by=TYPED_SCHEMATICS,
              picture=True),
         Cell("demo_mos_stack", demo_cells.demo_mos_stack, "xschem/demo_mos_stack.sch"),

@@ -285,6 +285,12 @@ def stages_deck() -> str:
         lines.append(f"meas tran at_{name} when {vector}=$&half {edge}=1")
     for (name, _, _), (previous, _, _) in zip(STAGES[1:], STAGES):
         lines += [f"let stage_{name}_ps = (at_{name} - at_{previous}) * 1e12", f"print stage_{name}_ps"]
+
+    # the driver's input edge, for the hand estimate of its stage
+    lines += ["let high = 0.9 * const.supply", "let low = 0.1 * const.supply",
+              "meas tran input_high when v(xrow.xpair0.wl0_b)=$&high fall=1",
+              "meas tran input_low when v(xrow.xpair0.wl0_b)=$&low fall=1",
+              "let driver_input_fall_ps = (input_low - input_high) * 1e12", "print driver_input_fall_ps"]
     return text + "\n".join(lines) + "\n.endc\n\n.end\n"
 
 

@@ -157,6 +157,7 @@ class PeripheryBuilder:
         self.cell = LayoutCell(CELL_NAME)
         self.placed: dict[str, Instance] = {}
         self.vias = 0
+        self.drawn_vias: dict[tuple, dict[str, Rect]] = {}
 
     # drawing helpers
     def rect(self, layer: str, x: tuple[int, int], y: tuple[int, int]) -> Rect:
@@ -165,12 +166,16 @@ class PeripheryBuilder:
         return rect
 
     def via(self, lower: str, upper: str, x: int, y: int, vertical: bool = False) -> dict[str, Rect]:
-        """A stack of two-cut vias, as the router draws them."""
+        """A stack of two-cut vias, as the router draws them, once at each place."""
+        key = (lower, upper, x, y, vertical)
+        if key in self.drawn_vias:
+            return self.drawn_vias[key]
         drawn = Trial()
         pads = via_stack(drawn, lower, upper, x, y, vertical)
         for layer, rect in drawn.shapes:
             self.cell.add_rect(layer, rect)
         self.vias += METAL_ORDER.index(upper) - METAL_ORDER.index(lower)
+        self.drawn_vias[key] = pads
         return pads
 
     def pin(self, instance: str, name: str, index: int = 0) -> Rect:
