@@ -12,10 +12,10 @@ covers it. Where that test belongs to a later part of the work, the status
 names the step from the architecture, Order of work. At present the bitcell
 with its sizing and its bench, the layout library with its primitives and
 its router, the 16 by 16 array, the sense amplifier, the column pair with
-its periphery and its bench, the read path's measurements, the sign-off
-configuration and CI exist. DR-1 and DR-6 are handled, DR-7, DR-8 and DR-9
+its periphery and its bench, the read path's measurements, the row
+periphery with its bench, the sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-7, DR-8 and DR-9
 are covered, DR-2 is handled for the bitcell, PR-4 is covered for the
-column, SA-1 is covered, PR-2 and PR-3 have their measurements, and every
+column, PR-1 is covered for the row periphery, SA-1 is covered, PR-2 and PR-3 have their measurements, and every
 other row is open.
 The open cases R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
@@ -323,9 +323,16 @@ small decks at ss, 125 C, 1.62 V.
        replica), and the input latches stay closed until the access has
        ended, not only while clk is high.
      - critical
-     - The row bench's count of word-line pulses per clock edge, and the
-       pattern bench's write followed by cs low and we high at the shortest
-       clock-high time; open, for the row periphery step.
+     - Covered for the row periphery by the row bench at six corners
+       (row periphery guide, section Row bench): the bench's reset is
+       released a precharge time after it rises while clk is still high,
+       and the rows ``row_accesses_per_edge`` (exactly one word-line pulse
+       after each rising edge with cs high) and ``row_hold_errors`` (the
+       inputs change 50 ps after every edge and, in two short-clock cycles,
+       while the access outlasts the high phase) hold it. In the macro the
+       pattern bench's write followed by cs low, then a read at the
+       shortest clock-high time (architecture, Macro benches) will cover
+       it, at ss and ff; that bench is open, for the macro step.
    * - PR-2
      - With the amplifier as built, k = 2 met neither ``split_mc`` nor the
        ``replica_short`` catch
