@@ -47,7 +47,7 @@ Row r is decoded as select line 2 addr1 + addr0 and group line addr3 addr2, so t
 
 ## Floorplan
 
-The decoder pair is two bitcell rows tall, with its lower row the mirror image of the upper one, and each row's devices lie in one line along the row with their widths along x. Its word lines and its vss rail continue the array's met2 at the same heights, and its vdd rails stop 400 nm short of the array.
+The decoder pair is two bitcell rows tall, with its lower row the mirror image of the upper one, and each row's devices lie in one line along the row with their widths along x. A first floorplan with the widths along y did not fit: a 1.0 um finger with its gate contact and poly spacing needs about 1.75 um of height against the row's 1.565 um, and with two rows stacked only one met2 track per row was left for the select, group and internal nets. Turning the devices costs width instead, and the pair is 12.6 um wide. Its word lines and its vss rail continue the array's met2 at the same heights, and its vdd rails stop 400 nm short of the array.
 
 The row periphery has three columns. The west column holds the input latches from the south edge, then the ungated predecoder and the gated predecoder, all turned so that their pins face east. A channel of eleven met3 tracks at a pitch of 1.04 um runs up beside them, and each net lands on its pins by met2 stubs with two-cut vias. The east column holds the access control at the bottom and the eight decoder pairs at the array's rows, their pins facing the channel. The tracks are given to the nets by interval partitioning, west-column nets to the west tracks, and the generator refuses a track order in which two stubs at one height would cross. latch_enable_b, write_pulse and precharge_b leave the channel east on met2 at the column pair's rail heights, under the east column or above the access control. vdd and vss are straps on met3 over each column, joined by met4 bars over the channel.
 
