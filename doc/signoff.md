@@ -38,29 +38,31 @@ The specification's rows are measured by three benches, `bitcell` on the extract
 
 ## Status
 
-The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the precharge, write driver, data latch and output latch, the column pair, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners in a read's conditions (the column's bitline capacitance discharged by a cell, the enable from a driver of the whole enable net) and meets the project's budget rows. The column pair reads and writes its far and near rows at all six corners with no read error and no write that disturbs dout, which the project's rows `column_read_errors` and `column_write_disturb` hold. Its output latch misses the architecture's target for the time from the sense enable to dout, which the row `column_sense_to_dout` shows and `signoff/pending` lists with the measured figure. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught.
+The run that `make test` makes ends `SIGNOFF OPEN`. The bitcell, the 16 by 16 array, the sense amplifier, the precharge, write driver, data latch and output latch, the column pair, the demonstration cells of the primitives and the route demonstration cells pass DRC in both decks, LVS with pins and device sizes, and extraction. The bitcell meets the read_snm and write_trip rows at tt, ss and ff after extraction and the project's `read_snm_design` row. The sense amplifier's offset is measured on the extracted cell at all six corners in a read's conditions (the column's bitline capacitance discharged by a cell, the enable from a driver of the whole enable net) and meets the project's budget rows. The column pair reads and writes its far and near rows at all six corners with no read error and no write that disturbs dout, which the project's rows `column_read_errors` and `column_write_disturb` hold. Its output latch misses the architecture's target for the time from the sense enable to dout, which the row `column_sense_to_dout` shows and `signoff/pending` lists with the measured figure. The row periphery (input latches, access control, both predecoders, the decoder pair and their assembly) passes DRC, LVS and extraction, and its bench on the extracted periphery and array meets the project's rows for the accesses per clock edge, the hold errors, the standby word lines, the word-line glitch and the clock-to-word-line budget at every corner. The decoder's path mismatch misses its row at ss and ff, which `signoff/pending` lists with the measured figures. The planted faults `pulldown_narrow`, `trunk_cut_dropped` and `guard_ring_deleted` are caught.
 
-The macro's rows other than these have no bench yet, and the macro, the rest of the periphery, the views and the replica fault are not built. Each of these is a row of `signoff/pending`, which gives its reason.
+The macro's rows other than these have no bench yet, and the macro, the self-timing, the views and the replica fault are not built. Each of these is a row of `signoff/pending`, which gives its reason.
 
-The figures of each block are in its guide: the bitcell's in the bitcell guide, section Figures, the array's in the bitcell array guide, section Sign-off, the sense amplifier's in the sense amplifier guide, sections Offset and Resolution, and the column pair's in the column periphery guide, section The column bench.
+The figures of each block are in its guide: the bitcell's in the bitcell guide, section Figures, the array's in the bitcell array guide, section Sign-off, the sense amplifier's in the sense amplifier guide, sections Offset and Resolution, the column pair's in the column periphery guide, section The column bench, and the row periphery's in the row periphery guide, section Row bench.
 
 ## Run times
 
-In the `signoff` output the time on the `spec` line is the wall time of every bench's runs (the bitcell Monte Carlo, 3 corners of 40 runs; the sense amplifier's, 6 corners of 40 runs; and the column bench, one run at each of the six corners), and the time on the `faults` line is that of the three faults, each a run of its own. After the sign-off, `make test` prints each bench's wall time from its run folders. The times below are from `.ci/run` on a clean clone of commit 0ff0b21 held on 2 cores (`taskset -c 0,1` of 8), with an empty HOME, from 21:07 to 21:29 UTC on 2026-12-25. Other simulations ran on the other cores meanwhile.
+In the `signoff` output the time on the `spec` line is the wall time of every bench's runs (the bitcell Monte Carlo, 3 corners of 40 runs; the sense amplifier's, 6 corners of 40 runs; the column bench and the row bench, one run at each of the six corners; and the decoder's path-mismatch deck, 2 corners of 40 runs), and the time on the `faults` line is that of the three faults, each a run of its own. After the sign-off, `make test` prints each bench's wall time from its run folders. The times below are from `.ci/run` on a clean clone of commit b7b617f held on 2 cores (`taskset -c 0,1` of 8), with an empty HOME, from 01:05 to 01:47 UTC on 2026-12-26. Other simulations ran on the other cores meanwhile.
 
 | Part | Wall time |
 |---|---|
-| build, cut check and ring check | 22 s |
-| unit tests, 741 at that commit | 32 s |
-| layout checks, DRC, LVS and extraction of 31 cells | 6 s, 19 s and 19 s |
-| `spec` line, all three benches | 945 s |
-| the bitcell bench, 120 runs | 198 s |
-| the offset bench, 240 runs of about 3.7 s | 453 s |
-| the column bench, 6 runs of about 94 s | 295 s |
-| `faults` line, the three planted faults | 274 s |
-| the whole job | 1280 s (21.3 minutes) |
+| build, cut check and ring check | 32 s |
+| unit tests, 844 at that commit | 34 s |
+| layout checks, DRC, LVS and extraction of 37 cells | 12 s, 29 s and 29 s |
+| `spec` line, all five benches | 2160 s |
+| the bitcell bench, 120 runs | 200 s |
+| the offset bench, 240 runs of about 3.6 s | 441 s |
+| the column bench, 6 runs of about 112 s | 356 s |
+| the row bench, 6 runs of about 256 s | 813 s |
+| the path-mismatch deck, 80 runs of about 10 s | 442 s |
+| `faults` line, the three planted faults | 288 s |
+| the whole job | 2522 s (42.0 minutes) |
 
-The offset bench costs four times what it did with ideal bitline sources (111 s), because every step now runs an earlier read and 3 ns of precharge before the measured one.
+The row bench is the dearest run so far. Its deck holds the array's 1,536 devices with their capacitance and the extracted row periphery with its resistance, and steps through 21 cycles of 3.5 ns.
 
 ## CI time budget
 
@@ -90,13 +92,15 @@ The pattern test in CI is therefore the trimmed array, and the full macro's patt
 | install, build, cut and ring checks, unit tests | 1 min | measured, see Run times |
 | DRC, LVS and extraction of every cell | 1 min | measured, see Run times |
 | bitcell Monte Carlo, 3 corners of 40 runs | 3 min | measured |
-| sense amplifier Monte Carlo, 6 corners of 40 runs | 8 min | measured |
-| column bench, 6 corners | 5 min | measured |
+| sense amplifier Monte Carlo, 6 corners of 40 runs | 7 min | measured |
+| column bench, 6 corners | 6 min | measured |
+| row bench, 6 corners | 14 min | measured |
+| decoder path mismatch, 2 corners of 40 runs | 7 min | measured |
 | three planted faults | 5 min | measured |
 | `split_mc`, 40 runs of one read at six corners on the reduced deck | 8 min | estimated from the pair's cost of a cycle and set-up (about 4 s a run) |
 | access bench, six corners | 15 min | estimated from the eight-pair cycle, about 10 cycles a corner and a standby window taken from an operating point |
 | pattern test on the trimmed array, 3 ns clock | 34 min | estimated above |
 | the fourth planted fault, `replica_short` | 3 min | estimated as one run of `split_mc` at one corner |
-| total | about 81 min | 21 minutes measured, 60 estimated |
+| total | about 104 min | 44 minutes measured, 60 estimated |
 
-The budget does not close on 2 cores. Without dropping a row, a corner or a fault, two levers remain, and both are for the whole-macro step. The pattern test can run with a longer step limit than the column bench's 50 ps, because bit errors are a logic figure (the column bench's flips and splits moved by under 2% between 10 ps and 50 ps limits), and the access bench can take its standby current from an operating point of the written state instead of a long transient. Until then the row `sram16x16:spec:pattern_errors` in `signoff/pending` names the overrun.
+The budget does not close on 2 cores. Without dropping a row, a corner or a fault, three levers remain. Two are for the whole-macro step, and the third is the row bench's: its array could be set to its written state by a short write rather than `.ic`, and its 21 cycles share one operating point that takes a large part of each run. The pattern test can run with a longer step limit than the column bench's 50 ps, because bit errors are a logic figure (the column bench's flips and splits moved by under 2% between 10 ps and 50 ps limits), and the access bench can take its standby current from an operating point of the written state instead of a long transient. Until then the row `sram16x16:spec:pattern_errors` in `signoff/pending` names the overrun.
