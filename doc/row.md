@@ -28,7 +28,7 @@ The inputs enter on met3 at the south edge. The outputs to the column pairs are 
 
 The diagram shows one read of word 5 and one write of word 10 on the extracted row periphery driving the extracted array, drawn by `make row-methods` from its run on commit b7b617f at tt, 1.62 V, 25 C. The latch enable rises as clk rises and falls only after both clk and the access have fallen. The word line follows the access by the predecoder and the decoder row, the precharge stays off while the access runs, and the write pulse follows the access when we was latched high. The reset here comes from the bench 1.4 ns after the edge.
 
-Each input passes through a hold delay of two long-channel inverters (0.42/0.5 and 0.84/0.5) before its latch. The latch enable closes the latches about 150 ps to 250 ps after the edge at the slow corner, because it drives the data latches of all sixteen columns, and the delay keeps an input that changes 50 ps after the edge out of the latch. The cost is setup time: an input must arrive about 0.5 ns before the edge at ss, 1.62 V (the delay alone, measured on the extracted input latches).
+Each input passes through a hold delay of two long-channel inverters (0.42/0.5 and 0.84/0.5) before its latch. The latch enable reaches the latches three gates after clk and drives the data latches of all sixteen columns too, so it closes them well after the edge, and without the delay an address that changed 50 ps after the edge passed into the latch at ss, ff and tt in a schematic-level deck. On the extracted input latches, with the enable rising in 150 ps from the edge, the delayed input moved 478 ps (rising) and 505 ps (falling) after the enable's midpoint at ss, 1.62 V, and 200 ps and 236 ps at ff, 1.98 V, and the latched output did not move. In the row bench every input changes 50 ps after an edge, and no access moves at any corner. The cost is setup time: an input must arrive about 0.5 ns before the edge at ss, 1.62 V.
 
 ## Cells
 
@@ -70,7 +70,7 @@ The clock period is 3.5 ns, 2.2 ns high. The bench's reset rises 1.4 ns after ea
 
 The array is extracted with capacitance only in this bench, as in every other, because with resistance too (9,015 resistors and 21,476 capacitors) one nanosecond of the bench took 137 s against about 3 s. The word line is then one node, so the figures are taken at the driver's end. The word line's met2 is about 82 um long and 0.26 um wide, near 40 ohms, which with 40 fF moves the far end by under 2 ps.
 
-Figures of `signoff sim signoff/sram16x16.toml row` on commit 67c2215:
+Figures of `signoff sim signoff/sram16x16.toml row` on commit 67c2215, the same in the clean-clone CI run of commit b7b617f:
 
 | Corner | clk_to_wl_ps | wl_rise_ps | wl_glitch_mv | accesses_per_edge | hold_errors | standby_wl |
 |---|---|---|---|---|---|---|
