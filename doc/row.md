@@ -28,7 +28,7 @@ The inputs enter on met3 at the south edge. The outputs to the column pairs are 
 
 The diagram shows one read of word 5 and one write of word 10 on the extracted row periphery driving the extracted array, drawn by `make row-methods` from its run on commit b7b617f at tt, 1.62 V, 25 C. The latch enable rises as clk rises and falls only after both clk and the access have fallen. The word line follows the access by the predecoder and the decoder row, the precharge stays off while the access runs, and the write pulse follows the access when we was latched high. The reset here comes from the bench 1.4 ns after the edge.
 
-Each input passes through a hold delay of two long-channel inverters (0.42/0.5 and 0.84/0.5) before its latch. The latch enable reaches the latches three gates after clk and drives the data latches of all sixteen columns too, so it closes them well after the edge, and without the delay an address that changed 50 ps after the edge passed into the latch at ss, ff and tt in a schematic-level deck. On the extracted input latches, with the enable rising in 150 ps from the edge, the delayed input moved 478 ps (rising) and 505 ps (falling) after the enable's midpoint at ss, 1.62 V, and 200 ps and 236 ps at ff, 1.98 V, and the latched output did not move. In the row bench every input changes 50 ps after an edge, and no access moves at any corner. The cost is setup time: an input must arrive about 0.5 ns before the edge at ss, 1.62 V.
+Each input passes through a hold delay of two long-channel inverters (0.42/0.5 and 0.84/0.5) before its latch. The latch enable reaches the latches three gates after clk and drives the data latches of all sixteen columns too, so it closes them well after the edge, and without the delay an address that changed 50 ps after the edge passed into the latch at ss, ff and tt in a scratch deck of the schematics, which was not kept. In a scratch deck on the extracted input latches of commit f80d447, also not kept, with the enable rising in 150 ps from the edge, the delayed input moved 478 ps (rising) and 505 ps (falling) after the enable's midpoint at ss, 1.62 V, and 200 ps and 236 ps at ff, 1.98 V, and the latched output did not move. In the row bench every input changes 50 ps after an edge, and no access moves at any corner. The cost is setup time: an input must arrive about 0.5 ns before the edge at ss, 1.62 V.
 
 ## Cells
 
@@ -68,7 +68,7 @@ The clock period is 3.5 ns, 2.2 ns high. The bench's reset rises 1.4 ns after ea
 | `hold_errors` | accesses in which a word line other than the latched address's crossed half the supply, or the write pulse did not follow the latched we from its rise to the reset | 0 |
 | `standby_wl` | word lines that cross half the supply in a cycle with cs low | 0 |
 
-The array is extracted with capacitance only in this bench, as in every other, because with resistance too (9,015 resistors and 21,476 capacitors) one nanosecond of the bench took 137 s against about 3 s. The word line is then one node, so the figures are taken at the driver's end. The word line's met2 is about 82 um long and 0.26 um wide, near 40 ohms, which with 40 fF moves the far end by under 2 ps.
+The array is extracted with capacitance only in this bench, as in every bench that uses it, because with resistance too (9,015 resistors and 21,476 capacitors) one nanosecond took 137 s in a scratch run at ss on 2026-12-25 (the array with a schematic periphery, not kept), against about 3 s for the bench as committed. The word line is then one node, so the figures are taken at the driver's end. The word line's met2 is about 82 um long and 0.26 um wide, near 40 ohms, which with 40 fF moves the far end by under 2 ps.
 
 Figures of `signoff sim signoff/sram16x16.toml row` on commit 67c2215, the same in the clean-clone CI run of commit b7b617f:
 
@@ -83,7 +83,7 @@ Figures of `signoff sim signoff/sram16x16.toml row` on commit 67c2215, the same 
 
 Every row holds at every corner. The largest glitches are undershoots of a word line while its neighbour across a pair boundary (220 nm of met2 away) falls.
 
-A 0.7 ns low phase of the clock was too short for the bench at ss: the latch enable falls only after clk and the access have fallen, the latches then pass the new address, and with the previous cycle's address still in the latches at the edge, two word lines rose. With 1.3 ns of clock low every access is clean. The minimum clock-low time belongs in the macro's datasheet.
+A 0.7 ns low phase of the clock (a 3.2 ns period, in a run of the bench on commit 174b775 that the present schedule replaced) was too short at ss: the latch enable falls only after clk and the access have fallen, the latches then pass the new address, and with the previous cycle's address still in the latches at the edge, two word lines rose. With 1.3 ns of clock low every access is clean. The minimum clock-low time belongs in the macro's datasheet.
 
 ### Stage delays and the timing budget
 
@@ -106,12 +106,12 @@ At ss, 1.62 V the architecture's timing budget gives 0.4 ns to the clock buffer 
 | ss_125C_1v62 | 34.3 to 69.3 | 7.85 ps |
 | ff_n40C_1v98 | 19.2 to 33.0 (mean 24.9) | 3.08 ps |
 
-The row misses at both corners and is listed in `signoff/pending` (runs of `signoff sim ... row_mc --samples 40` on commit 67c2215). A 40-run Monte Carlo of the stage deck at ss gives the sigma of each stage on row 0's path: 2.73 ps (set_b), 1.84 ps (state), 6.49 ps (access), 2.44 ps (select0), 3.21 ps (wl0_b) and 1.69 ps (wl0). The first three are shared by every row and cancel in the difference. Of the rest, the row NAND2 (two 1.0/0.15 nfets in series) is the largest, and all the stages that differ are drawn at L = 0.15 um and 1.0 um to 2.0 um. A sigma that falls with the square root of gate area would need about twenty times their area to reach 1.66 ps, which the two-row pitch does not hold. No resized attempt has been run yet. The systematic part (about 25 ps at ff and about 50 ps at ss) comes from row 15's heavier word line and longer select line, and the self-timing's dummy row will be compared with a real row the same way.
+The row misses at both corners and is listed in `signoff/pending` (runs of `signoff sim ... row_mc --samples 40` on commit 67c2215). A 40-run Monte Carlo of the stage deck at ss, on the cells of commit 67c2215, gives the sigma of each stage on row 0's path: 2.73 ps (set_b), 1.84 ps (state), 6.49 ps (access), 2.44 ps (select0), 3.21 ps (wl0_b) and 1.69 ps (wl0). The first three are shared by every row and cancel in the difference. Of the rest, the row NAND2 (two 1.0/0.15 nfets in series) is the largest, and all the stages that differ are drawn at L = 0.15 um and 1.0 um to 2.0 um. A sigma that falls with the square root of gate area would need about twenty times their area to reach 1.66 ps, which the two-row pitch does not hold. No resized attempt has been run yet. The systematic part (about 25 ps at ff and about 50 ps at ss) comes from row 15's heavier word line and longer select line, and the self-timing's dummy row will be compared with a real row the same way.
 
 ## Second methods
 
-- Driver stage: the extracted word line of row 0 takes 34.1 fF over a full swing at ss, 1.62 V (`tests/cases/wordline_load.sp`; 33.9 fF in small signal at 0 V), and the driver's pfets deliver 357 uA into a word line at 0 V and 286 uA at half the supply, 322 uA on average (`tests/cases/wordline_driver.sp`). With a step at its input the driver would take 34.1 fF x 0.81 V / 322 uA = 86 ps to half the supply, and its input falls in 131 ps (10% to 90%), which adds about half of that. The estimate of 151 ps stands against the measured 147 ps of the stage (runs of `make row-methods` on commit b7b617f).
-- Word-line glitch: the row bench with a 30 fF capacitor between word lines 3 and 4 (`tests/cases/row_coupled.sp`, a test input and not a change to the design) gives `wl_glitch_mv` = 184.9 mV at tt, 1.62 V against 86.5 mV without it, so the figure rises when a neighbour couples (run of `make row-methods` on commit b7b617f).
+- Driver stage: the extracted word line of row 0 takes 34.1 fF over a full swing at ss, 1.62 V (`tests/cases/wordline_load.sp`; 33.9 fF in small signal at 0 V), and the driver's pfets deliver 357 uA into a word line at 0 V and 286 uA at half the supply, 322 uA on average (`tests/cases/wordline_driver.sp`). With a step at its input the driver would take 34.1 fF x 0.81 V / 322 uA = 86 ps to half the supply, and its input falls in 131 ps (10% to 90%), which adds about half of that. The estimate of 151 ps stands against the measured 147 ps of the stage. The load and the current come from runs of those two decks on commit 5fd0529, whose array and decoder pair are unchanged since, and the stage and its input edge from `tests/cases/row_stages.sp` on commit b7b617f.
+- Word-line glitch: the row bench with a 30 fF capacitor between word lines 3 and 4 (`tests/cases/row_coupled.sp`, a test input and not a change to the design) gives `wl_glitch_mv` = 184.9 mV at tt, 1.62 V against 86.5 mV without it, so the figure rises when a neighbour couples (run of that deck on commit 67c2215).
 - The counts (`accesses_per_edge`, `hold_errors`, `standby_wl`) and the glitch are computed by `sram/row_figures.py`, whose unit tests feed it waveforms with a second pulse, a missing pulse, a moved word line, a write pulse that follows a late we, a line just above and just below half the supply and an undershoot.
 
 The architecture expected 22 fF to 29 fF on a word line. The extracted array gives 34 fF, and 40 fF on row 15, which runs beside the array's vdd strap at its top edge.
