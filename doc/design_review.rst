@@ -6,7 +6,7 @@ alkali-lattice architecture and shows how each one is covered. Ids DR-1 to
 DR-11 follow the numbering of the design review, and R2-1 and R2-2 are the
 two cases of a second review. ST-1 to ST-5 come from the review of the
 self-timing change, PR-1 to PR-4 from the review of the column and row
-periphery, and SA-1 from a measurement of the sense amplifier as built. For
+periphery, and SA-1 and SA-2 from measurements of the sense amplifier as built. For
 each finding you can see the failing case, the fix and the test or run that
 covers it. Where that test belongs to a later part of the work, the status
 names the step from the architecture, Order of work. At present the bitcell
@@ -15,7 +15,7 @@ its router, the 16 by 16 array, the sense amplifier, the column pair with
 its periphery and its bench, the read path's measurements, the row
 periphery with its bench, the sign-off configuration and CI exist. DR-1 and DR-6 are handled, DR-7, DR-8 and DR-9
 are covered, DR-2 is handled for the bitcell, PR-4 is covered for the
-column, PR-1 is covered for the row periphery, SA-1 is covered, PR-2 and PR-3 have their measurements, and every
+column, PR-1 is covered for the row periphery, SA-1 is covered, SA-2 is open, PR-2 and PR-3 have their measurements, and every
 other row is open.
 The open cases R2-1 and R2-2 are also named in the reasons of their rows in
 ``signoff/pending``. No fix changes a limit of the specification.
@@ -423,3 +423,9 @@ Measurement of the sense amplifier as built
        draws with ideal bitline sources give tails of -13.7 mV to
        -17.6 mV, which the sense amplifier guide, section Offset, keeps for
        comparison.
+   * - SA-2
+     - 5 fF capacitors stand in for the output latch
+     - Measure the offset with the extracted output latch
+     - medium
+     - Open: its enable coupling shifts the offset negative (sense
+       amplifier guide, section Offset)

@@ -12,7 +12,7 @@ In a read, the precharge is turned off, the word line rises, and the selected ce
 |---|---|---|
 | wl0 to wl15 | in | word lines, on met2 at the west edge |
 | bl0, blb0, bl1, blb1 | inout | the two bitline pairs, labelled on met1 between the precharge and the array, for benches |
-| din0, din1 | in | write data, on met3 at the south edge |
+| din0, din1 | in | write data, on met3 at the south edge. din has no hold delay: it must stay stable until latch_enable_b has risen at the column pairs, several gate delays after the rising edge of clk, and a din that changes earlier is written in place of the sampled one |
 | dout0, dout1 | out | read data, on met3 at the south edge |
 | precharge_b | in | precharge and equalise while low |
 | write_pulse | in | write enable pulse, active high |

@@ -28,7 +28,7 @@ The inputs enter on met3 at the south edge. The outputs to the column pairs are 
 
 The diagram shows one read of word 5 and one write of word 10 on the extracted row periphery driving the extracted array, drawn by `make row-methods` from its run on commit b7b617f at tt, 1.62 V, 25 C. The latch enable rises as clk rises and falls only after both clk and the access have fallen. The word line follows the access by the predecoder and the decoder row, the precharge stays off while the access runs, and the write pulse follows the access when we was latched high. The reset here comes from the bench 1.4 ns after the edge.
 
-Each input passes through a hold delay of two long-channel inverters (0.42/0.5 and 0.84/0.5) before its latch. The latch enable reaches the latches three gates after clk and drives the data latches of all sixteen columns too, so it closes them well after the edge, and without the delay an address that changed 50 ps after the edge passed into the latch at ss, ff and tt in a scratch deck of the schematics, which was not kept. In a scratch deck on the extracted input latches of commit f80d447, also not kept, with the enable rising in 150 ps from the edge, the delayed input moved 478 ps (rising) and 505 ps (falling) after the enable's midpoint at ss, 1.62 V, and 200 ps and 236 ps at ff, 1.98 V, and the latched output did not move. In the row bench every input changes 50 ps after an edge, and no access moves at any corner. The cost is setup time: an input must arrive about 0.5 ns before the edge at ss, 1.62 V.
+Each of cs, we and addr0 to addr3 passes through a hold delay of two long-channel inverters (0.42/0.5 and 0.84/0.5) before its latch. The latch enable reaches the latches three gates after clk and drives the data latches of all sixteen columns too, so it closes them well after the edge, and without the delay an address that changed 50 ps after the edge passed into the latch at ss, ff and tt in a scratch deck of the schematics, which was not kept. In a scratch deck on the extracted input latches of commit f80d447, also not kept, with the enable rising in 150 ps from the edge, the delayed input moved 478 ps (rising) and 505 ps (falling) after the enable's midpoint at ss, 1.62 V, and 200 ps and 236 ps at ff, 1.98 V, and the latched output did not move. In the row bench every input changes 50 ps after an edge, and no access moves at any corner. The cost is setup time: an input must arrive about 0.5 ns before the edge at ss, 1.62 V. din has no hold delay. It must stay stable until latch_enable_b has risen at the column pairs, several gate delays after the rising edge of clk, and a din that changes earlier is written in place of the sampled one. The row bench has no din, so it does not test this.
 
 ## Cells
 
@@ -83,7 +83,7 @@ Figures of `signoff sim signoff/sram16x16.toml row` on commit 67c2215, the same 
 
 Every row holds at every corner. The largest glitches are undershoots of a word line while its neighbour across a pair boundary (220 nm of met2 away) falls.
 
-A 0.7 ns low phase of the clock (a 3.2 ns period, in a run of the bench on commit 174b775 that the present schedule replaced) was too short at ss: the latch enable falls only after clk and the access have fallen, the latches then pass the new address, and with the previous cycle's address still in the latches at the edge, two word lines rose. With 1.3 ns of clock low every access is clean. The minimum clock-low time belongs in the macro's datasheet.
+A 0.7 ns low phase of the clock (a 3.2 ns period, in a run of the bench on commit 174b775 that the present schedule replaced) was too short at ss: the latch enable falls only after clk and the access have fallen, the latches then pass the new address, and with the previous cycle's address still in the latches at the edge, two word lines rose. With the access reset 1.4 ns after the edge, as in this bench, 1.3 ns of clock low is clean at every corner. The latches reopen only after the access ends, so with the access lasting until clk falls, 1.3 ns of clock low fails at ss, 1.62 V, where a second word line rises. The minimum time from the end of the access to the next rising edge belongs in the macro's datasheet.
 
 ### Stage delays and the timing budget
 

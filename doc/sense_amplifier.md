@@ -2,7 +2,7 @@
 
 ![sense_amplifier layout](sense_amplifier.png)
 
-`sense_amplifier` is a latch-type sense amplifier with PMOS isolation devices on the bitlines. While the sense enable `en` is low, the isolation devices pass the bitlines into the two latch nodes and the footer is off. When `en` rises, the isolation devices open, the footer pulls the common source of the cross-coupled NMOS pair down, and the pair and its PMOS loads regenerate the small difference into a full swing. The latch nodes are the outputs: `dout` goes high when `bl` is above `blb`, and `doutb` when it is below. Both outputs must be loaded alike, which the output latch that follows does.
+`sense_amplifier` is a latch-type sense amplifier with PMOS isolation devices on the bitlines. While the sense enable `en` is low, the isolation devices pass the bitlines into the two latch nodes and the footer is off. When `en` rises, the isolation devices open, the footer pulls the common source of the cross-coupled NMOS pair down, and the pair and its PMOS loads regenerate the small difference into a full swing. The latch nodes are the outputs: `dout` goes high when `bl` is above `blb`, and `doutb` when it is below. Both outputs must be loaded alike.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -43,7 +43,7 @@ The planted fault `guard_ring_deleted` stops the ring from being drawn and is ca
 
 ## Offset
 
-The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on the extracted cell with R and C, and drives it as a read does. Each bitline is a capacitor of 16.3 fF (bl) or 17.8 fF (blb), the part of the odd column's extracted bitline in front of the isolation devices (column periphery guide, section Bitline capacitance). The odd column is used because its part in front is the smaller one, and a smaller bitline droops more with the latch nodes while the enable rises. The enable comes from an inverter of a 48/0.15 pfet and a 24/0.15 nfet into the rest of the enable net of eight column pairs (316.6 fF), which gives a 10% to 90% rise of 104 ps at ss, 1.62 V and 69 ps at ff, 1.98 V. The bench prints it as `enable_rise_ps` from the measured read's edge, and the same driver and load alone with one edge (`tests/cases/enable_edge.sp`, in `make read-path`) gave 103.8 ps and 69.3 ps. The sense-enable chain's last stage must be at least that strong. The latch nodes carry 5 fF each for the output latch's inputs (3.5 fF measured) and their wire.
+The `offset` bench (`benches/offset.sp`, with `benches/offset_post.py`) runs on the extracted cell with R and C. Each bitline is a capacitor of 16.3 fF (bl) or 17.8 fF (blb), the part of the odd column's extracted bitline in front of the isolation devices (column periphery guide, section Bitline capacitance). The odd column is used because its part in front is the smaller one, and a smaller bitline droops more with the latch nodes while the enable rises. The enable comes from an inverter of a 48/0.15 pfet and a 24/0.15 nfet into the rest of the enable net of eight column pairs (316.6 fF), which gives a 10% to 90% rise of 104 ps at ss, 1.62 V and 69 ps at ff, 1.98 V. The bench prints it as `enable_rise_ps` from the measured read's edge, and the same driver and load alone with one edge (`tests/cases/enable_edge.sp`, in `make read-path`) gave 103.8 ps and 69.3 ps. The sense-enable chain's last stage must be at least that strong. The latch nodes carry 5 fF capacitors in place of the output latch, for its inputs (3.5 fF measured) and their wire, and every figure of this section is taken with them. The extracted output latch couples its sense enable more to its d input (dout) than to db (0.41 fF against 0.06 fF in `signoff extract` of commit f943a18), so with it on the latch nodes the offset is shifted negative and a read of 0 needs more split, by an amount the project has not measured.
 
 Each run holds one mismatch sample. Each step of the search first fires the enable once with no difference, as the read before it would, then holds both bitlines at the supply for 3 ns through a precharge switch and lets go of them 0.55 ns before the enable, as the column bench's cycle does. The amplifier's tail floats between reads. After a read it recharges through the latch for about a nanosecond, and an operating point leaves it 0.3 V higher than a read does. With one input finger 10% wider on the schematic at tt, 1.62 V, a bench that started from the operating point found 2.0 mV of offset where this bench finds 3.6 mV. A bitcell of the same sample then gives its read current (71 uA at ss, 1.62 V), and that current discharges one bitline (bl for a negative difference, blb for a positive one) until the driver's input starts to fall. The search decides both ends of -100 mV to +100 mV and then halves the range eleven times. Each step prints its target and the difference that the bitlines held as the enable passed 10% of the supply. The post script checks that every held difference lies within half its target plus 2 mV of it and in the targets' order, that the ends disagree in the right sense and that every step tried the middle of the range before it. It then prints `offset_mv`, the middle of the held differences of the last range, positive when `bl` must be above `blb`, and `negated_offset_mv`. A run whose ends do not disagree is an undecided search and fails.
 
@@ -66,7 +66,7 @@ The bisection was compared once with a second method on the schematic at tt, 1.6
 
 ## Resolution
 
-The time from the enable's midpoint until the losing output falls through half the supply, at a 50 mV target difference, is printed by every run of the bench as `resolve_ps`, and the enable's 10% to 90% rise as `enable_rise_ps`. Without mismatch on the extracted cell (`signoff sim signoff/sram16x16.toml offset --samples 0` on commit b5eb40e) it was 216.5 ps at ss, 1.62 V, 125 C, against the 0.4 ns that the architecture's timing budget gives the sense amplifier and the output latch together. The same run gave 169.8 ps at tt, 1.62 V and 96.6 ps at ff, 1.98 V, and an offset without mismatch of -1.0 mV to +0.8 mV at the six corners.
+The time from the enable's midpoint until the losing output falls through half the supply, at a 50 mV target difference, is printed by every run of the bench as `resolve_ps`, and the enable's 10% to 90% rise as `enable_rise_ps`. Without mismatch on the extracted cell (`signoff sim signoff/sram16x16.toml offset --samples 0` on commit b5eb40e) it was 216.5 ps at ss, 1.62 V, 125 C, against the 0.4 ns that the architecture's timing budget gives the sense amplifier and the output latch together. The same run gave 169.8 ps at tt, 1.62 V and 96.6 ps at ff, 1.98 V, and an offset without mismatch of -1.0 mV to +0.8 mV at the six corners. These figures are taken with 5 fF capacitors in place of the output latch; with the extracted output latch the offset is shifted negative (section Offset).
 
 ## Rerunning
 
