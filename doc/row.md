@@ -83,7 +83,7 @@ Figures of `signoff sim signoff/sram16x16.toml row` on commit 67c2215, the same 
 
 Every row holds at every corner. The largest glitches are undershoots of a word line while its neighbour across a pair boundary (220 nm of met2 away) falls.
 
-A 0.7 ns low phase of the clock (a 3.2 ns period, in a run of the bench on commit 174b775 that the present schedule replaced) was too short at ss: the latch enable falls only after clk and the access have fallen, the latches then pass the new address, and with the previous cycle's address still in the latches at the edge, two word lines rose. With the access reset 1.4 ns after the edge, as in this bench, 1.3 ns of clock low is clean at every corner. The latches reopen only after the access ends, so with the access lasting until clk falls, 1.3 ns of clock low fails at ss, 1.62 V, where a second word line rises. The minimum time from the end of the access to the next rising edge belongs in the macro's datasheet.
+A 0.7 ns low phase of the clock (a 3.2 ns period, in a run of the bench on commit 174b775 that the present schedule replaced) was too short at ss: the latch enable falls only after clk and the access have fallen, the latches then pass the new address, and with the previous cycle's address still in the latches at the edge, two word lines rose. With the access reset 1.4 ns after the edge, as in this bench, 1.3 ns of clock low is clean at every corner. The latches reopen only after the access ends, so with the access lasting until clk falls, 1.3 ns of clock low fails at ss, 1.62 V, where a second word line rises (a reported run on the extracted row periphery and column pair, not repeated here). The minimum time from the end of the access to the next rising edge belongs in the macro's datasheet.
 
 ### Stage delays and the timing budget
 
